@@ -13,16 +13,19 @@ import numpy as np  # noqa: E402
 from dhole import measure  # noqa: E402
 from dhole.measure import MeasureError  # noqa: E402
 
+# the operating point leaves the CML latches balanced, so they are set, and the tank is kicked
+TRANSISTOR_DIVIDER = {"xpll.tp": 1.0, "xpll.tn": 0.8, "xpll.xcml.mp": 1.8, "xpll.xcml.mn": 1.4, "xpll.d2p": 1.8, "xpll.d2n": 1.4}
+
 # start of the run at each corner
-# vctrl puts the preset band on 4.0 GHz, initial holds .ic values that set the divider state and kick the
-# tank, first_feedback_ns is the first rising feedback edge at the detector that these give, and refbuf_delay_ps is the
-# reference buffer's delay from the active edge at ref_in to the detector. A run fails when its start
-# differs from these by more than START_TOLERANCE. With stand-ins, oscillator holds the parameters that
-# the oscillator stand-in is fitted to.
+# vctrl puts the preset band on 4.0 GHz, initial holds .ic values that set the divider state and kick
+# the tank, first_feedback_ns is the first rising feedback edge at the detector that these give, and
+# refbuf_delay_ps is the reference buffer's delay from the active edge at ref_in to the detector. A run
+# fails when its start differs from these by more than START_TOLERANCE. With stand-ins, oscillator holds
+# the parameters that the oscillator stand-in is fitted to.
 TRANSISTOR = {
-    "tt": {"band": 3, "icode": 6, "vctrl": 1.04, "initial": None, "first_feedback_ns": None, "refbuf_delay_ps": None},
-    "ss_hot": {"band": 3, "icode": 6, "vctrl": 1.04, "initial": None, "first_feedback_ns": None, "refbuf_delay_ps": None},
-    "ff_cold": {"band": 3, "icode": 6, "vctrl": 1.04, "initial": None, "first_feedback_ns": None, "refbuf_delay_ps": None},
+    "tt": {"band": 2, "icode": 6, "vctrl": 1.15, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 7.32, "refbuf_delay_ps": 146.4},
+    "ss_hot": {"band": 4, "icode": 6, "vctrl": 0.867, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 8.974, "refbuf_delay_ps": 182.6},
+    "ff_cold": {"band": 3, "icode": 6, "vctrl": 0.900, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 6.646, "refbuf_delay_ps": 118.7},
 }
 
 # count 20 of 32 with feedback high, so the first feedback edge follows the 21st oscillator cycle
@@ -37,7 +40,7 @@ BEHAVIOURAL_OSCILLATOR = {"fmid": 4e9, "fstep": 45e6, "kvco": -120e6}
 BEHAVIOURAL = {
     corner: {"band": 3, "icode": 6, "vctrl": 1.0375, "initial": BEHAVIOURAL_DIVIDER, "oscillator": BEHAVIOURAL_OSCILLATOR,
              "first_feedback_ns": first_feedback, "refbuf_delay_ps": delay}
-    for corner, first_feedback, delay in (("tt", 5.3698, 143.7), ("ss_hot", 5.3732, 182.6), ("ff_cold", 5.3668, 115.9))
+    for corner, first_feedback, delay in (("tt", 5.3698, 146.4), ("ss_hot", 5.3732, 182.6), ("ff_cold", 5.3668, 118.6))
 }
 
 REFERENCE_PERIOD = 8e-9
@@ -49,6 +52,9 @@ SOURCE_RESISTANCE = 50
 TIME_STEP = 5e-12
 START_TOLERANCE = 20e-12
 REFBUF_INVERTS = True
+# the detector is held in reset until shortly before the first reference edge, because its operating
+# point can leave a pump output on and drive vctrl off its preset before the first edges
+ENABLE_LEAD = 1e-9
 REFERENCE_NODE = "xpll.ref"
 CONTROL_NODE = "xpll.vctrl"
 OUTPUT_LOADS = {"clk_2g0": "100f", "clk_1g0": "100f", "clk_0g5": "100f"}
@@ -135,7 +141,8 @@ def deck(start, vdd, corner, level, behavioural, waves, stop):
     icode = [(start["icode"] >> bit) & 1 for bit in range(4)]
     controls = {f"band{bit}": value for bit, value in enumerate(band)}
     controls.update({f"icode{bit}": value for bit, value in enumerate(icode)})
-    controls.update({"pfd_en": 1, "force_sel0": 0, "force_sel1": 0, "bias_en": 1, "vco_en": 1})
+    controls.update({"force_sel0": 0, "force_sel1": 0, "bias_en": 1, "vco_en": 1})
+    release = start["first_feedback_ns"] * 1e-9 - STEP - ENABLE_LEAD
     initial = {CONTROL_NODE: start["vctrl"], **start["initial"]}
 
     lines = [f"dhole loop, {'behavioural oscillator and dividers' if behavioural else 'transistors'}, {corner}"]
@@ -147,6 +154,7 @@ def deck(start, vdd, corner, level, behavioural, waves, stop):
         f"Rref ref_source ref_in {SOURCE_RESISTANCE}",
     ]
     lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in controls.items()]
+    lines += [f"Vpfd_en pfd_en 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"]
     lines += [
         "xpll ref_in clk_2g0 clk_1g0 clk_0g5 clk_cnt fb band0 band1 band2 icode0 icode1 icode2 icode3 pfd_en"
         " force_sel0 force_sel1 bias_en vco_en vdd 0 pll",

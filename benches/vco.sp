@@ -21,6 +21,7 @@ xdiv tp tn dp dn nb_div vdd 0 cmldiv
 ikick tp 0 pulse(0 0.5m 0.2n 20p 20p 100p)
 
 * control voltage ramps down in even bands and up in odd ones, so a band change never steps it
+* the varactor bias rc lags the 26 mV/ns ramp, which moves each band by up to 6 MHz against static points
 vctl ctl 0 pwl(0n 1.38 30n 1.38 70n 0.32 82n 0.32 122n 1.38 134n 1.38 174n 0.32 186n 0.32 226n 1.38 238n 1.38 278n 0.32 290n 0.32 330n 1.38 342n 1.38 382n 0.32 394n 0.32 434n 1.38)
 rctl ctl vctrl 1k
 
@@ -37,11 +38,15 @@ set num_threads=1
 save v(tp) v(tn) v(vctrl) v(vdd) i(vosc)
 tran 5p 436n 0 5p
 
+let vsupply = -1
 meas tran vsupply avg v(vdd) from=1n to=2n
 let vlow = 0.25*vsupply
 let vmid = 0.47*vsupply
 let vhigh = 0.69*vsupply
 let bad = 0
+if vsupply < 1
+  let bad = bad + 1
+end
 
 * frequency and mean control voltage over windows of 12 cycles along each ramp
 let nmax = 16

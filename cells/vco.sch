@@ -437,7 +437,21 @@ C {lab_pin.sym} 0 1350 0 0 {name=l_0_1350 lab=xn3}
 C {lab_pin.sym} 0 1290 0 0 {name=l_0_1290 lab=vb3}
 C {lab_pin.sym} -20 1320 0 0 {name=l_-20_1320 lab=vss}
 T {bias, same rc in every slice, small tank loss} -40 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1320 0 0 {name=MLD
+C {sky130_fd_pr/pfet_01v8.sym} 360 1320 0 0 {name=MLE
+L=0.15
+W=5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1350 2 0 {name=l_380_1350 lab=lsup}
+C {lab_pin.sym} 340 1320 0 0 {name=l_340_1320 lab=enb}
+C {lab_pin.sym} 380 1290 2 0 {name=l_380_1290 lab=vdd}
+C {lab_pin.sym} 380 1320 2 0 {name=l_380_1320 lab=vdd}
+T {ladder and followers off when en low} 320 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1320 0 0 {name=MLD
 L=0.5
 W=20
 nf=4
@@ -446,73 +460,59 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 1350 2 0 {name=l_380_1350 lab=ltop}
-C {lab_pin.sym} 340 1320 0 0 {name=l_340_1320 lab=ltop}
-C {lab_pin.sym} 380 1290 2 0 {name=l_380_1290 lab=vdd}
-C {lab_pin.sym} 380 1320 2 0 {name=l_380_1320 lab=vdd}
-T {ladder top diode, rises about 1.7 mV/K} 320 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1320 0 0 {name=RLP
+C {lab_pin.sym} 740 1350 2 0 {name=l_740_1350 lab=ltop}
+C {lab_pin.sym} 700 1320 0 0 {name=l_700_1320 lab=ltop}
+C {lab_pin.sym} 740 1290 2 0 {name=l_740_1290 lab=lsup}
+C {lab_pin.sym} 740 1320 2 0 {name=l_740_1320 lab=vdd}
+T {ladder top diode, rises about 1.7 mV/K} 680 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1320 0 0 {name=RLP
 L=20
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 1350 0 0 {name=l_720_1350 lab=vdd}
-C {lab_pin.sym} 720 1290 0 0 {name=l_720_1290 lab=ltop}
-C {lab_pin.sym} 700 1320 0 0 {name=l_700_1320 lab=vss}
-T {ladder top, sets the share that rises with temperature} 680 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1320 0 0 {name=RL0
+C {lab_pin.sym} 1080 1350 0 0 {name=l_1080_1350 lab=lsup}
+C {lab_pin.sym} 1080 1290 0 0 {name=l_1080_1290 lab=ltop}
+C {lab_pin.sym} 1060 1320 0 0 {name=l_1060_1320 lab=vss}
+T {ladder top, sets the share that rises with temperature} 1040 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 1320 0 0 {name=RL0
 L=1
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1080 1350 0 0 {name=l_1080_1350 lab=ltop}
-C {lab_pin.sym} 1080 1290 0 0 {name=l_1080_1290 lab=vg3}
-C {lab_pin.sym} 1060 1320 0 0 {name=l_1060_1320 lab=vss}
-T {ladder segment, sets a follower gate} 1040 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1440 1320 0 0 {name=RL1
-L=12
-mult=1
-model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 1350 0 0 {name=l_1440_1350 lab=vg3}
-C {lab_pin.sym} 1440 1290 0 0 {name=l_1440_1290 lab=vg2}
+C {lab_pin.sym} 1440 1350 0 0 {name=l_1440_1350 lab=ltop}
+C {lab_pin.sym} 1440 1290 0 0 {name=l_1440_1290 lab=vg3}
 C {lab_pin.sym} 1420 1320 0 0 {name=l_1420_1320 lab=vss}
 T {ladder segment, sets a follower gate} 1400 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1320 0 0 {name=RL2
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1320 0 0 {name=RL1
 L=12
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1800 1350 0 0 {name=l_1800_1350 lab=vg2}
-C {lab_pin.sym} 1800 1290 0 0 {name=l_1800_1290 lab=vg1}
+C {lab_pin.sym} 1800 1350 0 0 {name=l_1800_1350 lab=vg3}
+C {lab_pin.sym} 1800 1290 0 0 {name=l_1800_1290 lab=vg2}
 C {lab_pin.sym} 1780 1320 0 0 {name=l_1780_1320 lab=vss}
 T {ladder segment, sets a follower gate} 1760 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1540 0 0 {name=RL3
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1540 0 0 {name=RL2
+L=12
+mult=1
+model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l_0_1570 lab=vg2}
+C {lab_pin.sym} 0 1510 0 0 {name=l_0_1510 lab=vg1}
+C {lab_pin.sym} -20 1540 0 0 {name=l_-20_1540 lab=vss}
+T {ladder segment, sets a follower gate} -40 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 1540 0 0 {name=RL3
 L=16
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l_0_1570 lab=vg1}
-C {lab_pin.sym} 0 1510 0 0 {name=l_0_1510 lab=vg0}
-C {lab_pin.sym} -20 1540 0 0 {name=l_-20_1540 lab=vss}
-T {ladder segment, sets a follower gate} -40 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 1540 0 0 {name=RL4
+C {lab_pin.sym} 360 1570 0 0 {name=l_360_1570 lab=vg1}
+C {lab_pin.sym} 360 1510 0 0 {name=l_360_1510 lab=vg0}
+C {lab_pin.sym} 340 1540 0 0 {name=l_340_1540 lab=vss}
+T {ladder segment, sets a follower gate} 320 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1540 0 0 {name=RL4
 L=36
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 360 1570 0 0 {name=l_360_1570 lab=vg0}
-C {lab_pin.sym} 360 1510 0 0 {name=l_360_1510 lab=lbot}
-C {lab_pin.sym} 340 1540 0 0 {name=l_340_1540 lab=vss}
-T {ladder segment, sets a follower gate} 320 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=MLS
-L=0.15
-W=5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1510 2 0 {name=l_740_1510 lab=lbot}
-C {lab_pin.sym} 700 1540 0 0 {name=l_700_1540 lab=en}
-C {lab_pin.sym} 740 1570 2 0 {name=l_740_1570 lab=vss}
-C {lab_pin.sym} 740 1540 2 0 {name=l_740_1540 lab=vss}
-T {ladder off when en low} 680 1600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1570 0 0 {name=l_720_1570 lab=vg0}
+C {lab_pin.sym} 720 1510 0 0 {name=l_720_1510 lab=vss}
+C {lab_pin.sym} 700 1540 0 0 {name=l_700_1540 lab=vss}
+T {ladder segment, sets a follower gate} 680 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1540 0 0 {name=MF0
 L=0.5
 W=5

@@ -1,0 +1,169 @@
+Design failures
+===============
+
+Each entry is a failure met while the first-cut cells and the loop were brought up: what failed, its
+cause and its fix. All runs named here are schematic runs.
+
+Oscillator
+----------
+
+Binned device models
+   The kit's binned models refused a pfet with 8 um fingers or L = 0.3 um, and any instance with over
+   100 um of total width ("could not find a valid modelname"). An nfet at L = 0.15 um with 5 um fingers and
+   nf > 1 stopped BSIM4 at ss and 125 C (negative Pclm). The tail is five 90 um instances at L = 0.5 um, and
+   the fingers are 5 or 7 um.
+
+MIM fixed capacitance
+   A MIM fixed tank capacitor moved the frequency by -5.8 % at ss_hot and +6.4 % at ff_cold, because the MIM
+   spreads by 11 % either way. The fixed capacitance is now lvt MOS capacitors held in inversion, which move
+   it by under 1 %. The tank now sees the supply through them.
+
+Stepped tuning curves
+   Stepping vctrl point by point could not settle the AC-coupled varactor bias (4 to 5 ns per slice) within
+   the bench's time. The bench ramps vctrl in alternating directions and reads the frequency over 12-cycle
+   windows. Against fixed-point runs it reads up to 6 MHz off, toward the safe side at the band edges.
+
+Band change disturbance
+   A 6 ns hold after the 011 to 100 band change left the next windows disturbed, with the slope reversed.
+   The hold is 12 ns.
+
+Oscillator off current
+   With en low the bias followers drew 76 uA. The ladder switch moved to the top of the ladder, and the
+   off current is 42 nA.
+
+Scratch runs against signoff
+   Scratch runs differed from signoff's by up to 14 MHz and 9 MHz/V, because they lacked its ngspice
+   settings (ngbehavior=hsa) and used the kit's binned .lib. Scratch decks now use the same settings and
+   models.
+
+Divider chain
+-------------
+
+PMOS bias diodes
+   A pfet_01v8 diode at L = 0.5 um needs 1.38 V of source-gate voltage at 50 uA, which left the bias cell no
+   headroom. The receiving diodes are pfet_01v8_lvt (about 0.8 V).
+
+Multi-finger bins
+   Multi-finger devices are binned on total width, so an nfet_01v8 of W = 6 um and nf = 2 carried a fifth of
+   two 3 um fingers, and an nfet_01v8_lvt of W = 4 um and nf = 2 stopped at ff_cold. Every geometry was
+   checked against single fingers at three corners, and nf = 1 is used below 7 um.
+
+Weak CML latch
+   With 4 um lvt pairs the latch gain was about 0.9 and the outputs stayed equal. The pairs are 12 um wide
+   and the clock pair 16 um.
+
+Start-up edge
+   A large initial kick on the CML latch left the cml2cmos coupling capacitor off its running charge, so the
+   first feedback period was 31.45 input cycles and the tt run read 4.5 GHz. The kick is small, and the bench
+   skips 8 input periods and 1 ns before it counts.
+
+TSPC duty
+   The first TSPC stage gave 43 % duty at 1 GHz, because node c rises one stage after b but falls directly on
+   the clock. The third stage has a strong pull-up and a weak pull-down, and the output inverters were
+   resized.
+
+cml2cmos at ss and -40 C
+   At ss, 1.71 V and -40 C the cml2cmos output reached only 1.33 V at 2.25 GHz and the first TSPC divided by
+   three, because pfet_01v8 conducts 1.6 uA at 0.9 V there. The self-biased inverter and the output inverter
+   have lvt pull-ups.
+
+Replica-biased slicer
+   A cml2cmos biased from a replica trip point gave 56 to 73 % duty, because the differential stage's
+   output is asymmetric. Resistive feedback is kept.
+
+Charge pump
+-----------
+
+Detector start state
+   With en high at the start, the detector's operating point sat at up = dn = 1.1 V, and a reference edge
+   then set nothing. The bench's current check caught it. Every bench and the loop hold en low at the start.
+
+False mismatch from code steps
+   One transient stepping the code every 25 ns read 0.3 to 0.5 % of false mismatch, from sink-gate kicks and
+   a ringing replica loop. The bench runs once per control voltage, averages late in each code step and
+   changes bit 3 eight steps before a measured block.
+
+Replica loop ringing
+   The replica loop rang by -260 and +70 mV after a vctrl step with a 2 to 3 pF Miller capacitor, because the
+   gate pole sat near crossover. The replica has 10 units and the capacitor is 4 pF.
+
+Measurement windows
+   A meas avg over an 18 ns window with a 20 ns maximum step failed with "out of interval". The maximum step
+   is 10 ns, the windows are longer, and every meas is checked against a sentinel.
+
+Operating-point method
+   A .nodeset on the detector's outputs and latch nodes did not hold its state in an operating point, and a
+   DC sweep with behavioural stimuli took 165 s without setting the latch. The bench uses short transients.
+
+Down-dump diode
+   A pfet_01v8 diode used as the down-dump load sat at 0.41 V at full current. It is a pfet_01v8_lvt of
+   W = 40 um.
+
+Bias, detector and filter
+-------------------------
+
+Phantom off current
+   Reading the supply current of the bias cell at one time point picked up integration ringing and showed
+   6 uA with en low. The current is averaged over a window, and the true figure is a few nA.
+
+Detector skew and gain near lock
+   The first reset loop had five stages and gave 390 ps pulses. The late side's output had not settled when
+   reset came, which gave up to 16 ps of fall skew and 1.4 times the gain near zero phase. The reset is a NOR
+   with the enable in its last gate, behind a 150 ps delay, and the output gate is stronger.
+
+Detector complement alignment
+   upb lagged up by 8 ps after the output gates were enlarged. Pass-gate sizing and weak cross-coupled
+   inverters align them.
+
+lvt length
+   pfet_01v8_lvt at L = 0.15 um has no model ("could not find a valid modelname"). Its shortest length is
+   0.35 um.
+
+vforce leakage
+   With the ladder off its taps float to vdd, so the pass-gate PMOS sat at zero source-gate voltage and
+   leaked 0.3 to 26 uA into vctrl at 125 C. The low and middle taps use lvt NMOS switches, and the high tap
+   uses two PMOS devices in series with their middle node pulled down while off.
+
+iref overshoot
+   With the compensation capacitor to vdd, the iref loop overshot by 39 % on a step. Miller compensation
+   brings the sense node to 9 %.
+
+Icp R tracking
+   A 0p35 reference resistor against the 1p41 filter resistor tracked only to 2 %. Both are 1p41.
+
+Loop bench
+----------
+
+Detector start state in the loop
+   The detector's operating point left DN on, which drove vctrl from 0.98 V to 1.7 V before the first edges
+   and made the loop slip by a whole cycle. The loop holds pfd_en low until 1 ns before the first reference
+   edge.
+
+Initial conditions on port names
+   An .ic on a subcircuit node named by its port was ignored with only a warning ("IC on non-existent
+   node"). The runner names the parent net and fails on that warning.
+
+Balanced CML latch
+   The operating point leaves the CML latches balanced, and a noiseless run never starts dividing. The tank
+   and the latch nodes get a small initial kick.
+
+Inverting reference buffer
+   The reference buffer has three inverting stages, so the opening half-step of the reference counted as its
+   first edge. The falling edge at ref_in is the active one, and the runner places it so that the buffered
+   edge leads the first feedback edge by 200 ps.
+
+Include path in the run folder
+   ngspice could not find the coil model from the level above when run from the bench's own folder. The run
+   folder's .spiceinit names the project root as the source path.
+
+Stale start table
+   The reference buffer was redesigned twice, which moved its delay from 181 to 146 ps and tripped the
+   runner's start check. The check prints the measured start, and the table is updated from it whenever a
+   cell's timing changes.
+
+Behavioural stand-ins
+   B-source latch stand-ins stuck at their midpoint and forced 2,500 steps per 0.3 ns, because both latches
+   were transparent at once. They have non-overlapping gates and restore their input. Their edges also
+   snapped to the 5 ps time step, so the gates and edges now span several steps. In B-sources u(0) is 0.5,
+   so the stand-in oscillator's phase started at 2e12 V, and the phase is now held at zero until time zero
+   has passed.
