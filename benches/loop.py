@@ -23,9 +23,9 @@ TRANSISTOR_DIVIDER = {"xpll.tp": 1.0, "xpll.tn": 0.8, "xpll.xcml.mp": 1.8, "xpll
 # fails when its start differs from these by more than START_TOLERANCE. With stand-ins, oscillator holds
 # the parameters that the oscillator stand-in is fitted to.
 TRANSISTOR = {
-    "tt": {"band": 2, "icode": 6, "vctrl": 1.15, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 7.32, "refbuf_delay_ps": 146.4},
-    "ss_hot": {"band": 4, "icode": 6, "vctrl": 0.867, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 8.974, "refbuf_delay_ps": 182.6},
-    "ff_cold": {"band": 3, "icode": 6, "vctrl": 0.900, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 6.646, "refbuf_delay_ps": 118.7},
+    "tt": {"band": 2, "icode": 6, "vctrl": 0.930, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 7.32, "refbuf_delay_ps": 146.4},
+    "ss_hot": {"band": 2, "icode": 6, "vctrl": 0.834, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 8.570, "refbuf_delay_ps": 182.6},
+    "ff_cold": {"band": 4, "icode": 6, "vctrl": 0.895, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 6.646, "refbuf_delay_ps": 118.7},
 }
 
 # count 20 of 32 with feedback high, so the first feedback edge follows the 21st oscillator cycle
@@ -224,7 +224,11 @@ def figures(waves, vdd, start, stop):
     window = (reference[-SETTLED - 1], reference[-1])
     power = measure.supply_power(time, measure.column(waves, "v(vdd)"), measure.column(waves, "i(vdd)"), *window)
     duties = [measure.duty_range(time, measure.column(waves, f"v({name})"), vdd / 2, *window) for name in OUTPUT_LOADS]
+    control = measure.column(waves, f"v({CONTROL_NODE})")
+    settled = (time >= window[0]) & (time <= window[1])
     return {
+        "duties": dict(zip(OUTPUT_LOADS, duties)),
+        "vctrl_v": float(np.trapezoid(control[settled], time[settled]) / np.ptp(time[settled])),
         "errors": errors,
         "phase_error_ps": measure.worst_phase_error(errors, SETTLED) * 1e12,
         "power_mw": power * 1e3,
@@ -269,6 +273,10 @@ def main():
     print(f"feedback over the last {SETTLED} cycles: {result['feedback_mhz']:.4f} MHz", file=sys.stderr)
     for name in ("phase_error_ps", "power_mw", "duty_min_pct", "duty_max_pct"):
         print(f"{name} = {result[name]:.4g}")
+    for name, (low, high) in result["duties"].items():
+        print(f"duty_{name.removeprefix('clk_')}_min_pct = {low * 100:.4g}")
+        print(f"duty_{name.removeprefix('clk_')}_max_pct = {high * 100:.4g}")
+    print(f"vctrl_v = {result['vctrl_v']:.4g}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -630,16 +630,16 @@ C {lab_pin.sym} 20 1950 2 0 {name=l_20_1950 lab=vdd}
 C {lab_pin.sym} 20 1980 2 0 {name=l_20_1980 lab=vdd}
 T {minimum inverter} -40 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1980 0 0 {name=CBP0
-W=4.9
-L=4.9
+W=4.84
+L=4.84
 MF=1
 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 360 1950 0 0 {name=l_360_1950 lab=tp}
 C {lab_pin.sym} 360 2010 0 0 {name=l_360_2010 lab=ba0}
 T {bank, binary weight for about 43 MHz a step} 320 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1980 0 0 {name=CBN0
-W=4.9
-L=4.9
+W=4.84
+L=4.84
 MF=1
 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 720 1950 0 0 {name=l_720_1950 lab=tn}
@@ -704,16 +704,16 @@ C {lab_pin.sym} 380 2170 2 0 {name=l_380_2170 lab=vdd}
 C {lab_pin.sym} 380 2200 2 0 {name=l_380_2200 lab=vdd}
 T {minimum inverter} 320 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2200 0 0 {name=CBP1
-W=6.9
-L=6.9
+W=6.81
+L=6.81
 MF=1
 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 720 2170 0 0 {name=l_720_2170 lab=tp}
 C {lab_pin.sym} 720 2230 0 0 {name=l_720_2230 lab=ba1}
 T {bank, binary weight for about 43 MHz a step} 680 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 2200 0 0 {name=CBN1
-W=6.9
-L=6.9
+W=6.81
+L=6.81
 MF=1
 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1080 2170 0 0 {name=l_1080_2170 lab=tn}
@@ -778,16 +778,16 @@ C {lab_pin.sym} 740 2390 2 0 {name=l_740_2390 lab=vdd}
 C {lab_pin.sym} 740 2420 2 0 {name=l_740_2420 lab=vdd}
 T {minimum inverter} 680 2480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 2420 0 0 {name=CBP2
-W=9.75
-L=9.75
+W=9.63
+L=9.63
 MF=1
 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1080 2390 0 0 {name=l_1080_2390 lab=tp}
 C {lab_pin.sym} 1080 2450 0 0 {name=l_1080_2450 lab=ba2}
 T {bank, binary weight for about 43 MHz a step} 1040 2480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2420 0 0 {name=CBN2
-W=9.75
-L=9.75
+W=9.63
+L=9.63
 MF=1
 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1440 2390 0 0 {name=l_1440_2390 lab=tn}
@@ -836,7 +836,7 @@ C {lab_pin.sym} 740 2610 2 0 {name=l_740_2610 lab=tp}
 C {lab_pin.sym} 700 2640 0 0 {name=l_700_2640 lab=vdd}
 C {lab_pin.sym} 740 2670 2 0 {name=l_740_2670 lab=tp}
 C {lab_pin.sym} 740 2640 2 0 {name=l_740_2640 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 680 2700 0 0 0.2 0.2 {}
+T {fixed, gate on vdd, loses cap hot and at low supply} 680 2700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2640 0 0 {name=MCFn0
 L=0.5
 W=100
@@ -850,11 +850,11 @@ C {lab_pin.sym} 1100 2610 2 0 {name=l_1100_2610 lab=tn}
 C {lab_pin.sym} 1060 2640 0 0 {name=l_1060_2640 lab=vdd}
 C {lab_pin.sym} 1100 2670 2 0 {name=l_1100_2670 lab=tn}
 C {lab_pin.sym} 1100 2640 2 0 {name=l_1100_2640 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 1040 2700 0 0 0.2 0.2 {}
+T {fixed, gate on vdd, loses cap hot and at low supply} 1040 2700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2640 0 0 {name=MCFp1
 L=0.5
-W=100
-nf=20
+W=80
+nf=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -864,11 +864,11 @@ C {lab_pin.sym} 1460 2610 2 0 {name=l_1460_2610 lab=tp}
 C {lab_pin.sym} 1420 2640 0 0 {name=l_1420_2640 lab=vdd}
 C {lab_pin.sym} 1460 2670 2 0 {name=l_1460_2670 lab=tp}
 C {lab_pin.sym} 1460 2640 2 0 {name=l_1460_2640 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 1400 2700 0 0 0.2 0.2 {}
+T {fixed, gate on vdd, loses cap hot and at low supply} 1400 2700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2640 0 0 {name=MCFn1
 L=0.5
-W=100
-nf=20
+W=80
+nf=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -878,8 +878,8 @@ C {lab_pin.sym} 1820 2610 2 0 {name=l_1820_2610 lab=tn}
 C {lab_pin.sym} 1780 2640 0 0 {name=l_1780_2640 lab=vdd}
 C {lab_pin.sym} 1820 2670 2 0 {name=l_1820_2670 lab=tn}
 C {lab_pin.sym} 1820 2640 2 0 {name=l_1820_2640 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 1760 2700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=MCFp2
+T {fixed, gate on vdd, loses cap hot and at low supply} 1760 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=MCGp0
 L=0.5
 W=100
 nf=20
@@ -888,12 +888,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2830 2 0 {name=l_20_2830 lab=tp}
-C {lab_pin.sym} -20 2860 0 0 {name=l_-20_2860 lab=vdd}
-C {lab_pin.sym} 20 2890 2 0 {name=l_20_2890 lab=tp}
+C {lab_pin.sym} 20 2830 2 0 {name=l_20_2830 lab=vss}
+C {lab_pin.sym} -20 2860 0 0 {name=l_-20_2860 lab=tp}
+C {lab_pin.sym} 20 2890 2 0 {name=l_20_2890 lab=vss}
 C {lab_pin.sym} 20 2860 2 0 {name=l_20_2860 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} -40 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2860 0 0 {name=MCFn2
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} -40 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2860 0 0 {name=MCGn0
 L=0.5
 W=100
 nf=20
@@ -902,12 +902,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 2830 2 0 {name=l_380_2830 lab=tn}
-C {lab_pin.sym} 340 2860 0 0 {name=l_340_2860 lab=vdd}
-C {lab_pin.sym} 380 2890 2 0 {name=l_380_2890 lab=tn}
+C {lab_pin.sym} 380 2830 2 0 {name=l_380_2830 lab=vss}
+C {lab_pin.sym} 340 2860 0 0 {name=l_340_2860 lab=tn}
+C {lab_pin.sym} 380 2890 2 0 {name=l_380_2890 lab=vss}
 C {lab_pin.sym} 380 2860 2 0 {name=l_380_2860 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 320 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2860 0 0 {name=MCFp3
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} 320 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2860 0 0 {name=MCGp1
 L=0.5
 W=100
 nf=20
@@ -916,12 +916,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 2830 2 0 {name=l_740_2830 lab=tp}
-C {lab_pin.sym} 700 2860 0 0 {name=l_700_2860 lab=vdd}
-C {lab_pin.sym} 740 2890 2 0 {name=l_740_2890 lab=tp}
+C {lab_pin.sym} 740 2830 2 0 {name=l_740_2830 lab=vss}
+C {lab_pin.sym} 700 2860 0 0 {name=l_700_2860 lab=tp}
+C {lab_pin.sym} 740 2890 2 0 {name=l_740_2890 lab=vss}
 C {lab_pin.sym} 740 2860 2 0 {name=l_740_2860 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 680 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2860 0 0 {name=MCFn3
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} 680 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2860 0 0 {name=MCGn1
 L=0.5
 W=100
 nf=20
@@ -930,48 +930,76 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1100 2830 2 0 {name=l_1100_2830 lab=tn}
-C {lab_pin.sym} 1060 2860 0 0 {name=l_1060_2860 lab=vdd}
-C {lab_pin.sym} 1100 2890 2 0 {name=l_1100_2890 lab=tn}
+C {lab_pin.sym} 1100 2830 2 0 {name=l_1100_2830 lab=vss}
+C {lab_pin.sym} 1060 2860 0 0 {name=l_1060_2860 lab=tn}
+C {lab_pin.sym} 1100 2890 2 0 {name=l_1100_2890 lab=vss}
 C {lab_pin.sym} 1100 2860 2 0 {name=l_1100_2860 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 1040 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2860 0 0 {name=MCFp4
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} 1040 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2860 0 0 {name=MCGp2
 L=0.5
-W=15
-nf=3
+W=100
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 2830 2 0 {name=l_1460_2830 lab=tp}
-C {lab_pin.sym} 1420 2860 0 0 {name=l_1420_2860 lab=vdd}
-C {lab_pin.sym} 1460 2890 2 0 {name=l_1460_2890 lab=tp}
+C {lab_pin.sym} 1460 2830 2 0 {name=l_1460_2830 lab=vss}
+C {lab_pin.sym} 1420 2860 0 0 {name=l_1420_2860 lab=tp}
+C {lab_pin.sym} 1460 2890 2 0 {name=l_1460_2890 lab=vss}
 C {lab_pin.sym} 1460 2860 2 0 {name=l_1460_2860 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 1400 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2860 0 0 {name=MCFn4
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} 1400 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2860 0 0 {name=MCGn2
 L=0.5
-W=15
-nf=3
+W=100
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 2830 2 0 {name=l_1820_2830 lab=tn}
-C {lab_pin.sym} 1780 2860 0 0 {name=l_1780_2860 lab=vdd}
-C {lab_pin.sym} 1820 2890 2 0 {name=l_1820_2890 lab=tn}
+C {lab_pin.sym} 1820 2830 2 0 {name=l_1820_2830 lab=vss}
+C {lab_pin.sym} 1780 2860 0 0 {name=l_1780_2860 lab=tn}
+C {lab_pin.sym} 1820 2890 2 0 {name=l_1820_2890 lab=vss}
 C {lab_pin.sym} 1820 2860 2 0 {name=l_1820_2860 lab=vss}
-T {fixed, inversion so it follows the oxide, not the mim} 1760 2920 0 0 0.2 0.2 {}
-C {parax_cap.sym} 0 3080 0 0 {name=Cwtp gnd=vss value=10f m=1}
-C {lab_pin.sym} 0 3070 0 0 {name=l_0_3070 lab=tp}
-T {wire load} -40 3140 0 0 0.2 0.2 {}
-C {parax_cap.sym} 360 3080 0 0 {name=Cwtn gnd=vss value=10f m=1}
-C {lab_pin.sym} 360 3070 0 0 {name=l_360_3070 lab=tn}
-T {wire load} 320 3140 0 0 0.2 0.2 {}
-C {parax_cap.sym} 720 3080 0 0 {name=Cwtc gnd=vss value=5f m=1}
-C {lab_pin.sym} 720 3070 0 0 {name=l_720_3070 lab=tc}
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} 1760 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3080 0 0 {name=MCGp3
+L=0.5
+W=29
+nf=6
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3050 2 0 {name=l_20_3050 lab=vss}
+C {lab_pin.sym} -20 3080 0 0 {name=l_-20_3080 lab=tp}
+C {lab_pin.sym} 20 3110 2 0 {name=l_20_3110 lab=vss}
+C {lab_pin.sym} 20 3080 2 0 {name=l_20_3080 lab=vss}
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} -40 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 3080 0 0 {name=MCGn3
+L=0.5
+W=29
+nf=6
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 3050 2 0 {name=l_380_3050 lab=vss}
+C {lab_pin.sym} 340 3080 0 0 {name=l_340_3080 lab=tn}
+C {lab_pin.sym} 380 3110 2 0 {name=l_380_3110 lab=vss}
+C {lab_pin.sym} 380 3080 2 0 {name=l_380_3080 lab=vss}
+T {fixed, gate on the tank, gains cap hot, width cancels the vdd-gated drift} 320 3140 0 0 0.2 0.2 {}
+C {parax_cap.sym} 720 3080 0 0 {name=Cwtp gnd=vss value=10f m=1}
+C {lab_pin.sym} 720 3070 0 0 {name=l_720_3070 lab=tp}
 T {wire load} 680 3140 0 0 0.2 0.2 {}
-C {parax_cap.sym} 1080 3080 0 0 {name=Cwvc gnd=vss value=10f m=1}
-C {lab_pin.sym} 1080 3070 0 0 {name=l_1080_3070 lab=vctrl}
+C {parax_cap.sym} 1080 3080 0 0 {name=Cwtn gnd=vss value=10f m=1}
+C {lab_pin.sym} 1080 3070 0 0 {name=l_1080_3070 lab=tn}
 T {wire load} 1040 3140 0 0 0.2 0.2 {}
+C {parax_cap.sym} 1440 3080 0 0 {name=Cwtc gnd=vss value=5f m=1}
+C {lab_pin.sym} 1440 3070 0 0 {name=l_1440_3070 lab=tc}
+T {wire load} 1400 3140 0 0 0.2 0.2 {}
+C {parax_cap.sym} 1800 3080 0 0 {name=Cwvc gnd=vss value=10f m=1}
+C {lab_pin.sym} 1800 3070 0 0 {name=l_1800_3070 lab=vctrl}
+T {wire load} 1760 3140 0 0 0.2 0.2 {}
