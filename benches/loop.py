@@ -17,15 +17,17 @@ from dhole.measure import MeasureError  # noqa: E402
 TRANSISTOR_DIVIDER = {"xpll.tp": 1.0, "xpll.tn": 0.8, "xpll.xcml.mp": 1.8, "xpll.xcml.mn": 1.4, "xpll.d2p": 1.8, "xpll.d2n": 1.4}
 
 # start of the run at each corner
-# vctrl puts the preset band on 4.0 GHz, initial holds .ic values that set the divider state and kick
-# the tank, first_feedback_ns is the first rising feedback edge at the detector that these give, and
-# refbuf_delay_ps is the reference buffer's delay from the active edge at ref_in to the detector. A run
-# fails when its start differs from these by more than START_TOLERANCE. With stand-ins, oscillator holds
-# the parameters that the oscillator stand-in is fitted to.
+# vctrl puts the preset band on 4.0 GHz. It is the settled control voltage of an earlier run of this
+# bench, because the vco bench's ramped curves read 30 to 40 mV high at the lock point. initial holds
+# .ic values that set the divider state and kick the tank, first_feedback_ns is the first rising
+# feedback edge at the detector that these give, and refbuf_delay_ps is the reference buffer's delay
+# from the active edge at ref_in to the detector. A run fails when its start differs from these by
+# more than START_TOLERANCE. With stand-ins, oscillator holds the parameters that the oscillator
+# stand-in is fitted to.
 TRANSISTOR = {
-    "tt": {"band": 2, "icode": 6, "vctrl": 0.930, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 7.32, "refbuf_delay_ps": 146.4},
-    "ss_hot": {"band": 2, "icode": 6, "vctrl": 0.834, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 8.570, "refbuf_delay_ps": 182.6},
-    "ff_cold": {"band": 4, "icode": 6, "vctrl": 0.895, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 6.646, "refbuf_delay_ps": 118.7},
+    "tt": {"band": 2, "icode": 6, "vctrl": 0.893, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 7.378, "refbuf_delay_ps": 146.4},
+    "ss_hot": {"band": 2, "icode": 6, "vctrl": 0.801, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 8.612, "refbuf_delay_ps": 182.6},
+    "ff_cold": {"band": 4, "icode": 6, "vctrl": 0.859, "initial": TRANSISTOR_DIVIDER, "first_feedback_ns": 6.702, "refbuf_delay_ps": 118.7},
 }
 
 # count 20 of 32 with feedback high, so the first feedback edge follows the 21st oscillator cycle

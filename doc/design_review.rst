@@ -86,7 +86,8 @@ part that would show the case is not built.
      - serious
      - Varactor bias levels that rise with temperature. A model case that calibrates at one
        temperature extreme and moves to the other with the codes frozen.
-     - See the vco cell's bias ladder. The model case is not built yet.
+     - Not covered yet. The varactor bias followers track the threshold in part, and the model case is
+       not built.
    * - A counter gated by a synchronised start and stop resolves each window's ends separately, so the
        lock sum random-walks and flags loss of lock on a locked loop.
      - serious

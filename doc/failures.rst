@@ -167,3 +167,15 @@ Behavioural stand-ins
    snapped to the 5 ps time step, so the gates and edges now span several steps. In B-sources u(0) is 0.5,
    so the stand-in oscillator's phase started at 2e12 V, and the phase is now held at zero until time zero
    has passed.
+
+Oscillator at the fast, hot, low-supply crossing
+   At ff, 125 C and 1.71 V with low passives the bands reached only down to 3.973 GHz, against the
+   specification's 3.90 GHz, because the whole tuning range moved up by about 130 MHz from -40 C. The
+   gate-on-vdd MOS capacitors, then half of the tank, lose capacitance near the top of the swing as the
+   supply falls, the device warms and the swing grows. Most of that fixed capacitance is now gate-on-tank
+   MOS capacitors, whose drift runs the other way, and the two cancel to 8 MHz. The band reaches 3.850 GHz
+   there, and the case is kept as the row vco_low_edge_fast_hot.
+
+Fixed capacitance sizing
+   Raising the fixed capacitor widths by 10 % lowered the band edges by 140 to 170 MHz, not the 76 MHz
+   estimated from a capacitance per micron, so the final widths were set from two measured points.
