@@ -104,7 +104,132 @@ end. It is not a drawn block.
 Corner tables
 -------------
 
-CORNER_TABLES
+All figures in these tables were made by ``signoff run signoff/dhole.toml`` on 2026-12-20, from the
+schematic. Limits are the specification's.
+
+Oscillator (vco bench, with the bias cell and the CML divider as load)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lowest band edge (GHz)
+     - at most 3.90
+     - 3.780
+     - 3.754
+     - 3.859
+   * - Highest band edge (GHz)
+     - at least 4.10
+     - 4.154
+     - 4.148
+     - 4.203
+   * - Smallest band overlap (MHz)
+     - at least 20
+     - 72.8
+     - 65.0
+     - 77.9
+   * - Kvco magnitude, lowest and highest (MHz/V)
+     - 95 to 160 (target)
+     - 98.3, 161.9
+     - 100.3, 155.8
+     - 105.8, 162.5
+   * - Local Kvco against the trim chord (%)
+     - 10 (target)
+     - 22.5
+     - 17.2
+     - 19.8
+   * - Largest band step (MHz)
+     - 50 (target)
+     - 46.0
+     - 48.6
+     - 41.9
+
+At ff, 125 C and 1.71 V with low passives the lowest band edge is 3.850 GHz (the project's row
+vco_low_edge_fast_hot in the same run).
+
+Divider chain (div bench) and pump (pump bench)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Divide-by-32 fmax (GHz)
+     - at least 4.5
+     - 5.0 or more
+     - 5.0 or more
+     - 5.0 or more
+   * - Duty of 2.0, 1.0, 0.5 GHz at 4.0 GHz input (%)
+     - 45 to 55
+     - 51.0, 51.5, 50.4
+     - 50.0, 53.2, 50.9
+     - 52.5, 51.0, 50.1
+   * - UP/DN mismatch, every code, 0.40 to 1.30 V (%)
+     - at most 2
+     - 0.156
+     - 0.258
+     - 0.122
+   * - Worst of 20 mismatch samples (%)
+     - at most 2
+     - 0.694
+     - 0.688
+     - 0.744
+
+Closed loop on transistors (loop bench, 40 reference cycles after a 200 ps step)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Preset band and vctrl (V)
+     -
+     - 2, 0.893
+     - 2, 0.801
+     - 4, 0.859
+   * - Largest phase error, last 8 cycles (ps)
+     - at most 100
+     - 22.2
+     - 57.9
+     - 28.0
+   * - Supply power in lock (mW)
+     - at most 35 at tt
+     - 17.2
+     - 16.3
+     - 19.1
+   * - Duty of clk_2g0, lowest and highest (%)
+     - 45 to 55
+     - 49.1, 49.5
+     - 46.9, 47.4
+     - 51.4, 51.8
+   * - Duty of clk_1g0 (%)
+     - 45 to 55
+     - 51.9, 52.1
+     - 54.6, 54.9
+     - 51.2, 51.4
+   * - Duty of clk_0g5 (%)
+     - 45 to 55
+     - 50.4, 50.5
+     - 50.9, 51.1
+     - 50.2, 50.3
+   * - CPU time of the run (s)
+     -
+     - 303
+     - 302
+     - 357
+
+The pump's icode is 6 in every loop run, which is 20 units of Iu, or 400 uA at 1.8 V by design. The
+current follows VDD/R, so it is lower at ss_hot and higher at ff_cold.
 
 Area
 ----
@@ -113,7 +238,59 @@ No block is drawn yet. The sum of the device areas in the schematic netlists (ga
 resistor body, from ``tools/device_area.py build/xschem/*.spice``) is given below. Spacing, wells, guard
 rings, wiring and the coil are not in it.
 
-AREA_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - MOS gate (um2)
+     - MIM (um2)
+     - Resistor (um2)
+   * - bias
+     - 473
+     - 400
+     - 405
+   * - cml2cmos
+     - 20
+     - 49
+     - 29
+   * - cmldiv
+     - 60
+     - 425
+     - 75
+   * - lpf
+     - 0
+     - 25835
+     - 51
+   * - outbuf
+     - 8
+     - 0
+     - 0
+   * - pfd
+     - 17
+     - 0
+     - 0
+   * - pump
+     - 8916
+     - 2025
+     - 0
+   * - refbuf
+     - 6
+     - 1490
+     - 35
+   * - tspcdiv
+     - 5
+     - 0
+     - 0
+   * - vco
+     - 851
+     - 2417
+     - 181
+   * - vforce
+     - 60
+     - 0
+     - 85
+
+The tspcdiv and outbuf rows count one instance. The loop uses four and three of them.
 
 Plots
 -----

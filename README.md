@@ -27,13 +27,30 @@ The calibration logic, the models and the drawn pump are not built yet (see Stat
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was made by
-`signoff run signoff/dhole.toml` at the corners tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C,
+`signoff run signoff/dhole.toml` on 2026-12-20 (SIGNOFF OPEN, every failure on the pending list) at the
+corners tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C,
 passives high) and ff_cold (ff, 1.89 V, -40 °C, passives low).
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| Lowest band edge over 0.40 to 1.30 V (vco bench) | at most 3.90 GHz | 3.780 | 3.754 | 3.859 | met |
+| Highest band edge over 0.40 to 1.30 V (vco bench) | at least 4.10 GHz | 4.154 | 4.148 | 4.203 | met |
+| Smallest overlap of adjacent bands (vco bench) | at least 20 MHz | 72.8 | 65.0 | 77.9 | met |
+| Lowest band edge at ff, 125 °C, 1.71 V, passives low (vco bench, the project's own row) | at most 3.90 GHz | | | 3.850 | met |
+| Divider chain fmax, divide by 32 (div bench) | at least 4.5 GHz | 5.0 or more | 5.0 or more | 5.0 or more | met (the sweep stops at 5.0 GHz) |
+| UP/DN mismatch, every code, 0.40 to 1.30 V (pump bench) | at most 2 % | 0.156 | 0.258 | 0.122 | met |
+| The same, worst of 20 mismatch samples a corner | at most 2 % | 0.694 | 0.688 | 0.744 | met |
+| Largest phase error over the last 8 of 40 cycles after a 200 ps step (loop bench) | at most 100 ps | 22.2 | 57.9 | 28.0 | met (lock_typical and lock) |
+| Supply power of the loop in lock (loop bench) | at most 35 mW at tt | 17.2 | 16.3 | 19.1 | met |
+| Output duty cycle, lowest and highest of the three outputs (loop bench) | 45 to 55 % | 49.1, 52.1 | 46.9, 54.9 | 50.2, 51.8 | met |
 
-The transistor loop holds every cell as transistors (about 500 MOSFETs) and runs 40 reference cycles at
-5 ps steps. CPU_SENTENCE
+Static phase error, reference spur, bandwidth, phase margin, lock time, jitter, the model's agreement
+with the transistors and the logic rows are not measured yet (see Status).
+
+The transistor loop holds every cell as transistors (435 MOSFETs) and runs 40 reference cycles at
+5 ps steps. Its CPU time in that run was 303 s at tt, 302 s at ss_hot and 357 s at ff_cold, so every corner
+runs on transistors alone, well inside 30 minutes, and the two-run form with behavioural stand-ins is not
+needed. The whole `signoff run` took 11 minutes on eight cores.
 
 ## Status
 
@@ -41,7 +58,12 @@ The specification's rows and parts that are not met or not built yet are listed 
 each with its reason and, where measured, its best figure. CI prints that list. In short: the static
 phase error, spur, jitter and model rows have no bench yet, the calibration logic (`pll_ctrl`), the
 real-number and linear models, the OpenROAD flow, the drawn pump and the four planted faults are not
-built, and the oscillator misses the plan's gain-linearity target.
+built, and the oscillator misses the architecture's targets for gain linearity and range.
+
+Two figures of the loop runs want attention before the rows that judge them land. The phase error
+settles at +22 ps (tt), +54 ps (ss_hot) and +28 ps (ff_cold) with the control voltage near its preset,
+which points to a static phase error above the specification's 20 ps from charge imbalance in the pump's
+switching. The 1.0 GHz output's duty cycle reaches 54.85 % at ss_hot, 0.15 % inside its limit.
 
 ## Tools
 
