@@ -179,3 +179,9 @@ Oscillator at the fast, hot, low-supply crossing
 Fixed capacitance sizing
    Raising the fixed capacitor widths by 10 % lowered the band edges by 140 to 170 MHz, not the 76 MHz
    estimated from a capacitance per micron, so the final widths were set from two measured points.
+
+Loop presets from the tuning curves
+   With vctrl preset from the vco bench's curves the loop ended 40 cycles at 78 ps (tt) and 145 ps
+   (ss_hot), because C1 still had 30 to 40 mV to travel. The ramped curves read that much high at the lock
+   point. The presets are now the settled control voltage of an earlier loop run at each corner, and the
+   errors are 22, 58 and 28 ps.
