@@ -225,17 +225,17 @@ def figures(waves, vdd, start, stop):
 
     window = (reference[-SETTLED - 1], reference[-1])
     power = measure.supply_power(time, measure.column(waves, "v(vdd)"), measure.column(waves, "i(vdd)"), *window)
-    duties = [measure.duty_range(time, measure.column(waves, f"v({name})"), vdd / 2, *window) for name in OUTPUT_LOADS]
+    duties = {name: measure.duty_range(time, measure.column(waves, f"v({name})"), vdd / 2, *window) for name in OUTPUT_LOADS}
     control = measure.column(waves, f"v({CONTROL_NODE})")
     settled = (time >= window[0]) & (time <= window[1])
     return {
-        "duties": dict(zip(OUTPUT_LOADS, duties)),
+        "duties": duties,
         "vctrl_v": float(np.trapezoid(control[settled], time[settled]) / np.ptp(time[settled])),
         "errors": errors,
         "phase_error_ps": measure.worst_phase_error(errors, SETTLED) * 1e12,
         "power_mw": power * 1e3,
-        "duty_min_pct": min(low for low, _ in duties) * 100,
-        "duty_max_pct": max(high for _, high in duties) * 100,
+        "duty_min_pct": min(low for low, _ in duties.values()) * 100,
+        "duty_max_pct": max(high for _, high in duties.values()) * 100,
         "feedback_mhz": measure.frequency(feedback[-SETTLED - 1:]) * 1e-6,
     }
 
