@@ -93,5 +93,5 @@ make test     # what CI runs: pytest, then signoff run on every configuration in
 | `dhole/` | waveform measurement used by the loop runner |
 | `tests/` | pytest cases of the measurement code, with their inputs in `tests/cases/` |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
-| `tools/` | netlist import into xschem (`spice2sch.py`) and the datasheet plots (`plots.py`) |
+| `tools/` | device areas (`device_area.py`) and the datasheet plots (`plots.py`) |
 | `doc/` | datasheet, design review, design failures |
