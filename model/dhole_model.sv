@@ -40,7 +40,7 @@ module dhole_model (
   real temperature = 0.0;
   real reset_width = 150e-12;
 
-  logic       pfd_up, pfd_dn;
+  wire        pfd_up, pfd_dn;
   real        pump_current, tap_voltage, tap_conductance, v_c1;
   int         solution;
   real        origin;

@@ -13,8 +13,6 @@ module lpf_model (
   output real        state [0:1],
   output real        drive [0:1]
 );
-  import model_math::*;
-
   real resistance = 8.66e3;
   real c1 = 51e-12;
   real c2 = 1.71e-12;
@@ -41,16 +39,25 @@ module lpf_model (
     return $realtime * 1e-12 - origin;
   endfunction
 
-  // x(t) = sum over modes of P_k x0 e^(rate_k t) + P_k u phi(rate_k, t), with e^(rate t) = 1 + rate phi
+  // x(t) = sum over modes of P_k x0 e^(r t) + P_k u phi, with phi = (e^(r t) - 1) / r, which
+  // tends to t as r t goes to 0
   real c1_at, vctrl_at;
   function void evaluate(input real t);
-    real p;
+    real r, x, decay, p;
     c1_at = 0.0;
     vctrl_at = 0.0;
     for (int k = 0; k < 2; k++) begin
-      p = phi(rate[k], t);
-      c1_at += state_c1[k] * (1.0 + rate[k] * p) + drive_c1[k] * p;
-      vctrl_at += state[k] * (1.0 + rate[k] * p) + drive[k] * p;
+      r = rate[k];
+      x = r * t;
+      if (x > -1e-3 && x < 1e-3) begin
+        p = t * (1.0 + x * (1.0 / 2 + x * (1.0 / 6 + x * (1.0 / 24 + x / 120))));
+        decay = 1.0 + r * p;
+      end else begin
+        decay = (x > -700.0) ? $exp(x) : 0.0;
+        p = (decay - 1.0) / r;
+      end
+      c1_at += state_c1[k] * decay + drive_c1[k] * p;
+      vctrl_at += state[k] * decay + drive[k] * p;
     end
   endfunction
 

@@ -1,4 +1,3 @@
-model/model_math.sv
 model/pfd_model.sv
 model/pump_model.sv
 model/vforce_model.sv
