@@ -45,7 +45,7 @@ module divider_model (
       rise = last_rise + 1e-15;
     last_rise = rise;
     clk_cnt <= #((rise - now) * 1e12) 1'b1;
-    clk_cnt <= #((now + delay + half_period - now) * 1e12) 1'b0;
+    clk_cnt <= #((delay + half_period) * 1e12) 1'b0;
   end
 
   task configure(input real divider_delay);
