@@ -259,7 +259,6 @@ module unit_tb;
 
   task automatic filter_forced_case();
     real start, x1, x2, k1 [0:3], k2 [0:3], h, t, worst, ratio, tau;
-    int steps;
 
     filter.configure(R, C1, C2);
     start = now();
@@ -520,7 +519,7 @@ module unit_tb;
   task automatic kinked_curve_case();
     real start, first_fb, h, t, x1, x2, phase, f0, f1, worst, target, s, value;
     real k1 [0:3], k2 [0:3], k3 [0:3];
-    real previous1, previous2, previous_phase, previous_frequency;
+    real previous_phase, previous_frequency;
     int steps;
 
     kink_vctrl_points[0] = 0.2;
@@ -556,8 +555,6 @@ module unit_tb;
     t = 0.0;
     for (int n = 1; n <= steps; n++) begin
       h = (n <= 2000) ? 5 * PS : 200 * PS;
-      previous1 = x1;
-      previous2 = x2;
       previous_phase = phase;
       previous_frequency = kink_frequency(x2);
       k1[0] = forced_c1_slope(x1, x2);

@@ -45,7 +45,7 @@ comes first the pump sinks, vctrl falls and the frequency rises.
 |---|---|
 | `load(path)` | Reads the parameter file. An unknown or repeated key, a missing key (only `div_delay` is optional), a line with too few or too many values, a value that is not a finite number, a vctrl axis that does not increase, or a tuning table that does not cover 0.40 to 1.30 V ends the run with `$fatal`. |
 | `shift_frequency(hz)` | Adds `hz` to every band from the present time on. |
-| `preset(v_c1, vctrl, first_fb_time)` | Sets both capacitor voltages and places the next rising `fb` at `first_fb_time` (s, absolute). The oscillator must be running. |
+| `preset(v_c1, vctrl, first_fb_time)` | Sets both capacitor voltages and places a rising `fb` at `first_fb_time` (s, absolute), with the oscillator phase before it following the new control voltage. Earlier rising edges occur when `first_fb_time` lies more than 32 cycles ahead. The oscillator must be running. |
 
 The model sources are listed in `model/sources.f`, relative to the project root:
 `iverilog -g2012 -c model/sources.f BENCH.sv`.
@@ -98,8 +98,9 @@ benches read as `DUT.errors`.
 
 `model/step_tb.sv` repeats the start of the transistor loop bench. It takes `+params=FILE +band=B
 +icode=C +vc1=V +vc2=V +first_fb=SECONDS +cycles=N` and optionally `+step=SECONDS` (200e-12). It holds
-the detector in reset until 1 ns before the first reference edge, places that edge `step` ahead of the
-first feedback edge, and prints one line a reference cycle, `cycle phase_error_ps`, with the phase
+the detector in reset until 1 ns before the first reference edge, raises `lock` with `pfd_en` so that
+the control-voltage check applies, places the first reference edge `step` ahead of the first feedback
+edge, and prints one line a reference cycle, `cycle phase_error_ps`, with the phase
 error as the feedback edge time minus the nearest reference edge time. The reference period is 8 ns.
 The run fails when no feedback edge lies within a quarter period of a reference edge or when the model
 counted an error.
