@@ -1,0 +1,129 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).absolute().parents[1]
+CASES_DIR = ROOT / "tests" / "cases"
+
+
+class BenchError(Exception):
+    pass
+
+
+# name, kind, plant file, target at the oscillator (Hz)
+CASES = [
+    *[(f"lock_{plant}_{tag}", "lock", f"plant_{plant}.txt", target)
+      for plant in ("95_1v71", "95_1v89", "160_1v71", "160_1v89")
+      for tag, target in (("3g90", 3.90e9), ("4g00", 4.00e9), ("4g10", 4.10e9))],
+    ("band_boundary", "lock", "plant_95_1v71.txt", 3.9775e9),
+    ("second_trim", "lock", "plant_second_trim.txt", 4.00e9),
+    ("code_high_end", "lock", "plant_gain_low.txt", 4.00e9),
+    ("code_low_end", "lock", "plant_gain_high.txt", 4.00e9),
+    ("unreachable_high", "unreachable", "plant_nominal.txt", 4.40e9),
+    ("unreachable_low", "unreachable", "plant_nominal.txt", 3.60e9),
+    ("no_gain", "unreachable", "plant_flat.txt", 4.00e9),
+    ("drift_recalibrate", "drift_recalibrate", "plant_nominal.txt", 4.00e9),
+    ("drift_hold", "drift_hold", "plant_nominal.txt", 4.00e9),
+    ("counter_jitter", "counter_jitter", "plant_nominal.txt", 4.00e9),
+    ("apb_phase", "apb_phase", "plant_nominal.txt", 4.00e9),
+    ("manual", "manual", "plant_nominal.txt", 4.00e9),
+]
+
+# the flag row is taken from the references that no band reaches
+FLAG_CASES = ("unreachable_high", "unreachable_low")
+
+
+def figure(text, name):
+    """The one integer printed as 'name = N' in text."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"expected one '{name} = N' line, found {len(values)}")
+    if not re.fullmatch(r"\d+", values[0]):
+        raise BenchError(f"'{name} = {values[0]}' is not a count")
+    return int(values[0])
+
+
+def model_sources(listing):
+    """Model files named one a line in listing, relative to the project root."""
+    path = ROOT / listing
+    if not path.is_file():
+        raise BenchError(f"no model source list at {listing}")
+    files = [ROOT / line.strip() for line in path.read_text().splitlines()
+             if line.strip() and not line.strip().startswith(("#", "//"))]
+    if not files:
+        raise BenchError(f"{listing} names no source")
+    for file in files:
+        if not file.is_file():
+            raise BenchError(f"{listing} names {file}, which does not exist")
+    return files
+
+
+def run(command, log):
+    result = subprocess.run(command, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} failed with exit code {result.returncode}, see {log}")
+    return result.stdout
+
+
+def main():
+    parser = argparse.ArgumentParser(description="pll_ctrl bench on the real-number model and its reset test")
+    parser.add_argument("--model", default="model/sources.f", help="list of the model sources")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    args = parser.parse_args()
+
+    try:
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"{tool} is not on PATH; the logic bench needs Icarus Verilog 13")
+        work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).absolute()
+        work.mkdir(parents=True, exist_ok=True)
+        rtl = sorted((ROOT / "rtl").glob("*.sv"))
+        if not rtl:
+            raise BenchError("no sources in rtl/")
+
+        bench = work / "logic_tb.vvp"
+        run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(bench), *map(str, rtl),
+             *map(str, model_sources(args.model)), str(ROOT / "tb" / "logic_tb.sv")], work / "compile_logic.log")
+        reset = work / "reset_tb.vvp"
+        run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(reset), *map(str, rtl),
+             str(ROOT / "tb" / "reset_tb.sv")], work / "compile_reset.log")
+
+        cases = [case for case in CASES if not args.case or case[0] in args.case]
+        if args.case and len(cases) != len(args.case):
+            raise BenchError(f"unknown case in {args.case}")
+
+        failures = 0
+        flags = []
+        for name, kind, plant, target in cases:
+            text = run(["vvp", "-n", str(bench), f"+case={kind}", f"+name={name}",
+                        f"+params={CASES_DIR / plant}", f"+target={target:.6e}", "+seed=1"], work / f"{name}.log")
+            count = figure(text, "failures")
+            failures += count
+            lock = re.search(r"lock (\d+\.\d+) us", text)
+            print(f"{name}: {count} failed checks" + (f", lock {lock.group(1)} us" if lock else ""))
+            if name in FLAG_CASES:
+                flags.append(figure(text, "cal_fail_flag"))
+
+        text = run(["vvp", "-n", str(reset)], work / "reset.log")
+        unknown = figure(text, "unknown_outputs")
+        reset_failures = figure(text, "failures")
+        failures += reset_failures
+        print(f"reset: {reset_failures} failed checks, {unknown} unknown outputs")
+    except (BenchError, OSError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 2
+
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    if flags:
+        print(f"cal_fail_flag = {int(all(flag == 1 for flag in flags))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

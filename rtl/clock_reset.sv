@@ -1,0 +1,19 @@
+module clock_reset (
+  input  logic clk_ref,
+  input  logic rst_n,
+  output logic pclk,
+  output logic rst_pclk_n
+);
+
+  logic rst_ref_n;
+
+  reset_sync ref_reset (.clk(clk_ref), .rst_n, .rst_sync_n(rst_ref_n));
+
+  // the divider takes its reset on a reference edge, where a high phase ends anyway, so an
+  // assertion of rst_n never shortens a pclk pulse
+  always_ff @(posedge clk_ref)
+    pclk <= rst_ref_n ? ~pclk : 1'b0;
+
+  reset_sync pclk_reset (.clk(pclk), .rst_n, .rst_sync_n(rst_pclk_n));
+
+endmodule

@@ -1,0 +1,620 @@
+`timescale 1ps/1fs
+module logic_tb;
+
+  localparam logic [3:0] CTRL       = 4'h0;
+  localparam logic [3:0] BAND       = 4'h1;
+  localparam logic [3:0] ICODE      = 4'h2;
+  localparam logic [3:0] STATUS     = 4'h3;
+  localparam logic [3:0] COUNT_LOW  = 4'h4;
+  localparam logic [3:0] COUNT_HIGH = 4'h5;
+
+  localparam logic [7:0] ENABLE     = 8'h01;
+  localparam logic [7:0] AUTO_RECAL = 8'h02;
+  localparam logic [7:0] MANUAL     = 8'h04;
+
+  localparam logic [1:0] FORCE_OFF  = 2'b00;
+  localparam logic [1:0] FORCE_LOW  = 2'b01;
+  localparam logic [1:0] FORCE_MID  = 2'b10;
+  localparam logic [1:0] FORCE_HIGH = 2'b11;
+
+  localparam real LOCK_LIMIT_US = 50.0;
+  localparam real K             = 1460.0;
+
+  logic       clk_ref = 1'b0;
+  logic       rst_n   = 1'b1;
+  logic       pclk;
+  logic       psel    = 1'b0;
+  logic       penable = 1'b0;
+  logic       pwrite  = 1'b0;
+  logic [3:0] paddr   = '0;
+  logic [7:0] pwdata  = '0;
+  logic [7:0] prdata;
+  logic       bias_en, vco_en, pfd_en, lock, cal_fail;
+  logic [2:0] band;
+  logic [3:0] icode;
+  logic [1:0] force_sel;
+  logic       plant_clk_cnt;
+  logic       clk_cnt = 1'b0;
+  logic       fb;
+  real        vctrl;
+
+  pll_ctrl dut (
+    .clk_ref, .clk_cnt, .rst_n, .pclk,
+    .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
+    .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .lock, .cal_fail
+  );
+
+  dhole_model plant (
+    .ref_clk(clk_ref), .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .lock,
+    .clk_cnt(plant_clk_cnt), .fb, .vctrl
+  );
+
+  // case setup
+  string case_name;
+  string plant_file;
+  real   target_hz;
+  real   ref_period;
+  int    failures = 0;
+  int    excused_errors = 0;
+  int    seed = 1;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s: %s at %0.3f us", case_name, message, $realtime * 1e-6);
+    end
+  endtask
+
+  // reference clock
+  initial begin
+    wait (ref_period > 0.0);
+    forever #(ref_period / 2.0) clk_ref = ~clk_ref;
+  end
+
+  // counter clock placement: delay and random jitter on every clk_cnt edge
+  real cnt_delay  = 0.0;
+  real cnt_jitter = 0.0;
+
+  always @(plant_clk_cnt) begin
+    real delay;
+    delay = cnt_delay + cnt_jitter * ($urandom_range(2000) / 1000.0 - 1.0);
+    clk_cnt <= #(delay) plant_clk_cnt;
+  end
+
+  // APB master on pclk, out of reset on the same edge as pll_ctrl
+  logic [1:0] master_reset;
+  logic       master_ready;
+  realtime    write_time;
+
+  always @(posedge pclk or negedge rst_n)
+    if (!rst_n) master_reset <= 2'b00;
+    else        master_reset <= {master_reset[0], 1'b1};
+  assign master_ready = master_reset[1];
+
+  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    pwrite  <= 1'b1;
+    paddr   <= address;
+    pwdata  <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    write_time = $realtime;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    pwrite  <= 1'b0;
+    paddr   <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    data = prdata;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  task automatic read_count(output int value);
+    logic [7:0] low, high;
+    apb_read(COUNT_LOW, low);
+    apb_read(COUNT_HIGH, high);
+    value = {high, low};
+  endtask
+
+  task automatic wait_ref(input int cycles);
+    repeat (cycles) @(posedge clk_ref);
+  endtask
+
+  function automatic real cycles_since(input realtime start);
+    return ($realtime - start) / ref_period;
+  endfunction
+
+  // plant file, read on its own so that the expected codes do not come from the model
+  real plant_vdd;
+  real plant_v[0:63];
+  real plant_f[0:7][0:63];
+  int  plant_points;
+  real plant_tap[1:3];
+  real plant_shift = 0.0;
+
+  task automatic read_plant(input string path);
+    int    file, index, band_index, status;
+    string token, key;
+    real   value;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    key = "";
+    index = 0;
+    while ($fscanf(file, "%s", token) == 1) begin
+      if (token.substr(0, 0) == "#") begin
+        status = $fgets(token, file);
+      end else if (token[0] >= "a" && token[0] <= "z") begin
+        key = token;
+        index = 0;
+      end else begin
+        if ($sscanf(token, "%f", value) != 1) $fatal(1, "bad number %s in %s", token, path);
+        if (key == "vdd") plant_vdd = value;
+        else if (key == "vco_vctrl") begin plant_v[index] = value; plant_points = index + 1; end
+        else if (key.len() == 9 && key.substr(0, 7) == "vco_band") begin
+          status = $sscanf(key, "vco_band%d", band_index);
+          plant_f[band_index][index] = value;
+        end
+        else if (key == "vforce_tap") plant_tap[index + 1] = value;
+        index++;
+      end
+    end
+    $fclose(file);
+    if (plant_points < 2 || plant_vdd == 0.0 || plant_tap[3] == 0.0) $fatal(1, "incomplete plant file %s", path);
+  endtask
+
+  function automatic real plant_frequency(input int b, input real v);
+    int i;
+    for (i = 0; i < plant_points - 2; i++)
+      if (v < plant_v[i + 1]) break;
+    return plant_f[b][i] + (plant_f[b][i + 1] - plant_f[b][i]) * (v - plant_v[i]) / (plant_v[i + 1] - plant_v[i])
+           + plant_shift;
+  endfunction
+
+  function automatic real plant_gain(input int b, input real v);
+    return (plant_frequency(b, v - 0.05) - plant_frequency(b, v + 0.05)) / 0.1;
+  endfunction
+
+  function automatic bit reaches(input int b, input real hz);
+    return hz <= plant_frequency(b, plant_tap[1]) && hz >= plant_frequency(b, plant_tap[3]);
+  endfunction
+
+  // expected band: the nearest middle tap within two counts of the last search window, or its
+  // neighbour toward the target when the nearest cannot reach it
+  function automatic bit band_expected(input int b);
+    real nearest, distance, tolerance;
+    int  best;
+    tolerance = 2.0 * 16.0 / (512.0 * ref_period * 1e-12);
+    nearest = 1e30;
+    best = 0;
+    for (int i = 0; i < 8; i++) begin
+      distance = plant_frequency(i, plant_tap[2]) - target_hz;
+      if (distance < 0) distance = -distance;
+      if (distance < nearest) begin nearest = distance; best = i; end
+    end
+    if (reaches(best, target_hz)) begin
+      distance = plant_frequency(b, plant_tap[2]) - target_hz;
+      if (distance < 0) distance = -distance;
+      return reaches(b, target_hz) && distance <= nearest + tolerance;
+    end
+    return reaches(b, target_hz) && (b == best - 1 || b == best + 1);
+  endfunction
+
+  // expected pump code from the trim difference, with two counts either way
+  function automatic int code_for(input real difference);
+    int code;
+    code = $rtoi(K / difference + 0.5) - 14;
+    return code;
+  endfunction
+
+  task automatic code_range(input int b, output int low, output int high);
+    real difference;
+    int  a, c;
+    difference = (plant_frequency(b, plant_tap[1]) - plant_frequency(b, plant_tap[3])) * 96.0 * ref_period * 1e-12;
+    a = code_for(difference + 2.0);
+    c = code_for(difference - 2.0);
+    low  = a < c ? a : c;
+    high = a < c ? c : a;
+  endtask
+
+  function automatic int clamp_code(input int code);
+    return code < 0 ? 0 : (code > 15 ? 15 : code);
+  endfunction
+
+  // sequence monitor
+  realtime enable_time, vco_time, trim_time, hold_time, release_time, lock_time;
+  int      low_force_count;
+  int      invariant_failures;
+  logic [1:0] last_force;
+
+  always @(posedge pclk) begin
+    if (pfd_en && force_sel != FORCE_OFF) invariant_errors("loop closed with vctrl forced");
+    if (vco_en && !bias_en)               invariant_errors("oscillator enabled without bias");
+    if (lock && !pfd_en)                  invariant_errors("lock with the loop open");
+    if (cal_fail && (pfd_en || force_sel != FORCE_MID)) invariant_errors("calibration failure without middle tap");
+    if (force_sel == FORCE_LOW && last_force != FORCE_LOW) begin
+      low_force_count++;
+      if (low_force_count == 1) trim_time = $realtime;
+    end
+    if (force_sel == FORCE_MID && last_force == FORCE_HIGH) hold_time = $realtime;
+    last_force <= force_sel;
+  end
+
+  always @(posedge vco_en)  vco_time = $realtime;
+  always @(posedge pfd_en)  release_time = $realtime;
+  always @(posedge lock)    lock_time = $realtime;
+
+  task automatic invariant_errors(input string message);
+    invariant_failures++;
+    if (invariant_failures <= 5) check(0, message);
+    else failures++;
+  endtask
+
+  // phase of the feedback at the detector, worst over a watch interval
+  real last_ref_edge = 0.0;
+  real worst_phase = 0.0;
+  bit  watch_phase = 0;
+
+  always @(posedge clk_ref) last_ref_edge = $realtime;
+  always @(posedge fb) if (watch_phase) begin
+    real error;
+    error = $realtime - last_ref_edge;
+    if (error > ref_period / 2.0) error -= ref_period;
+    if (error < 0) error = -error;
+    if (error > worst_phase) worst_phase = error;
+  end
+
+  // common steps
+  task automatic start_case();
+    plant.load(plant_file);
+    read_plant(plant_file);
+    ref_period = 1e12 * 32.0 / target_hz;
+    #1000.0;
+    rst_n = 1'b0;
+    wait_ref(8);
+    rst_n = 1'b1;
+    wait (master_ready);
+  endtask
+
+  task automatic enable(input logic [7:0] control);
+    apb_write(CTRL, control | ENABLE);
+    enable_time = write_time;
+    low_force_count = 0;
+  endtask
+
+  task automatic wait_lock_or_fail(input real limit_us);
+    realtime deadline;
+    deadline = $realtime + limit_us * 1e6;
+    while (!lock && !cal_fail && $realtime < deadline) @(posedge pclk);
+  endtask
+
+  task automatic check_status(input logic [7:0] expected, input string what);
+    logic [7:0] value;
+    apb_read(STATUS, value);
+    check(value == expected, $sformatf("STATUS reads %02h, %02h expected %s", value, expected, what));
+  endtask
+
+  task automatic check_codes_read();
+    logic [7:0] value;
+    apb_read(BAND, value);
+    check(value == {5'b0, band}, $sformatf("BAND reads %0d against band %0d", value, band));
+    apb_read(ICODE, value);
+    check(value == {4'b0, icode}, $sformatf("ICODE reads %0d against icode %0d", value, icode));
+  endtask
+
+  // lock after calibration, with the codes and the flags that the plant calls for
+  task automatic check_calibrated_lock();
+    int  low, high;
+    bit  saturation_expected, saturation_possible;
+    real lock_us;
+    wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
+    lock_us = (lock_time - enable_time) * 1e-6;
+    check(!cal_fail, "calibration failed");
+    check(lock, "no lock");
+    if (!lock) return;
+
+    // a second trim is never needed on a good part and adds its two windows to the budget
+    check(lock_us <= LOCK_LIMIT_US + (low_force_count - 1) * 3200.0 * ref_period * 1e-6,
+          $sformatf("lock after %0.2f us", lock_us));
+    $display("%s: lock %0.2f us, band %0d, icode %0d, bias %0.0f, search %0.0f, trim %0.0f, hold %0.0f, acquisition %0.0f cycles",
+             case_name, lock_us, band, icode, (vco_time - enable_time) / ref_period, (trim_time - vco_time) / ref_period,
+             (hold_time - trim_time) / ref_period, (release_time - hold_time) / ref_period,
+             (lock_time - release_time) / ref_period);
+    check(band_expected(band), $sformatf("band %0d is not the band for %0.4f GHz", band, target_hz * 1e-9));
+    code_range(band, low, high);
+    check(icode >= clamp_code(low) && icode <= clamp_code(high),
+          $sformatf("icode %0d outside %0d to %0d", icode, clamp_code(low), clamp_code(high)));
+    saturation_expected = (low < 0 && high < 0) || (low > 15 && high > 15);
+    saturation_possible = low < 0 || high > 15;
+    check(saturation_possible || !dut.trim_saturated, "trim_saturated set");
+    check(!saturation_expected || dut.trim_saturated, "trim_saturated clear");
+    check((vco_time - enable_time) / ref_period >= 126.0 && (vco_time - enable_time) / ref_period <= 136.0,
+          "oscillator start away from 128 cycles");
+    check((hold_time - trim_time) / ref_period >= 3200.0 && low_force_count == 1 || low_force_count == 2,
+          "gain trim shorter than two windows of 1536 cycles");
+    check((release_time - hold_time) / ref_period >= 318.0 && (release_time - hold_time) / ref_period <= 330.0,
+          "middle tap not held for 320 cycles before release");
+    check_status({3'b0, dut.trim_saturated, 4'b0101}, "in lock");
+    check_codes_read();
+  endtask
+
+  // lock held over a number of windows, with the loop inside its range and the feedback aligned
+  task automatic check_hold(input int windows);
+    logic [7:0] value;
+    int dropped;
+    real low_v, high_v;
+    worst_phase = 0.0;
+    watch_phase = 1;
+    dropped = 0;
+    low_v = 10.0;
+    high_v = -10.0;
+    repeat (windows * 256) begin
+      @(posedge clk_ref);
+      if (!lock) dropped++;
+      if (vctrl < low_v) low_v = vctrl;
+      if (vctrl > high_v) high_v = vctrl;
+    end
+    watch_phase = 0;
+    check(dropped == 0, $sformatf("lock dropped for %0d cycles", dropped));
+    check(low_v >= 0.40 && high_v <= 1.30, $sformatf("vctrl %0.3f to %0.3f V in lock", low_v, high_v));
+    check(worst_phase < 1000.0, $sformatf("feedback %0.0f ps from the reference in lock", worst_phase));
+    apb_read(STATUS, value);
+    check(!value[1], "loss of lock flagged while locked");
+  endtask
+
+  task automatic run_lock_case(input int hold_windows);
+    start_case();
+    enable(8'h00);
+    check_calibrated_lock();
+    if (lock) check_hold(hold_windows);
+  endtask
+
+  // a reference no band reaches, or a plant with no gain
+  task automatic run_failure_case();
+    logic [7:0] value;
+    int locked;
+    start_case();
+    enable(8'h00);
+    wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
+    $display("cal_fail_flag = %0d", cal_fail);
+    check(cal_fail, "no calibration failure");
+    check(!lock, "lock");
+    locked = 0;
+    repeat (2048) begin
+      @(posedge clk_ref);
+      if (lock || pfd_en) locked++;
+      if (force_sel != FORCE_MID || !vco_en) locked++;
+    end
+    check(locked == 0, "loop closed or middle tap released after the failure");
+    check(cal_fail && !pfd_en && force_sel == FORCE_MID && vco_en, "loop not held open at the middle tap");
+    check_status(8'h08, "after a calibration failure");
+  endtask
+
+  // slow drift of every band, 0.25 MHz each 16 reference cycles (about 2 MHz/us)
+  task automatic drift(input real hz);
+    real step;
+    int  steps;
+    steps = $rtoi((hz < 0 ? -hz : hz) / 0.25e6) + 1;
+    step = hz / steps;
+    repeat (steps) begin
+      plant.shift_frequency(step);
+      plant_shift += step;
+      wait_ref(16);
+    end
+  endtask
+
+  // the oscillator drifts with the loop following to 0.45 V, then another 10 MHz past the 0.40 V floor
+  task automatic run_drift_case(input bit recalibrate);
+    real gain;
+    int  old_band, old_icode, windows, recalibrated, opened, excused;
+    logic [7:0] value;
+    start_case();
+    enable(recalibrate ? AUTO_RECAL : 8'h00);
+    check_calibrated_lock();
+    if (!lock) return;
+    check_hold(2);
+
+    gain = plant_gain(band, vctrl);
+    drift(gain * (0.45 - vctrl));
+    wait_ref(2 * 256);
+    check(lock, "lock lost on a drift inside the control range");
+    check(vctrl > 0.43 && vctrl < 0.47, $sformatf("vctrl %0.3f V after the drift, 0.45 V expected", vctrl));
+    check_status({3'b0, dut.trim_saturated, 4'b0101}, "after a drift inside the range");
+
+    // vctrl leaves the range by design from here until the loss of lock, and for good with
+    // auto_recal clear, so the model's range errors are not counted there
+    excused = plant.errors;
+    drift(gain * (0.40 - 0.45));
+    old_band = band;
+    old_icode = icode;
+    fork
+      drift(-10e6);
+    join_none
+    windows = 0;
+    while (lock && windows < 12 * 256) begin
+      @(posedge clk_ref);
+      windows++;
+    end
+    wait fork;
+    $display("%s: loss of lock %0.1f windows into the last 10 MHz of drift", case_name, windows / 256.0);
+    check(!lock, "no loss of lock with the oscillator 10 MHz past the range");
+
+    if (recalibrate) begin
+      opened = 0;
+      repeat (16) begin
+        @(posedge pclk);
+        if (!pfd_en && force_sel == FORCE_MID) opened = 1;
+      end
+      check(opened, "no recalibration after the loss of lock");
+      excused_errors += plant.errors - excused;
+      enable_time = $realtime;
+      low_force_count = 0;
+      wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
+      check(lock, "no lock after recalibration");
+      if (lock) begin
+        check((lock_time - enable_time) * 1e-6 <= LOCK_LIMIT_US, "recalibration slower than the lock budget");
+        check(band_expected(band), $sformatf("band %0d after recalibration", band));
+        apb_read(STATUS, value);
+        check(value[1:0] == 2'b11 && value[2], $sformatf("STATUS %02h after recalibration", value));
+        apb_write(STATUS, 8'h02);
+        check_status({3'b0, dut.trim_saturated, 4'b0101}, "after the loss of lock was cleared");
+        check_hold(4);
+      end
+    end else begin
+      recalibrated = 0;
+      repeat (8 * 256) begin
+        @(posedge clk_ref);
+        if (!pfd_en || force_sel != FORCE_OFF || band != old_band || icode != old_icode || cal_fail) recalibrated++;
+      end
+      check(recalibrated == 0, "loop opened or codes changed with auto_recal clear");
+      check(!lock, "lock declared while the feedback slips");
+      check_status(8'h06, "with the feedback slipping");
+      apb_write(STATUS, 8'h02);
+      check_status(8'h04, "after the loss of lock was cleared");
+      excused_errors += plant.errors - excused;
+    end
+  endtask
+
+  // clk_cnt edges on the strobe edge of the synchroniser, jittered, for 64 windows in lock
+  task automatic run_jitter_case();
+    realtime edge_ref, edge_cnt;
+    real offset;
+    int  count, moved, outside;
+    logic [7:0] value;
+    start_case();
+    enable(8'h00);
+    wait (pfd_en);
+    wait_ref(190);
+    @(posedge pclk);
+    edge_ref = $realtime;
+    @(posedge plant_clk_cnt);
+    edge_cnt = $realtime;
+    offset = (edge_cnt - edge_ref) - 4000.0 * $floor((edge_cnt - edge_ref) / 4000.0);
+    cnt_jitter = 100.0;
+    cnt_delay = 4000.0 - offset;
+    if (cnt_delay < cnt_jitter) cnt_delay += 4000.0;
+    wait_lock_or_fail(LOCK_LIMIT_US);
+    check(lock, "no lock with clk_cnt on the strobe edge");
+    if (!lock) return;
+    moved = 0;
+    outside = 0;
+    for (int window = 0; window < 66; window++) begin
+      wait_ref(256);
+      read_count(count);
+      if (count != 512) moved++;
+      if (count < 511 || count > 513) outside++;
+      check(lock, $sformatf("lock lost in window %0d", window));
+      if (!lock) break;
+    end
+    $display("%s: %0d of 66 windows read 511 or 513", case_name, moved);
+    check(moved >= 8, "captures never moved, so the edges were not on the strobe edge");
+    check(outside == 0, "a window read more than one count from 512");
+    apb_read(STATUS, value);
+    check(!value[1], "loss of lock flagged");
+  endtask
+
+  // writes at every phase of the reference and pclk after reset
+  task automatic run_apb_case();
+    logic [7:0] value;
+    plant.load(plant_file);
+    ref_period = 8000.0;
+    #1000.0;
+    for (int phase = 0; phase < 16; phase++)
+      for (int delay = 0; delay < 4; delay++) begin
+        logic [2:0] band_value;
+        logic [3:0] code_value;
+        band_value = 3'(phase + delay);
+        code_value = 4'(3 * phase + delay);
+        rst_n = 1'b0;
+        wait_ref(6);
+        #(phase * 1000.0);
+        rst_n = 1'b1;
+        wait (master_ready);
+        repeat (delay) @(posedge pclk);
+        apb_write(BAND, {5'b0, band_value});
+        apb_write(ICODE, {4'b0, code_value});
+        apb_write(CTRL, MANUAL | AUTO_RECAL);
+        apb_read(CTRL, value);
+        check(value == (MANUAL | AUTO_RECAL), $sformatf("CTRL %02h at phase %0d delay %0d", value, phase, delay));
+        apb_read(BAND, value);
+        check(value == band_value, $sformatf("BAND %0d at phase %0d delay %0d", value, phase, delay));
+        apb_read(ICODE, value);
+        check(value == code_value, $sformatf("ICODE %0d at phase %0d delay %0d", value, phase, delay));
+        check(band == band_value && icode == code_value, "manual codes not on the outputs");
+        check(!bias_en && !vco_en, "enabled without CTRL.enable");
+      end
+  endtask
+
+  // codes from BAND and ICODE, no calibration; a write in lock waits for the loop to open
+  task automatic run_manual_case();
+    real lock_us;
+    start_case();
+    apb_write(BAND, 8'd3);
+    apb_write(ICODE, 8'd6);
+    enable(MANUAL | AUTO_RECAL);
+    wait_lock_or_fail(LOCK_LIMIT_US);
+    lock_us = (lock_time - enable_time) * 1e-6;
+    $display("%s: lock %0.2f us", case_name, lock_us);
+    check(lock, "no lock in manual mode");
+    check(low_force_count == 0, "trim taps forced in manual mode");
+    check(band == 3 && icode == 6, "manual codes not on the outputs");
+    check_status(8'h01, "in manual mode");
+    if (lock) check_hold(2);
+
+    apb_write(ICODE, 8'd9);
+    wait_ref(8);
+    check(icode == 6, "ICODE write applied with the loop closed");
+    check_hold(2);
+
+    apb_write(CTRL, MANUAL);
+    wait_ref(8);
+    check(!bias_en && !vco_en && !pfd_en && !lock && force_sel == FORCE_OFF, "not off after enable was cleared");
+    check(icode == 9, "ICODE write not applied with the loop open");
+    check_status(8'h00, "after enable was cleared");
+  endtask
+
+  // a stopped clock would otherwise hang the run
+  initial begin
+    #1e9;
+    $display("FAIL %s: run did not finish", case_name);
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+  // one run a case; the runner gives the kind, the plant and the target
+  initial begin
+    string kind;
+    if (!$value$plusargs("case=%s", kind)) $fatal(1, "no +case");
+    if (!$value$plusargs("params=%s", plant_file)) $fatal(1, "no +params");
+    if (!$value$plusargs("target=%f", target_hz)) $fatal(1, "no +target");
+    if (!$value$plusargs("name=%s", case_name)) case_name = kind;
+    if ($value$plusargs("seed=%d", seed)) seed = $urandom(seed);
+    last_force = FORCE_OFF;
+
+    if (kind == "lock")                   run_lock_case(8);
+    else if (kind == "unreachable")       run_failure_case();
+    else if (kind == "drift_recalibrate") run_drift_case(1);
+    else if (kind == "drift_hold")        run_drift_case(0);
+    else if (kind == "counter_jitter")    run_jitter_case();
+    else if (kind == "apb_phase")         run_apb_case();
+    else if (kind == "manual")            run_manual_case();
+    else $fatal(1, "unknown case %s", kind);
+
+    // the model's own checks count as well
+    if (excused_errors > 0)
+      $display("%s: %0d model errors with vctrl outside its range by design", case_name, excused_errors);
+    check(plant.errors == excused_errors, $sformatf("%0d errors counted by the model", plant.errors - excused_errors));
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
