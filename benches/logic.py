@@ -20,12 +20,15 @@ CASES = [
       for plant in ("95_1v71", "95_1v89", "160_1v71", "160_1v89")
       for tag, target in (("3g90", 3.90e9), ("4g00", 4.00e9), ("4g10", 4.10e9))],
     ("band_boundary", "lock", "plant_95_1v71.txt", 3.9775e9),
+    ("top_band", "lock", "plant_nominal.txt", 4.13e9),
+    ("bottom_band", "lock", "plant_nominal.txt", 3.825e9),
     ("second_trim", "lock", "plant_second_trim.txt", 4.00e9),
     ("code_high_end", "lock", "plant_gain_low.txt", 4.00e9),
     ("code_low_end", "lock", "plant_gain_high.txt", 4.00e9),
     ("unreachable_high", "unreachable", "plant_nominal.txt", 4.40e9),
     ("unreachable_low", "unreachable", "plant_nominal.txt", 3.60e9),
     ("no_gain", "unreachable", "plant_flat.txt", 4.00e9),
+    ("band_gap", "unreachable", "plant_band_gap.txt", 3.935e9),
     ("drift_recalibrate", "drift_recalibrate", "plant_nominal.txt", 4.00e9),
     ("drift_hold", "drift_hold", "plant_nominal.txt", 4.00e9),
     ("counter_jitter", "counter_jitter", "plant_nominal.txt", 4.00e9),
@@ -35,6 +38,9 @@ CASES = [
 
 # the flag row is taken from the references that no band reaches
 FLAG_CASES = ("unreachable_high", "unreachable_low")
+
+# trims before the failure: none past band 0 or 7, none for a plant with no gain, two across a gap
+TRIMS = {"unreachable_high": 1, "unreachable_low": 1, "no_gain": 1, "band_gap": 2}
 
 
 def figure(text, name):
@@ -100,8 +106,9 @@ def main():
         failures = 0
         flags = []
         for name, kind, plant, target in cases:
-            text = run(["vvp", "-n", str(bench), f"+case={kind}", f"+name={name}",
-                        f"+params={CASES_DIR / plant}", f"+target={target:.6e}", "+seed=1"], work / f"{name}.log")
+            options = [f"+trims={TRIMS[name]}"] if name in TRIMS else []
+            text = run(["vvp", "-n", str(bench), f"+case={kind}", f"+name={name}", f"+params={CASES_DIR / plant}",
+                        f"+target={target:.6e}", "+seed=1", *options], work / f"{name}.log")
             count = figure(text, "failures")
             failures += count
             lock = re.search(r"lock (\d+\.\d+) us", text)

@@ -130,10 +130,6 @@ module logic_tb;
     repeat (cycles) @(posedge clk_ref);
   endtask
 
-  function automatic real cycles_since(input realtime start);
-    return ($realtime - start) / ref_period;
-  endfunction
-
   // plant file, read on its own so that the expected codes do not come from the model
   real plant_vdd;
   real plant_v[0:63];
@@ -303,6 +299,13 @@ module logic_tb;
     check(value == expected, $sformatf("STATUS reads %02h, %02h expected %s", value, expected, what));
   endtask
 
+  // trim_saturated aside
+  task automatic check_status_locked(input string what);
+    logic [7:0] value;
+    apb_read(STATUS, value);
+    check(value[3:0] == 4'b0101, $sformatf("STATUS reads %02h %s", value, what));
+  endtask
+
   task automatic check_codes_read();
     logic [7:0] value;
     apb_read(BAND, value);
@@ -316,6 +319,7 @@ module logic_tb;
     int  low, high;
     bit  saturation_expected, saturation_possible;
     real lock_us;
+    logic [7:0] status;
     wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
     lock_us = (lock_time - enable_time) * 1e-6;
     check(!cal_fail, "calibration failed");
@@ -335,15 +339,19 @@ module logic_tb;
           $sformatf("icode %0d outside %0d to %0d", icode, clamp_code(low), clamp_code(high)));
     saturation_expected = (low < 0 && high < 0) || (low > 15 && high > 15);
     saturation_possible = low < 0 || high > 15;
-    check(saturation_possible || !dut.trim_saturated, "trim_saturated set");
-    check(!saturation_expected || dut.trim_saturated, "trim_saturated clear");
     check((vco_time - enable_time) / ref_period >= 126.0 && (vco_time - enable_time) / ref_period <= 136.0,
           "oscillator start away from 128 cycles");
-    check((hold_time - trim_time) / ref_period >= 3200.0 && low_force_count == 1 || low_force_count == 2,
-          "gain trim shorter than two windows of 1536 cycles");
+    check((trim_time - vco_time) / ref_period >= 1216.0 && (trim_time - vco_time) / ref_period <= 1280.0,
+          "band search away from 1216 cycles");
+    check((hold_time - trim_time) / ref_period >= 3200.0 * low_force_count
+          && (hold_time - trim_time) / ref_period <= 3200.0 * low_force_count + 64.0,
+          "gain trim away from two windows of 1536 cycles and their settling");
     check((release_time - hold_time) / ref_period >= 318.0 && (release_time - hold_time) / ref_period <= 330.0,
           "middle tap not held for 320 cycles before release");
-    check_status({3'b0, dut.trim_saturated, 4'b0101}, "in lock");
+    apb_read(STATUS, status);
+    check(status[3:0] == 4'b0101, $sformatf("STATUS reads %02h in lock", status));
+    check(status[4] || !saturation_expected, "trim_saturated clear with the code beyond its range");
+    check(!status[4] || saturation_possible, "trim_saturated set with the code inside its range");
     check_codes_read();
   endtask
 
@@ -366,7 +374,8 @@ module logic_tb;
     watch_phase = 0;
     check(dropped == 0, $sformatf("lock dropped for %0d cycles", dropped));
     check(low_v >= 0.40 && high_v <= 1.30, $sformatf("vctrl %0.3f to %0.3f V in lock", low_v, high_v));
-    check(worst_phase < 1000.0, $sformatf("feedback %0.0f ps from the reference in lock", worst_phase));
+    $display("%s: feedback within %0.1f ps of the reference, vctrl %0.3f to %0.3f V", case_name, worst_phase, low_v, high_v);
+    check(worst_phase < 100.0, $sformatf("feedback %0.0f ps from the reference in lock", worst_phase));
     apb_read(STATUS, value);
     check(!value[1], "loss of lock flagged while locked");
   endtask
@@ -378,16 +387,18 @@ module logic_tb;
     if (lock) check_hold(hold_windows);
   endtask
 
-  // a reference no band reaches, or a plant with no gain
+  // a reference no band reaches, a plant with no gain, or a target between two bands' reach
   task automatic run_failure_case();
-    logic [7:0] value;
-    int locked;
+    int locked, trims;
     start_case();
     enable(8'h00);
     wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
     $display("cal_fail_flag = %0d", cal_fail);
+    $display("%s: calibration failure after %0d trims with band %0d", case_name, low_force_count, band);
     check(cal_fail, "no calibration failure");
     check(!lock, "lock");
+    if ($value$plusargs("trims=%d", trims))
+      check(low_force_count == trims, $sformatf("%0d trims, %0d expected", low_force_count, trims));
     locked = 0;
     repeat (2048) begin
       @(posedge clk_ref);
@@ -428,7 +439,7 @@ module logic_tb;
     wait_ref(2 * 256);
     check(lock, "lock lost on a drift inside the control range");
     check(vctrl > 0.43 && vctrl < 0.47, $sformatf("vctrl %0.3f V after the drift, 0.45 V expected", vctrl));
-    check_status({3'b0, dut.trim_saturated, 4'b0101}, "after a drift inside the range");
+    check_status_locked("after a drift inside the range");
 
     // vctrl leaves the range by design from here until the loss of lock, and for good with
     // auto_recal clear, so the model's range errors are not counted there
@@ -466,7 +477,7 @@ module logic_tb;
         apb_read(STATUS, value);
         check(value[1:0] == 2'b11 && value[2], $sformatf("STATUS %02h after recalibration", value));
         apb_write(STATUS, 8'h02);
-        check_status({3'b0, dut.trim_saturated, 4'b0101}, "after the loss of lock was cleared");
+        check_status_locked("after the loss of lock was cleared");
         check_hold(4);
       end
     end else begin

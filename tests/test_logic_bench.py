@@ -59,9 +59,10 @@ def test_every_case_has_its_plant():
         assert 3.5e9 < target < 4.5e9, name
 
 
-def test_flag_cases_are_unreachable_references():
+def test_flag_and_trim_cases_are_failures():
     kinds = {name: kind for name, kind, plant, target in logic.CASES}
     assert all(kinds[name] == "unreachable" for name in logic.FLAG_CASES)
+    assert sorted(logic.TRIMS) == sorted(name for name, kind in kinds.items() if kind == "unreachable")
 
 
 def test_missing_simulator_fails(monkeypatch, capsys):
