@@ -23,6 +23,7 @@ module pll_ctrl (
   localparam logic [1:0] FORCE_MID = 2'b10;
 
   logic        rst_pclk_n;
+  logic        rst_ref_n;
   logic        enable;
   logic        auto_recal;
   logic        manual;
@@ -52,7 +53,8 @@ module pll_ctrl (
     .clk_ref,
     .rst_n,
     .pclk,
-    .rst_pclk_n
+    .rst_pclk_n,
+    .rst_ref_n
   );
 
   registers regs (
@@ -103,7 +105,7 @@ module pll_ctrl (
     .clk(pclk),
     .rst_n(rst_pclk_n),
     .clk_cnt,
-    .rst_cnt_n(rst_n),
+    .rst_cnt_n(rst_ref_n),
     .mark(cal_mark || lock_mark),
     .count,
     .count_valid

@@ -207,9 +207,7 @@ module logic_tb;
 
   // expected pump code from the trim difference, with two counts either way
   function automatic int code_for(input real difference);
-    int code;
-    code = $rtoi(K / difference + 0.5) - 14;
-    return code;
+    return $rtoi(K / difference + 0.5) - 14;
   endfunction
 
   task automatic code_range(input int b, output int low, output int high);
@@ -233,10 +231,10 @@ module logic_tb;
   logic [1:0] last_force;
 
   always @(posedge pclk) begin
-    if (pfd_en && force_sel != FORCE_OFF) invariant_errors("loop closed with vctrl forced");
-    if (vco_en && !bias_en)               invariant_errors("oscillator enabled without bias");
-    if (lock && !pfd_en)                  invariant_errors("lock with the loop open");
-    if (cal_fail && (pfd_en || force_sel != FORCE_MID)) invariant_errors("calibration failure without middle tap");
+    if (pfd_en && force_sel != FORCE_OFF) invariant_failed("loop closed with vctrl forced");
+    if (vco_en && !bias_en)               invariant_failed("oscillator enabled without bias");
+    if (lock && !pfd_en)                  invariant_failed("lock with the loop open");
+    if (cal_fail && (pfd_en || force_sel != FORCE_MID)) invariant_failed("calibration failure without middle tap");
     if (force_sel == FORCE_LOW && last_force != FORCE_LOW) begin
       low_force_count++;
       if (low_force_count == 1) trim_time = $realtime;
@@ -249,7 +247,7 @@ module logic_tb;
   always @(posedge pfd_en)  release_time = $realtime;
   always @(posedge lock)    lock_time = $realtime;
 
-  task automatic invariant_errors(input string message);
+  task automatic invariant_failed(input string message);
     invariant_failures++;
     if (invariant_failures <= 5) check(0, message);
     else failures++;

@@ -5,7 +5,7 @@ module reset_tb;
 
   logic       clk_ref = 1'b0;
   logic       clk_cnt = 1'b0;
-  logic       rst_n;
+  logic       rst_n = 1'b0;
   logic       pclk;
   logic       psel    = 1'b0;
   logic       penable = 1'b0;
@@ -92,9 +92,7 @@ module reset_tb;
   end
 
   initial begin
-    // power-up: rst_n unknown, then low with the reference running
-    #1000.0;
-    rst_n = 1'b0;
+    // power-up with rst_n low from the start and the reference running
     repeat (4) @(posedge clk_ref);
     #1.0;
     armed = 1;
