@@ -138,8 +138,8 @@ module pll_ctrl (
     .loss
   );
 
-  // registered outputs, so the analog controls never see a decode glitch. Manual codes reach the
-  // oscillator and pump only while the loop is open, because a band step in lock slips cycles.
+  // registered outputs, so the analog controls never see a decode glitch. The codes change only with
+  // the loop open, and a write to BAND or ICODE in lock waits until the loop next opens.
   always_ff @(posedge pclk or negedge rst_pclk_n)
     if (!rst_pclk_n) begin
       bias_en   <= 1'b0;
