@@ -1,14 +1,28 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS := ngspice xschem iverilog vvp signoff
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := vco div pump spe
 
-.PHONY: all netlist loop test clean
+.PHONY: all tools setup netlist loop test crossings clean
 
 all: loop
 
-netlist: $(NETLISTS)
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is needed on PATH and was not found" >&2; exit 1; }; \
+	done
+	@test -f $(XSCHEMRC) || { echo "make: no sky130A xschemrc under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+setup: tools
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest" || { echo "make: numpy and pytest could not be installed for $(PYTHON)" >&2; exit 1; }
+
+netlist: tools $(NETLISTS)
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -16,14 +30,23 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@
 
-loop: netlist
+loop: setup netlist
 	signoff sim signoff/dhole.toml loop --corner tt
 
-test: netlist
+test: setup netlist
 	@status=0; \
-	python3 -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings: setup netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  echo "$$bench $$corner: exit $$?"; \
+	done; done
 
 clean:
 	rm -rf build

@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dhole.rnm import ModelError, source_list  # noqa: E402
+
 CASES_DIR = ROOT / "tests" / "cases"
 
 
@@ -53,21 +57,6 @@ def figure(text, name):
     return int(values[0])
 
 
-def model_sources(listing):
-    """Model files named one a line in listing, relative to the project root."""
-    path = ROOT / listing
-    if not path.is_file():
-        raise BenchError(f"no model source list at {listing}")
-    files = [ROOT / line.strip() for line in path.read_text().splitlines()
-             if line.strip() and not line.strip().startswith(("#", "//"))]
-    if not files:
-        raise BenchError(f"{listing} names no source")
-    for file in files:
-        if not file.is_file():
-            raise BenchError(f"{listing} names {file}, which does not exist")
-    return files
-
-
 def run(command, log):
     result = subprocess.run(command, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
@@ -94,7 +83,7 @@ def main():
 
         bench = work / "logic_tb.vvp"
         run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(bench), *map(str, rtl),
-             *map(str, model_sources(args.model)), str(ROOT / "tb" / "logic_tb.sv")], work / "compile_logic.log")
+             *map(str, source_list(args.model, ROOT)), str(ROOT / "tb" / "logic_tb.sv")], work / "compile_logic.log")
         reset = work / "reset_tb.vvp"
         run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(reset), *map(str, rtl),
              str(ROOT / "tb" / "reset_tb.sv")], work / "compile_reset.log")
@@ -121,7 +110,7 @@ def main():
         reset_failures = figure(text, "failures")
         failures += reset_failures
         print(f"reset: {reset_failures} failed checks, {unknown} unknown outputs")
-    except (BenchError, OSError) as error:
+    except (BenchError, ModelError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 2
 

@@ -34,25 +34,6 @@ def test_figure_missing_repeated_or_garbled_fails(text):
         logic.figure(text, "failures")
 
 
-def test_model_sources_follow_the_list(tmp_path, monkeypatch):
-    (tmp_path / "model").mkdir()
-    for name in ("z_math.sv", "a_model.sv"):
-        (tmp_path / "model" / name).write_text("")
-    (tmp_path / "model" / "sources.f").write_text("model/z_math.sv\n\n# top\nmodel/a_model.sv\n")
-    monkeypatch.setattr(logic, "ROOT", tmp_path)
-    assert logic.model_sources("model/sources.f") == [tmp_path / "model" / "z_math.sv", tmp_path / "model" / "a_model.sv"]
-
-
-@pytest.mark.parametrize("listing", [None, "", "# nothing\n", "model/missing.sv\n"])
-def test_model_sources_missing_or_empty_fails(tmp_path, monkeypatch, listing):
-    (tmp_path / "model").mkdir()
-    if listing is not None:
-        (tmp_path / "model" / "sources.f").write_text(listing)
-    monkeypatch.setattr(logic, "ROOT", tmp_path)
-    with pytest.raises(logic.BenchError):
-        logic.model_sources("model/sources.f")
-
-
 def test_every_case_has_its_plant():
     for name, kind, plant, target in logic.CASES:
         assert (logic.CASES_DIR / plant).is_file(), name
