@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).absolute().parents[1]
+LEVEL = ROOT / "spice" / "pll.spice"
 
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 ERROR_PATTERNS = (
@@ -75,6 +76,7 @@ FIT_FREQUENCIES = (100e3, 1e6, 10e6)
 # drive of static logic inputs, about the on resistance of the detector's output gates
 LOGIC_SOURCE_RESISTANCE = 500
 CONTROL_SOURCE_RESISTANCE = 1000
+BIAS_LOAD = "sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"
 LOAD_STEP = 5e-6
 TAP_TOLERANCE = 0.03
 
@@ -271,7 +273,7 @@ def level_capacitance(path, net):
     total = 0.0
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if not fields or not fields[0][0] in "cC":
+        if not fields or fields[0][0] not in "cC":
             continue
         if len(fields) < 4:
             raise BlockError(f"{path}: short capacitor line {line.strip()!r}")
@@ -340,15 +342,20 @@ def settled_value(values, floor=SETTLED_FLOOR, slowest=SLOWEST_RATIO, largest=LA
     if np.any(np.sign(large) != np.sign(large[0])):
         raise BlockError(f"window steps {steps} change sign, not a settling exponential")
 
-    best = None
     index = np.arange(values.size)
-    for ratio in np.linspace(0.01, slowest, 400):
+
+    def fit(ratio):
         basis = np.column_stack((np.ones(values.size), ratio ** index))
         coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        error = np.max(np.abs(basis @ coefficients - values))
-        if best is None or error < best[0]:
-            best = (error, ratio, coefficients)
-    error, ratio, coefficients = best
+        return np.max(np.abs(basis @ coefficients - values)), ratio, coefficients
+
+    # coarse scan of the ratio, then narrower scans around the best
+    low, high = 0.01, slowest
+    for _ in range(4):
+        ratios = np.linspace(low, high, 200)
+        error, ratio, coefficients = min((fit(ratio) for ratio in ratios), key=lambda found: found[0])
+        spacing = ratios[1] - ratios[0]
+        low, high = max(0.01, ratio - spacing), min(slowest, ratio + spacing)
     if ratio >= slowest * 0.999:
         raise BlockError(f"window steps {steps} shrink too slowly to extrapolate")
     if error > floor:
@@ -399,13 +406,15 @@ def oscillator_circuit(bench, temperature, title):
         "",
         "* bias and the loads on its other outputs",
         "xbias en ibias nb_div nb_c2c iref vdd 0 bias",
-        "xc2c nb_c2c nb_c2c vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1",
-        "xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1",
+        f"xc2c nb_c2c nb_c2c vdd vdd {BIAS_LOAD}",
+        f"xref iref iref vdd vdd {BIAS_LOAD}",
         "",
-        "* oscillator, coil and the divider on the tank",
+        "* oscillator, coil, the divider and the level above's wire loads on the tank",
         "xvco tp tn tc vctrl band0 band1 band2 en ibias vdd 0 vco",
         "xcoil tp tn tc coil",
         "xdiv tp tn dp dn nb_div vdd 0 cmldiv",
+        f"cw_tp tp 0 {level_capacitance(LEVEL, 'tp'):.4g}",
+        f"cw_tn tn 0 {level_capacitance(LEVEL, 'tn'):.4g}",
         "",
         "* start at the running common mode and slice bias, with a kick to full swing at time zero",
         ".ic v(tp)={cm} v(tn)={cm} v(tc)={tcap} " + " ".join(f"v(xvco.vb{slice})={{vb{slice}}}" for slice in range(SLICES)),
@@ -815,8 +824,8 @@ def load_admittance(bench, band=3):
         "ven ens 0 {vdd}",
         f"ren ens en {CONTROL_SOURCE_RESISTANCE}",
         "xbias en ibias nb_div nb_c2c iref vdd 0 bias",
-        "xc2c nb_c2c nb_c2c vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1",
-        "xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1",
+        f"xc2c nb_c2c nb_c2c vdd vdd {BIAS_LOAD}",
+        f"xref iref iref vdd vdd {BIAS_LOAD}",
         f"vosc oscillator_pin 0 dc {middle:.6g} ac 1",
         "xvco tp tn tc oscillator_pin band0 band1 band2 en ibias vdd 0 vco",
         "xcoil tp tn tc coil",
@@ -903,7 +912,7 @@ def total_off_admittance(pump, load, level):
     return frequency, total
 
 
-def filter_parameters(pump, load, level_path=ROOT / "spice" / "pll.spice", tolerance=FIT_TOLERANCE):
+def filter_parameters(pump, load, level_path=LEVEL, tolerance=FIT_TOLERANCE):
     level = level_capacitance(level_path, "vctrl")
     frequency, total = total_off_admittance(pump, load, level)
     fit = fit_filter(frequency, total)
@@ -1007,9 +1016,8 @@ def detector_widths(bench, offsets=(0.0, DETECTOR_OFFSET, -DETECTOR_OFFSET)):
         f"vctl vctrl 0 {middle:.6g}",
         "xpump dn dnb up upb icode0 icode1 icode2 icode3 iref vctrl vdd 0 pump",
     ]
-    level = ROOT / "spice" / "pll.spice"
     for net in ("up", "upb", "dn", "dnb", "ref", "fb"):
-        capacitance = level_capacitance(level, net)
+        capacitance = level_capacitance(LEVEL, net)
         if capacitance > 0:
             lines += [f"cw_{net} {net} 0 {capacitance:.6g}"]
     lines += [
@@ -1071,7 +1079,7 @@ DIVIDER_STOP = 10e-9
 def divider_delay(bench, band=3):
     """Tank crossing to the feedback edge at the detector, in the whole loop held open at the middle tap."""
     lines = deck_head(bench, "dhole divider delay")
-    lines += [f".include {ROOT / 'spice' / 'pll.spice'}", "", "vsup vdd 0 {vdd}", "vref ref_in 0 0"]
+    lines += [f".include {LEVEL}", "", "vsup vdd 0 {vdd}", "vref ref_in 0 0"]
     controls = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     controls.update({f"icode{bit}": (PRESET_CODE >> bit) & 1 for bit in range(4)})
     controls.update({"pfd_en": 0, "force_sel0": 0, "force_sel1": 1, "bias_en": 1, "vco_en": 1})
