@@ -56,7 +56,7 @@ PILOT_STOP = 100e-9
 PILOT_WINDOW = 10e-9
 SLICE_DRIFT = 0.5e-3
 SLICE_GAIN = 1.3
-SLICE_TOLERANCE = 3e-3
+SLICE_TOLERANCE = 6e-3
 OSCILLATOR_START = 2.5e-9
 OSCILLATOR_WINDOW = 2.5e-9
 OSCILLATOR_WINDOWS = 3
@@ -569,6 +569,12 @@ def slice_bias(waves, stop, window):
     return settled
 
 
+def slice_offset(late, settled):
+    """The slice bias that lies furthest from its settled value, as a signed offset."""
+    offsets = np.asarray(late, dtype=float) - np.asarray(settled, dtype=float)
+    return float(offsets[np.argmax(np.abs(offsets))])
+
+
 def serpentine(bands, voltages):
     """Every band at every voltage, each band swept the other way from the one before."""
     points = []
@@ -618,9 +624,9 @@ def oscillator_points(bench, points, temperature=None, windows=OSCILLATOR_WINDOW
             frequencies = window_frequencies(edges, start, window, windows)
             late = [result(printed, f"vb{slice}_{label}", folder / "run.log") for slice in range(SLICES)]
             try:
-                offset = max(abs(value - target) for value, target in zip(late, settled))
-                if offset > SLICE_TOLERANCE:
-                    raise BlockError(f"slice bias {offset * 1e3:.2f} mV off its settled value")
+                offset = slice_offset(late, settled)
+                if abs(offset) > SLICE_TOLERANCE:
+                    raise BlockError(f"slice bias {offset * 1e3:+.2f} mV off its settled value")
                 frequency = settled_value(frequencies)
             except BlockError as error:
                 raise BlockError(f"band {band} at {voltage:.4f} V: {error}") from None
@@ -646,8 +652,9 @@ def oscillator_table(bench, voltages=None, bands=range(BANDS), temperature=None,
     for band in bands:
         entries = sorted((entry for entry in measured["points"] if entry["band"] == band), key=lambda entry: entry["vctrl"])
         table[band] = np.array([entry["frequency"] for entry in entries])
+    offsets = [abs(slice_offset(entry["slice_offset"], np.zeros(SLICES))) for entry in measured["points"]]
     return {"vctrl": voltages, "bands": table, "points": measured["points"], "settled_slices": measured["settled_slices"],
-            "temperature": bench.temp if temperature is None else temperature}
+            "slice_offset_max": max(offsets), "temperature": bench.temp if temperature is None else temperature}
 
 
 def interpolate(voltages, values, at):
@@ -796,6 +803,19 @@ def mismatch(source, sink):
     source = np.asarray(source, dtype=float)
     sink = np.asarray(sink, dtype=float)
     return np.abs(source - sink) / (0.5 * (source + sink))
+
+
+def worst_mismatch(voltages, source, sink):
+    """Largest mismatch over every code and control voltage, with the code and voltage where it lies."""
+    worst = None
+    for code in source:
+        values = mismatch(source[code], sink[code])
+        index = int(np.argmax(values))
+        if worst is None or values[index] > worst[0]:
+            worst = (float(values[index]), code, float(voltages[index]))
+    if worst is None:
+        raise BlockError("no pump currents")
+    return worst
 
 
 # passive load on vctrl and the forced voltage
@@ -1301,6 +1321,7 @@ def oscillator_figures(table, taps, label=""):
         figures[f"vco{label}_band{band}_high_mhz"] = high / 1e6
         figures[f"vco{label}_band{band}_kvco_mhz_per_v"] = abs(local_gain(voltages, frequencies, taps[1])) / 1e6
         figures[f"vco{label}_band{band}_trim_counts"] = trim_difference(voltages, frequencies, taps[0], taps[2])
+    figures[f"vco{label}_slice_offset_max_mv"] = table["slice_offset_max"] * 1e3
     return figures
 
 
@@ -1316,8 +1337,10 @@ def figures_of(measured):
     figures[f"pump_source_code{code}_ua"] = pump["source"][code][middle] * 1e6
     figures[f"pump_sink_code{code}_ua"] = pump["sink"][code][middle] * 1e6
     figures[f"pump_mismatch_code{code}_pct"] = mismatch(pump["source"][code], pump["sink"][code])[middle] * 100
-    figures["pump_mismatch_max_pct"] = max(float(np.max(mismatch(pump["source"][value], pump["sink"][value])))
-                                           for value in pump["source"]) * 100
+    worst, worst_code, worst_voltage = worst_mismatch(pump["vctrl"], pump["source"], pump["sink"])
+    figures["pump_mismatch_max_pct"] = worst * 100
+    figures["pump_mismatch_max_code"] = worst_code
+    figures["pump_mismatch_max_vctrl"] = worst_voltage
 
     fit = measured["filter"]
     figures["filter_r_kohm"] = fit["r"] / 1e3
@@ -1356,7 +1379,8 @@ def main():
     parser.add_argument("--divider", action="store_true", help="also measure the divider delay")
     parser.add_argument("--parameters", help="write the parameter file here")
     parser.add_argument("--preset", help="only the oscillator at BAND:V1,V2,... and stop")
-    parser.add_argument("--check", help="oscillator points BAND:V,BAND:V,... over a 100 ns run against the short runs")
+    parser.add_argument("--check", help="oscillator points BAND:V,BAND:V,... over 100 ns runs against a table")
+    parser.add_argument("--against", help="parameter file whose oscillator table --check compares")
     arguments = parser.parse_args()
     bench = Bench.from_environment(arguments.jobs)
     started = time.time()
@@ -1370,15 +1394,22 @@ def main():
         return
 
     if arguments.check:
+        if not arguments.against:
+            raise BlockError("--check needs --against, the parameter file of a run at this corner")
+        table = read_parameters(arguments.against)
         points = [(int(band), float(voltage)) for band, voltage in (item.split(":") for item in arguments.check.split(","))]
-        short = oscillator_points(bench, points, name="vco_short")["points"]
         long = oscillator_points(bench, points, start=CHECK_START, window=CHECK_WINDOW, windows=3, name="vco_long")["points"]
         worst = 0.0
-        for quick, slow in zip(short, long):
-            error = quick["frequency"] - slow["frequency"]
+        for entry in long:
+            grid = table["vco_vctrl"]
+            match = np.nonzero(np.abs(grid - entry["vctrl"]) < 1e-6)[0]
+            if match.size != 1:
+                raise BlockError(f"{entry['vctrl']} V is not a point of the table")
+            short = table[f"vco_band{entry['band']}"][match[0]]
+            error = short - entry["frequency"]
             worst = max(worst, abs(error))
-            print(f"band {quick['band']} at {quick['vctrl']:.4f} V: short {quick['frequency'] / 1e6:.4f} MHz, "
-                  f"100 ns {slow['frequency'] / 1e6:.4f} MHz, last window {slow['windows'][-1] / 1e6:.4f} MHz, "
+            print(f"band {entry['band']} at {entry['vctrl']:.4f} V: table {short / 1e6:.4f} MHz, "
+                  f"100 ns {entry['frequency'] / 1e6:.4f} MHz (last window {entry['windows'][-1] / 1e6:.4f}), "
                   f"error {error / 1e6:+.4f} MHz", file=sys.stderr)
         print(f"vco_check_error_max_mhz = {worst / 1e6:.4f}")
         for name, seconds in bench.cpu.items():

@@ -453,3 +453,22 @@ def test_cross_temperature_parameters_replace_the_oscillator_only():
     assert changed["temp"] == -40.0
     assert changed["vco_band2"] == pytest.approx(parameters["vco_band2"] + 30e6)
     assert changed["pump_source6"] == pytest.approx(parameters["pump_source6"])
+
+
+@pytest.mark.parametrize("late", [[0.0540, 0.2550, 0.4330, 0.6150], [0.0510, 0.2580, 0.4330, 0.6100]])
+def test_slice_offset_picks_the_largest_either_way(late):
+    settled = [0.0530, 0.2567, 0.4332, 0.6128]
+    expected = {0.0540: 0.0022, 0.0510: -0.0028}[late[0]]
+    assert blocks.slice_offset(late, settled) == pytest.approx(expected, abs=1e-9)
+    assert blocks.slice_offset(late[::-1], settled[::-1]) == pytest.approx(expected, abs=1e-9)
+
+
+def test_worst_mismatch_either_order():
+    voltages = [0.4, 0.85, 1.3]
+    source = {0: np.array([280.0, 280.0, 280.0]), 6: np.array([400.0, 400.0, 404.0])}
+    sink = {0: np.array([280.0, 281.0, 280.0]), 6: np.array([400.0, 400.0, 400.0])}
+    assert blocks.worst_mismatch(voltages, source, sink) == pytest.approx((4 / 402, 6, 1.3))
+    assert blocks.worst_mismatch(voltages, sink, source) == pytest.approx((4 / 402, 6, 1.3))
+    reordered = {6: source[6][::-1], 0: source[0][::-1]}
+    assert blocks.worst_mismatch(voltages[::-1], reordered, {6: sink[6][::-1], 0: sink[0][::-1]}) == \
+        pytest.approx((4 / 402, 6, 1.3))
