@@ -1416,7 +1416,9 @@ def main():
             print(f"cpu_{name}_s = {seconds:.1f}")
         return
 
+    # the bench's own temperature is already the main table
     temperatures = [float(value) for value in arguments.temperatures.split(",") if value.strip()]
+    temperatures = [value for value in temperatures if abs(value - bench.temp) > 1e-6]
     measured = measure_blocks(bench, temperatures, arguments.divider)
     if arguments.parameters:
         write_parameters(arguments.parameters, measured["parameters"],
