@@ -916,7 +916,7 @@ def fit_filter(frequency, admittance):
         step = step / scale
         parameters = parameters + step
         if np.any(parameters <= 0):
-            raise BlockError("filter fit left positive values")
+            raise BlockError("filter fit drove a part to zero or below")
         if np.all(np.abs(step / parameters) < 1e-10):
             break
     error = float(np.max(np.abs(model(parameters) - admittance) * weight))
@@ -1302,8 +1302,7 @@ def measure_blocks(bench, temperatures=(), divider=False):
         "admittance": {
             "frequency": load["frequency"],
             "pump": pump["admittance"],
-            "load": load["admittance"],
-            "level_capacitance": fit["level_capacitance"],
+            "load": dict(load["admittance"], wire=2j * np.pi * load["frequency"] * fit["level_capacitance"]),
         },
         "cpu": dict(bench.cpu),
     }
