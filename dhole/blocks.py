@@ -997,7 +997,11 @@ def forced_voltage(bench):
 # detector
 
 def detector_widths(bench, offsets=(0.0, DETECTOR_OFFSET, -DETECTOR_OFFSET)):
-    """UP and DN widths at each offset of the feedback edge after the reference edge, with the pump as load."""
+    """UP and DN widths at each offset of the feedback edge after the reference edge, with the pump as load.
+
+    UP is read on up and DN on dnb, the outputs that gate the pump's switches onto vctrl. The dn output
+    drives the pump's dump switch, and under that load its pulse can stay below VDD/2.
+    """
     middle = TAPS[1] * bench.vdd
     first = 2e-9
     cycles = [offset for offset in offsets for _ in range(DETECTOR_REPEATS)]
@@ -1047,32 +1051,36 @@ def detector_widths(bench, offsets=(0.0, DETECTOR_OFFSET, -DETECTOR_OFFSET)):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {TIME_STEP:g} {stop:.6e} 0 {TIME_STEP:g}",
-        "wrdata detector.txt v(ref) v(fb) v(up) v(dn)",
+        "wrdata detector.txt v(ref) v(fb) v(up) v(dnb)",
         "quit",
         ".endc",
         ".end",
     ]
     _, folders = simulate(bench, "detector", ["\n".join(lines) + "\n"])
-    waves = read_table(folders[0] / "detector.txt", ("time", "v(ref)", "v(fb)", "v(up)", "v(dn)"))
+    waves = read_table(folders[0] / "detector.txt", ("time", "v(ref)", "v(fb)", "v(up)", "v(dnb)"))
     return pulse_widths(waves, bench.vdd, first, cycles)
 
 
-def pulse_widths(waves, vdd, first, cycles):
-    """UP and DN width for each cycle, from the last cycle of each offset."""
+def pulse_widths(waves, vdd, first, cycles, signals=(("v(up)", "rising"), ("v(dnb)", "falling"))):
+    """Width of the pulse on each signal, which starts with the given edge, for each cycle.
+
+    A later cycle of the same offset overwrites an earlier one.
+    """
     time = waves["time"]
     found = {}
     for index, offset in enumerate(cycles):
         low = first + index * DETECTOR_PERIOD - DETECTOR_PERIOD / 4
         high = low + DETECTOR_PERIOD / 2
         widths = []
-        for name in ("v(up)", "v(dn)"):
-            rising = crossings(time, waves[name], vdd / 2, "rising")
-            falling = crossings(time, waves[name], vdd / 2, "falling")
-            rising = rising[(rising > low) & (rising < high)]
-            falling = falling[(falling > low) & (falling < high)]
-            if rising.size != 1 or falling.size != 1 or falling[0] <= rising[0]:
-                raise BlockError(f"{name} has {rising.size} rising and {falling.size} falling edges in cycle {index}")
-            widths.append(float(falling[0] - rising[0]))
+        for name, leading in signals:
+            trailing = "falling" if leading == "rising" else "rising"
+            start = crossings(time, waves[name], vdd / 2, leading)
+            end = crossings(time, waves[name], vdd / 2, trailing)
+            start = start[(start > low) & (start < high)]
+            end = end[(end > low) & (end < high)]
+            if start.size != 1 or end.size != 1 or end[0] <= start[0]:
+                raise BlockError(f"{name} has {start.size} {leading} and {end.size} {trailing} edges in cycle {index}")
+            widths.append(float(end[0] - start[0]))
         found[offset] = tuple(widths)
     return found
 

@@ -213,7 +213,7 @@ def detector_waves(widths, first=2e-9):
         edge = first + index * blocks.DETECTOR_PERIOD + 300 * PS
         up += pulse(time, edge, up_width)
         dn += pulse(time, edge, dn_width)
-    return {"time": time, "v(up)": up, "v(dn)": dn}
+    return {"time": time, "v(up)": up, "v(dnb)": VDD - dn}
 
 
 def test_detector_widths_and_gain():
@@ -236,9 +236,15 @@ def test_detector_with_swapped_outputs_fails():
 
 def test_detector_missing_pulse_fails():
     waves = detector_waves([(150 * PS, 150 * PS)] * 3)
-    waves["v(dn)"] = np.zeros_like(waves["time"])
+    waves["v(dnb)"] = np.full_like(waves["time"], VDD)
     with pytest.raises(BlockError):
         blocks.pulse_widths(waves, VDD, 2e-9, [0.0, 100 * PS, -100 * PS])
+
+
+def test_detector_pulse_polarity_matters():
+    waves = detector_waves([(150 * PS, 150 * PS)] * 3)
+    with pytest.raises(BlockError):
+        blocks.pulse_widths(waves, VDD, 2e-9, [0.0, 100 * PS, -100 * PS], (("v(up)", "rising"), ("v(dnb)", "rising")))
 
 
 # divider
