@@ -24,8 +24,8 @@ ERROR_PATTERNS = (
     r"non-existent node",
     r"could not find a valid modelname",
     r"unknown subckt",
-    r"gmin stepping failed",
-    r"source stepping failed",
+    # the bias cell has a second operating point that the pseudo-transient search can land on
+    r"transient op started",
 )
 
 TIME_STEP = 5e-12

@@ -327,6 +327,8 @@ GOOD_LOG = "Circuit: x\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000
 
 def test_log_at_intended_temperature_passes():
     blocks.check_log(GOOD_LOG, "log", 125)
+    stepping = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    blocks.check_log(stepping + GOOD_LOG, "log", 125)
 
 
 @pytest.mark.parametrize("log", [
@@ -336,6 +338,7 @@ def test_log_at_intended_temperature_passes():
     GOOD_LOG.replace("Circuit", " meas tran first min diff from=0 to=1.5e-10 failed!\nCircuit"),
     GOOD_LOG + "doAnalyses: TRAN:  Timestep too small\n",
     GOOD_LOG.replace("ngspice-45 done\n", ""),
+    "Note: Transient op started\nNote: Transient op finished successfully\n" + GOOD_LOG,
 ])
 def test_bad_log_fails(log):
     with pytest.raises(BlockError):
