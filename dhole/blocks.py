@@ -70,7 +70,10 @@ CHECK_WINDOW = 10e-9
 AC_START = 10e3
 AC_STOP = 100e6
 AC_POINTS_PER_DECADE = 20
+# The fit must hold to five times the loop bandwidth. Above that the pump's off-state admittance has
+# a resonance (near 17 MHz at ff_cold) that three parts cannot follow, and the table carries it.
 FIT_TOLERANCE = 0.05
+FIT_CHECK_STOP = 10e6
 FIT_FREQUENCIES = (100e3, 1e6, 10e6)
 
 # drive of static logic inputs, about the on resistance of the detector's output gates
@@ -872,7 +875,8 @@ def load_admittance(bench, band=3):
 
 
 def fit_filter(frequency, admittance):
-    """R, C1 and C2 of Y = s C2 + s C1 / (1 + s R C1), with the largest relative error of the fit."""
+    """R, C1 and C2 of Y = s C2 + s C1 / (1 + s R C1), with the largest relative error of the fit up to
+    FIT_CHECK_STOP and over the whole table."""
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if frequency.shape != admittance.shape or frequency.size < 6:
@@ -919,8 +923,12 @@ def fit_filter(frequency, admittance):
             raise BlockError("filter fit drove a part to zero or below")
         if np.all(np.abs(step / parameters) < 1e-10):
             break
-    error = float(np.max(np.abs(model(parameters) - admittance) * weight))
-    return {"r": float(parameters[0]), "c1": float(parameters[1]), "c2": float(parameters[2]), "error": error}
+    error = np.abs(model(parameters) - admittance) * weight
+    inside = frequency <= FIT_CHECK_STOP
+    if not np.any(inside):
+        raise BlockError(f"no admittance point up to {FIT_CHECK_STOP:g} Hz")
+    return {"r": float(parameters[0]), "c1": float(parameters[1]), "c2": float(parameters[2]),
+            "error": float(np.max(error[inside])), "error_full": float(np.max(error))}
 
 
 def total_off_admittance(pump, load, level):
@@ -1354,6 +1362,7 @@ def figures_of(measured):
     figures["filter_c1_pf"] = fit["c1"] * 1e12
     figures["filter_c2_pf"] = fit["c2"] * 1e12
     figures["filter_fit_error_pct"] = fit["error"] * 100
+    figures["filter_fit_error_full_pct"] = fit["error_full"] * 100
     admittance = measured["admittance"]
     for state, values in admittance["pump"].items():
         for frequency, (conductance, capacitance) in zip(FIT_FREQUENCIES, conductance_and_capacitance(

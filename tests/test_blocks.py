@@ -150,6 +150,14 @@ def test_filter_fit_reports_what_it_cannot_fit():
     assert blocks.fit_filter(frequency, admittance)["error"] > 0.05
 
 
+def test_filter_fit_error_counts_only_up_to_the_check_frequency():
+    frequency = 10e3 * 10 ** (np.arange(81) / 20)
+    admittance = filter_admittance(8.66e3, 51e-12, 1.71e-12, frequency)
+    bump = np.where(frequency > 3 * blocks.FIT_CHECK_STOP, 15e-6, 0.0)
+    fit = blocks.fit_filter(frequency, admittance + bump)
+    assert fit["error"] < 0.02 < fit["error_full"]
+
+
 def test_filter_parameters_fail_on_poor_fit():
     frequency = 10e3 * 10 ** (np.arange(81) / 20)
     clean = {"frequency": frequency, "admittance": {"off": np.zeros(frequency.size, dtype=complex)}}
