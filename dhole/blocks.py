@@ -42,8 +42,9 @@ TRIM_CYCLES = 1536
 COUNTER_DIVIDE = 16
 
 # oscillator start
-# The tank is started at its oscillating common mode with a full-swing kick, because the common-mode
-# drop of a slow start couples into the AC-coupled varactor bias and takes over 100 ns to settle.
+# the tank starts at its running common mode with a full-swing kick, and the slice bias at its settled
+# value, because a slow start drops the common mode into the AC-coupled varactor bias, whose follower
+# then needs over 100 ns to recover
 KICK_CHARGE = 1.1e-12
 KICK_WIDTH = 30e-12
 KICK_SWING_TIME = 150e-12
@@ -70,7 +71,7 @@ CHECK_WINDOW = 10e-9
 AC_START = 10e3
 AC_STOP = 100e6
 AC_POINTS_PER_DECADE = 20
-# The fit must hold to five times the loop bandwidth. Above that the pump's off-state admittance has
+# the fit must hold to five times the loop bandwidth. Above that the pump's off-state admittance has
 # a resonance (near 17 MHz at ff_cold) that three parts cannot follow, and the table carries it.
 FIT_TOLERANCE = 0.05
 FIT_CHECK_STOP = 10e6
