@@ -40,7 +40,7 @@ def source_list(listing, root=ROOT):
 
 def compile_bench(directory, top, sources):
     """Compile top from the given SystemVerilog files with Icarus; returns the image."""
-    directory = Path(directory)
+    directory = Path(directory).absolute()
     image = directory / f"{top}.vvp"
     log = directory / f"{top}.compile.log"
     command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in sources]
@@ -53,7 +53,7 @@ def compile_bench(directory, top, sources):
 
 def run_bench(image, plusargs, name):
     """Run a compiled bench with +key=value arguments and return its output; any complaint fails."""
-    image = Path(image)
+    image = Path(image).absolute()
     arguments = [f"+{key}={value}" for key, value in plusargs.items()]
     result = subprocess.run([tool("vvp"), "-n", str(image), *arguments], cwd=image.parent, capture_output=True, text=True)
     output = result.stdout + result.stderr

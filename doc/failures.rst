@@ -36,6 +36,39 @@ Scratch runs against signoff
    settings (ngbehavior=hsa) and used the kit's binned .lib. Scratch decks now use the same settings and
    models.
 
+Fixed capacitors in their transition region
+   The lvt MOS capacitors that made up most of the fixed tank capacitance sat in the middle of their C-V
+   transition, so they moved with temperature, swing, tank common mode and process. Their drifts cancelled
+   only at tt: from -40 to 125 C the bands moved +11, +31 and -51 MHz at tt, ss_hot and ff_cold. The fixed
+   capacitance is now thick-oxide native devices that stay inverted over the whole swing, part with the
+   gate on the tank and part with the gate on vdd, in the mix that cancels the pair's own drift.
+
+Proportional varactor bias ladder
+   The diode at the top of the varactor bias ladder raised each tap in proportion to its height, so the
+   slices spread apart when hot and the gain fell. The ladder is now resistors alone, with taps at fixed
+   fractions of vdd, and each follower's current density is set so that its output tracks its slice's C-V
+   midpoint over temperature.
+
+Constant-gm tail
+   The tail followed the constant-gm bias, which rose 55 % from -40 to 125 C, so the swing rose 36 % and
+   smeared the C-V curve. A flat current through a res_high_po resistor now joins one core unit of the tail
+   reference, and the tail current rises 12.5 % at tt with the swing held.
+
+Slow settling of fixed-vctrl runs
+   Fixed-vctrl runs of 40 ns read 2 to 5 MHz low. The tank's common-mode drop at start-up couples into the
+   varactor slice bias, whose subthreshold follower recovers with a time constant of about 30 ns. The
+   block measurement starts the tank at its running common mode with a kick to full swing, starts the slice
+   bias at the settled values of a pilot run, and fits an exponential to three windows.
+
+Slice bias ratchet
+   Carrying each fixed-vctrl run's final slice bias into the next run raised the first slice run after run.
+   The start is now aimed at the pilot run's settled value, corrected by the offset that the run before
+   showed.
+
+Missing tank wire loads
+   The fixed-vctrl runs, copied from the vco bench, lacked the level above's tank wire loads and read about
+   5 MHz high against the loop. The block measurement adds them.
+
 Divider chain
 -------------
 
@@ -70,6 +103,32 @@ cml2cmos at ss and -40 C
 Replica-biased slicer
    A cml2cmos biased from a replica trip point gave 56 to 73 % duty, because the differential stage's
    output is asymmetric. Resistive feedback is kept.
+
+Weak cml2cmos output, slow and cold
+   Driven from the tank at ss, 1.71 V and -40 C, the cml2cmos output reached only 1.41 V with edges of
+   about 250 ps, because one inverter drove the first TSPC stage, the output buffer and the wire from a 1 V
+   swing. The buffer cut the 2 GHz duty to 38.5 % and the first TSPC stage gave 57.4 %. A second inverter
+   and a strong output stage with a narrow n device restore full-swing edges, and the outputs stay within
+   48.1 to 51.7 % at every corner and crossing.
+
+Divider bench without the level above's loads
+   The divider bench lacked the wire loads, the counter pin and the detector input, so it read fmax 4.75 GHz
+   slow and cold where the loaded chain divided by 48 at 4.25 GHz, and its duty differed from the loop by up
+   to 3 %. The bench now carries the loads of spice/pll.spice, and the slow and cold case is the project
+   row divider_fmax_slow_cold.
+
+Cross-coupled averaging latch
+   Two complementary slicer paths with a cross-coupled pair held their state for 12 input periods after
+   start-up slow and cold and hung ngspice at ff_cold. It was dropped.
+
+Duty offsets that do not track corners
+   A wider pull-up in the self-biased inverter moved the duty 4 % cold and 6 to 7 % hot, and a pull-down
+   resistor moved ss and -40 C by 12 % against 2 % at tt. The output inverter's n to p ratio moves the duty
+   most evenly over the corners and sets it.
+
+Failed meas in the divider bench
+   Edge searches by meas failed at tt and ss_hot, and other figures rested on them. Edge times come from
+   vector operations on the crossing vectors.
 
 Charge pump
 -----------
@@ -134,6 +193,21 @@ Icp R tracking
 Loop bench
 ----------
 
+Transistor loop over 30 CPU minutes
+   A settled run of 120 reference cycles with every block as transistors took 2880 CPU seconds at tt, at
+   about 18 ms for each 5 ps time point, far beyond the 30 minutes that a corner may take. The loop bench
+   uses the two-run form of the specification: a settling run with a stand-in for the oscillator and the
+   divider chain, fitted to the fixed-vctrl runs, and ten reference cycles on transistors alone.
+
+Oscillator start-up in the first cycles
+   After a start at its preset vctrl the feedback fell a further 19 ps behind in the first cycle, because
+   the oscillator's varactor bias still settled from start-up and ran about 10 MHz low. The detector stays
+   in reset for four feedback edges, and the step is taken at the fifth.
+
+Unloaded nets of the settling level
+   The settling run's level above kept the wire loads of the cells that the stand-in replaces, and ngspice
+   reported a singular matrix at the output nets. Wire loads now stay only on nets that a kept cell reaches.
+
 Detector start state in the loop
    The detector's operating point left DN on, which drove vctrl from 0.98 V to 1.7 V before the first edges
    and made the loop slip by a whole cycle. The loop holds pfd_en low until 1 ns before the first reference
@@ -185,3 +259,50 @@ Loop presets from the tuning curves
    (ss_hot), because C1 still had 30 to 40 mV to travel. The ramped curves read that much high at the lock
    point. The presets are now the settled control voltage of an earlier loop run at each corner, and the
    errors are 22, 58 and 28 ps.
+
+Logic
+-----
+
+Reset held from power-up
+   In Icarus the pclk-domain outputs stayed unknown when rst_n was low from time zero, because pclk stops
+   during reset and the flops saw no reset edge. Those domains take their reset from the clk_ref
+   synchroniser, and the reset test holds rst_n low from time zero.
+
+High tap after a failed calibration
+   When calibration failed, the high tap stayed forced for one pclk cycle after cal_fail rose. The middle
+   tap is now forced at the failure itself.
+
+Manual codes with the loop closed
+   ICODE writes reached the pump with the loop closed, which the model flags. Manual codes change only
+   while the loop is open.
+
+Lock windows at release
+   With the lock windows starting at release, the first window took the phase pull-in and lock took two or
+   three windows at random. The windows start 190 cycles after release, as the lock-time budget plans.
+
+Models
+------
+
+Slow real-number model
+   The first model took 33 CPU seconds for a 50 us run. Newton's last step fell below the precision of time
+   and dropped into bisection, and edges were solved again across table kinks while the pump was on. The
+   search stops on small steps and carries the phase remainder, and one event is taken every 16 oscillator
+   cycles. The run takes under 2 s.
+
+Icarus traps in the model
+   vvp crashed on a queue declared inside an automatic task and on a cast of one character of a task's
+   string input, and Icarus read the escape for a carriage return as the letter r. Queues sit at module
+   scope, characters go through a byte, and a carriage return is compared as its code.
+
+Second operating point of the bias cell
+   ngspice's pseudo-transient operating point landed the bias cell on another solution (277.8 against
+   271.9 uA). The block measurement accepts an operating point found by source stepping and fails a log that
+   shows the pseudo-transient search.
+
+Ill-conditioned filter fit
+   An unscaled least-squares fit of R, C1 and C2 to the admittance on vctrl gave negative parts. The columns
+   are scaled.
+
+Runt detector output
+   At ss_hot the detector's dn output is a runt pulse that peaks at about 1.0 V, and widths read at VDD/2
+   gave a gain of 1.70. Widths are read on up and dnb, the outputs that gate the pump's switches onto vctrl.

@@ -1,0 +1,333 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from dhole import measure
+
+ROOT = Path(__file__).absolute().parents[1]
+
+REFERENCE_PERIOD = 8e-9
+STEP = 200e-12
+SETTLED = 8
+EDGE = 50e-12
+SOURCE_RESISTANCE = 50
+TIME_STEP = 5e-12
+START_TOLERANCE = 20e-12
+OUTPUT_LOADS = {"clk_2g0": "100f", "clk_1g0": "100f", "clk_0g5": "100f"}
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+# the operating point leaves the CML latches balanced, so they are set, and the tank is kicked
+DIVIDER_START = {"xpll.tp": 1.0, "xpll.tn": 0.8, "xpll.xcml.mp": 1.8, "xpll.xcml.mn": 1.4, "xpll.d2p": 1.8, "xpll.d2n": 1.4}
+CONTROL_NODE = "xpll.vctrl"
+REFERENCE_NODE = "xpll.ref"
+WAVES = ("v(ref_in)", f"v({REFERENCE_NODE})", "v(fb)", "v(clk_2g0)", "v(clk_1g0)", "v(clk_0g5)", "v(vdd)", "i(vdd)",
+         f"v({CONTROL_NODE})")
+
+# the oscillator's varactor bias settles with a time constant of about 12 ns after start-up, so the
+# detector stays in reset for this many feedback edges and the step is taken at the next one
+LEAD_EDGES = 4
+
+# the detector's operating point can leave a pump output on, so it leaves reset only this long
+# before the first reference edge
+ENABLE_LEAD = 1e-9
+
+# refbuf has three inverting stages, so the falling edge at ref_in is the active one
+PRERUN_REFERENCE_EDGE = 4.5e-9
+PRERUN_STOP = (LEAD_EDGES + 2) * REFERENCE_PERIOD
+
+
+class LoopError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise LoopError(f"{name} is not set")
+    return value
+
+
+def reference_source(first_edge, vdd, cycles):
+    """PWL points of a reference whose falling edges at ref_in are the active ones.
+
+    It rests at VDD/2, so the AC-coupled buffer starts at its average, and steps high half a period
+    ahead of the first active edge. first_edge is the midpoint of the first active edge.
+    """
+    start = first_edge - EDGE / 2
+    if start - REFERENCE_PERIOD / 2 <= 0:
+        raise LoopError("first reference edge lies within half a period of the start")
+    points = [(0.0, vdd / 2), (start - REFERENCE_PERIOD / 2, vdd / 2), (start - REFERENCE_PERIOD / 2 + EDGE, vdd)]
+    for k in range(cycles):
+        active = start + k * REFERENCE_PERIOD
+        back = active + REFERENCE_PERIOD / 2
+        points += [(active, vdd), (active + EDGE, 0.0), (back, 0.0), (back + EDGE, vdd)]
+    return "\n".join(f"+ {time:.6e} {value:g}" for time, value in points)
+
+
+def deck(title, preset, vdd, reference, enable_at, stop, waves, level=None, max_step=TIME_STEP):
+    """Loop from the preset band, code and control voltage: the whole transistor level with the divider
+    state set, or the settling level when one is given."""
+    includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), level or ROOT / "spice" / "pll.spice"]
+    subckt = "pll_settle" if level else "pll"
+    controls = {f"band{bit}": (preset["band"] >> bit) & 1 for bit in range(3)}
+    controls.update({f"icode{bit}": (preset["icode"] >> bit) & 1 for bit in range(4)})
+    controls.update({"force_sel0": 0, "force_sel1": 0, "bias_en": 1, "vco_en": 1})
+    initial = {CONTROL_NODE: preset["vctrl"], **({} if level else DIVIDER_START)}
+    enable = f"PWL(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})" if enable_at is not None else "0"
+
+    lines = [title]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        "",
+        f"Vdd vdd 0 {vdd}",
+        f"Vref ref_source 0 PWL(\n{reference} )",
+        f"Rref ref_source ref_in {SOURCE_RESISTANCE}",
+    ]
+    lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in controls.items()]
+    lines += [f"Vpfd_en pfd_en 0 {enable}"]
+    lines += [
+        "xpll ref_in clk_2g0 clk_1g0 clk_0g5 clk_cnt fb band0 band1 band2 icode0 icode1 icode2 icode3 pfd_en"
+        f" force_sel0 force_sel1 bias_en vco_en vdd 0 {subckt}",
+    ]
+    if not level:
+        lines += [f"Cload_{name} {name} 0 {value}" for name, value in OUTPUT_LOADS.items()]
+    lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in initial.items())]
+    lines += [
+        ".options method=trap",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(WAVES)}",
+        f"tran {TIME_STEP:g} {stop:.6e} 0 {max_step:g}",
+        f"wrdata {waves} {' '.join(WAVES)}",
+        "rusage time",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(directory, name, text):
+    """Run one deck in directory and return its CPU time; any ngspice complaint is a failure."""
+    directory = Path(directory)
+    (directory / ".spiceinit").write_text("\n".join(SPICEINIT + (f"setcs sourcepath = ( $sourcepath '{ROOT}' )",)) + "\n")
+    (directory / f"{name}.sp").write_text(text)
+    log_path = directory / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    output = log_path.read_text()
+    if result.returncode != 0:
+        raise LoopError(f"ngspice exited with status {result.returncode}, see {log_path}")
+    for pattern in (r"^\s*error", r"timestep too small", r"aborted", r"singular matrix", r"non-existent node"):
+        found = re.search(pattern, output, re.IGNORECASE | re.MULTILINE)
+        if found:
+            line = output[found.start():].splitlines()[0].strip()
+            raise LoopError(f"ngspice reported {line!r}, see {log_path}")
+    cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", output, re.MULTILINE)
+    if len(cpu) != 1:
+        raise LoopError(f"no CPU time in {log_path}")
+    return float(cpu[0])
+
+
+def start_edges(waves, vdd):
+    """Reference buffer delay and the step's feedback edge, from a run with the detector in reset."""
+    time = measure.column(waves, "time")
+    source = measure.crossings(time, measure.column(waves, "v(ref_in)"), vdd / 2, "falling")
+    reference = measure.crossings(time, measure.column(waves, f"v({REFERENCE_NODE})"), vdd / 2)
+    feedback = measure.crossings(time, measure.column(waves, "v(fb)"), vdd / 2)
+    if source.size != 1:
+        raise LoopError(f"{source.size} active reference edges at ref_in in the pre-run, 1 expected")
+    reference = reference[reference > source[0]]
+    if reference.size == 0:
+        raise LoopError("the reference edge did not reach the detector in the pre-run")
+    if feedback.size < LEAD_EDGES + 1:
+        raise LoopError(f"{feedback.size} feedback edges in the pre-run, {LEAD_EDGES + 1} needed")
+    periods = np.diff(feedback[: LEAD_EDGES + 1])
+    if np.any(np.abs(periods - REFERENCE_PERIOD) > 0.02 * REFERENCE_PERIOD):
+        raise LoopError(f"feedback periods {periods * 1e9} ns in the pre-run, not near the reference period")
+    return reference[0] - source[0], feedback[LEAD_EDGES]
+
+
+def prerun(directory, preset, vdd, corner):
+    """Whole loop with the detector held in reset, to find the start of the step run."""
+    waves = Path(directory) / "prerun.txt"
+    waves.unlink(missing_ok=True)
+    reference = reference_source(PRERUN_REFERENCE_EDGE, vdd, 1)
+    text = deck(f"dhole loop pre-run, transistors, {corner}", preset, vdd, reference, None, PRERUN_STOP, waves.name)
+    cpu = simulate(directory, "prerun", text)
+    delay, step_edge = start_edges(measure.read_wrdata(waves), vdd)
+    return {"refbuf_delay": delay, "step_feedback": step_edge, "cpu_s": cpu}
+
+
+def step_run(directory, preset, vdd, corner, start, cycles):
+    """Closed loop from the preset, with the reference placed STEP ahead of the known feedback edge."""
+    first_reference = start["step_feedback"] - STEP
+    first_edge = first_reference - start["refbuf_delay"]
+    stop = first_reference + (cycles - 0.5) * REFERENCE_PERIOD
+    waves = Path(directory) / "loop.txt"
+    waves.unlink(missing_ok=True)
+    reference = reference_source(first_edge, vdd, cycles)
+    text = deck(f"dhole loop, transistors, {corner}", preset, vdd, reference, first_reference - ENABLE_LEAD, stop, waves.name)
+    cpu = simulate(directory, "loop", text)
+    result = figures(measure.read_wrdata(waves), vdd, start, stop, cycles)
+    result["cpu_s"] = cpu
+    return result
+
+
+def figures(waves, vdd, start, stop, cycles):
+    time = measure.column(waves, "time")
+    if time[-1] < stop * (1 - 1e-9):
+        raise LoopError(f"the run stopped at {time[-1]:.6g} s of {stop:.6g} s")
+
+    reference = measure.crossings(time, measure.column(waves, f"v({REFERENCE_NODE})"), vdd / 2)
+    feedback = measure.crossings(time, measure.column(waves, "v(fb)"), vdd / 2)
+    reference = reference[reference > start["step_feedback"] - REFERENCE_PERIOD / 2]
+    if reference.size != cycles:
+        raise LoopError(f"{reference.size} reference edges at the detector, {cycles} expected")
+    feedback = feedback[feedback > start["step_feedback"] - REFERENCE_PERIOD / 2]
+
+    expected = start["step_feedback"] - STEP
+    if abs(reference[0] - expected) > START_TOLERANCE or abs(feedback[0] - start["step_feedback"]) > START_TOLERANCE:
+        raise LoopError(
+            f"start differs from the pre-run: reference edge at {reference[0] * 1e9:.4f} ns (expected "
+            f"{expected * 1e9:.4f} ns), feedback edge at {feedback[0] * 1e9:.4f} ns "
+            f"(expected {start['step_feedback'] * 1e9:.4f} ns)"
+        )
+    errors = measure.phase_errors(reference, feedback)
+
+    window = (reference[-SETTLED - 1], reference[-1])
+    power = measure.supply_power(time, measure.column(waves, "v(vdd)"), measure.column(waves, "i(vdd)"), *window)
+    duties = {name: measure.duty_range(time, measure.column(waves, f"v({name})"), vdd / 2, *window) for name in OUTPUT_LOADS}
+    control = measure.column(waves, f"v({CONTROL_NODE})")
+    settled = (time >= window[0]) & (time <= window[1])
+    return {
+        "reference": reference,
+        "errors": errors,
+        "duties": duties,
+        "vctrl_v": float(np.trapezoid(control[settled], time[settled]) / np.ptp(time[settled])),
+        "phase_error_ps": measure.worst_phase_error(errors, SETTLED) * 1e12,
+        "power_mw": power * 1e3,
+        "duty_min_pct": min(low for low, _ in duties.values()) * 100,
+        "duty_max_pct": max(high for _, high in duties.values()) * 100,
+        "feedback_mhz": measure.frequency(feedback[-SETTLED - 1:]) * 1e-6,
+    }
+
+
+# settling run: the oscillator and the divider chain are a stand-in, every other block is transistors
+SETTLE_CELLS = ("bias", "refbuf", "pfd", "pump", "lpf", "vforce")
+NOMINAL = 32 / REFERENCE_PERIOD
+SETTLE_STEP_EDGE = 12e-9
+SETTLE_MAX_STEP = 20e-12
+FEEDBACK_SHARPNESS = 50
+FEEDBACK_RESISTANCE = 200
+
+# the cells' own input diodes on the bias outputs
+BIAS_LOADS = (
+    "xload_vco nb_vco nb_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16",
+    "xload_div nb_div nb_div vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+    "xload_c2c nb_c2c nb_c2c vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+)
+
+
+def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl):
+    """Level above for the settling run: the transistor cells of spice/pll.spice that the stand-in
+    does not replace, with their wire loads, and the stand-in itself.
+
+    The stand-in carries only the phase deviation from 32 fref, in oscillator cycles on a 1 nF
+    capacitor, so the phase keeps its precision over the run. The feedback rises when the divided
+    phase crosses a whole cycle.
+    """
+    table = ", ".join(f"{volts:.6g}, {(frequency - NOMINAL) * 1e-6:.6g}" for volts, frequency in zip(voltages, frequencies))
+    preset = float(np.interp(preset_vctrl, voltages, frequencies))
+    # first rising feedback edge at first_edge while vctrl rests at its preset
+    offset = -math.fmod(preset * first_edge / 32, 1.0)
+
+    body = []
+    loads = []
+    source = (ROOT / "spice" / "pll.spice").read_text().splitlines()
+    inside = False
+    for line in source:
+        fields = line.split()
+        if fields[:1] == [".subckt"] and len(fields) > 1 and fields[1] == "pll":
+            inside = True
+            body.append(line.replace(" pll ", " pll_settle ", 1))
+            continue
+        if not inside:
+            continue
+        if fields[:1] == [".ends"]:
+            break
+        if line.startswith("+") or not fields or fields[0].startswith("*"):
+            body.append(line)
+        elif fields[0][0] in "xX":
+            if fields[-1] in SETTLE_CELLS:
+                body.append(line)
+        elif fields[0][0] in "cC":
+            loads.append(line)
+        else:
+            raise LoopError(f"spice/pll.spice: unexpected line {line!r} in the level above")
+    if not inside:
+        raise LoopError("spice/pll.spice holds no subcircuit pll")
+
+    # wire loads stay on the nets that a kept cell or the stand-in reaches
+    reached = {"fb", "vctrl", "nb_vco", "nb_div", "nb_c2c"}
+    for line in body:
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            reached.update(fields[1:-1])
+    body += [line for line in loads if line.split()[1] in reached]
+
+    body += [
+        "* oscillator and divider stand-in",
+        *BIAS_LOADS,
+        f"Cvco vctrl vss {vctrl_capacitance:.6g}",
+        f"Bdeviation vss deviation I = time > 0 ? 1e-3*pwl(v(vctrl,vss), {table}) : 0",
+        "Cdeviation deviation vss 1n",
+        "Rdeviation deviation vss 1e15",
+        f"Bfeedback fbi vss V = v(vdd,vss)*(0.5 + 0.5*tanh({FEEDBACK_SHARPNESS}"
+        f"*sin(6.283185307179586*(time*{NOMINAL / 32:.9g} + v(deviation,vss)/32 + {offset:.12g}))))",
+        f"Rfeedback fbi fb {FEEDBACK_RESISTANCE}",
+        "Rcount clk_cnt vss 1meg",
+        *(f"Rrest_{name} {name} vss 1meg" for name in ("clk_2g0", "clk_1g0", "clk_0g5")),
+        ".ends pll_settle",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def settle_run(directory, preset, vdd, corner, table, vctrl_capacitance, refbuf_delay, cycles):
+    """Settling run after the 200 ps step, with the oscillator and divider stand-in fitted to table."""
+    directory = Path(directory)
+    voltages, frequencies = table
+    level = directory / "pll_settle.spice"
+    level.write_text(settle_level(voltages, frequencies, vctrl_capacitance, SETTLE_STEP_EDGE, preset["vctrl"]))
+    start = {"step_feedback": SETTLE_STEP_EDGE, "refbuf_delay": refbuf_delay}
+    first_reference = SETTLE_STEP_EDGE - STEP
+    stop = first_reference + (cycles - 0.5) * REFERENCE_PERIOD
+    waves = directory / "settle.txt"
+    waves.unlink(missing_ok=True)
+    reference = reference_source(first_reference - refbuf_delay, vdd, cycles)
+    text = deck(f"dhole loop settling run, stand-in oscillator and dividers, {corner}", preset, vdd, reference,
+                first_reference - ENABLE_LEAD, stop, waves.name, level=level, max_step=SETTLE_MAX_STEP)
+    cpu = simulate(directory, "settle", text)
+    time = None
+    data = measure.read_wrdata(waves)
+    time = measure.column(data, "time")
+    if time[-1] < stop * (1 - 1e-9):
+        raise LoopError(f"the settling run stopped at {time[-1]:.6g} s of {stop:.6g} s")
+    reference_edges = measure.crossings(time, measure.column(data, f"v({REFERENCE_NODE})"), vdd / 2)
+    feedback = measure.crossings(time, measure.column(data, "v(fb)"), vdd / 2)
+    reference_edges = reference_edges[reference_edges > SETTLE_STEP_EDGE - REFERENCE_PERIOD / 2]
+    feedback = feedback[feedback > SETTLE_STEP_EDGE - REFERENCE_PERIOD / 2]
+    if reference_edges.size != cycles:
+        raise LoopError(f"{reference_edges.size} reference edges at the detector in the settling run, {cycles} expected")
+    if abs(feedback[0] - SETTLE_STEP_EDGE) > START_TOLERANCE or abs(reference_edges[0] - first_reference) > START_TOLERANCE:
+        raise LoopError(f"settling run starts at reference {reference_edges[0] * 1e9:.4f} ns and feedback "
+                        f"{feedback[0] * 1e9:.4f} ns, expected {first_reference * 1e9:.4f} and {SETTLE_STEP_EDGE * 1e9:.4f} ns")
+    errors = measure.phase_errors(reference_edges, feedback)
+    return {"errors": errors, "phase_error_ps": measure.worst_phase_error(errors, SETTLED) * 1e12, "cpu_s": cpu}
