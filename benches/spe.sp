@@ -90,7 +90,7 @@ set tstopv = "$&tstop"
 
 * each transient measures three offsets, one a cycle after a settling cycle
 * a transient whose three charges do not change sign moves its offsets to the secant estimate
-let maxruns = 4
+let maxruns = 6
 let worst = -1
 set worstlevel = 0
 set worstcode = -1
@@ -191,7 +191,16 @@ foreach lv 0.40 0.85 1.30
         echo spe bench: charge does not fall with the offset at vctrl $lv code $cv
         quit 1
       end
+
+* the first move uses the slope inside the transient, later ones the secant between transients
       let center = offsets[0] - charges[0]*(offsets[2] - offsets[0])/(charges[2] - charges[0])
+      if tries > 1
+        if abs(charges[1] - lastcharge) > 1e-16
+          let center = lastoffset - lastcharge*(offsets[1] - lastoffset)/(charges[1] - lastcharge)
+        end
+      end
+      let lastoffset = offsets[1]
+      let lastcharge = charges[1]
     end
 
     if found = 0
