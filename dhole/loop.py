@@ -65,7 +65,7 @@ def reference_source(first_edge, vdd, cycles):
         active = start + k * REFERENCE_PERIOD
         back = active + REFERENCE_PERIOD / 2
         points += [(active, vdd), (active + EDGE, 0.0), (back, 0.0), (back + EDGE, vdd)]
-    return "\n".join(f"+ {time:.6e} {value:g}" for time, value in points)
+    return "\n".join(f"+ {time:.10e} {value:g}" for time, value in points)
 
 
 def deck(title, preset, vdd, reference, enable_at, stop, waves, level=None, max_step=TIME_STEP):
@@ -104,7 +104,7 @@ def deck(title, preset, vdd, reference, enable_at, stop, waves, level=None, max_
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(WAVES)}",
-        f"tran {TIME_STEP:g} {stop:.6e} 0 {max_step:g}",
+        f"tran {TIME_STEP:g} {stop:.10e} 0 {max_step:g}",
         f"wrdata {waves} {' '.join(WAVES)}",
         "rusage time",
         "quit",

@@ -3,10 +3,14 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand, with no circuit simulation,
-and reported only faults that they could show. A second reading of the plan against the specification
-added three cases. The plan was fixed for each fault that held. The table keeps the result. A run named
-in the last column is one of the benches in the signoff configuration; "not run yet" means that the
-part that would show the case is not built.
+and reported only faults that they could show. A second round read the first transistor loop and the
+changed parts of the plan (logic, control range over temperature, loop verification). The plan was
+fixed for each fault that held. The tables keep the result. A bench named in the last column is one of
+the benches in ``signoff/dhole.toml``, and a logic case is one of the cases of the logic bench
+(``benches/logic.py``).
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +25,9 @@ part that would show the case is not built.
      - serious
      - Varactors AC-coupled to the tank through MIM capacitors, sources and drains biased at staggered
        levels, gates on vctrl. The gain is negative.
-     - vco bench (kvco_min, kvco_max, kvco_chord_error_pct) at every corner. The bandwidth rows of the
-       model are not run yet.
+     - vco bench (kvco_min, kvco_max, kvco_chord_error_pct) at every corner, and the model bench's
+       bandwidth rows with every band trimmed. The chord error is still about twice the budget's 10 %
+       (see the pending list), and the bandwidth rows hold in spite of it.
    * - A pump sized for 0.6 % per side passes 20 samples at all three corners with a probability of
        about 0.25.
      - serious
@@ -34,68 +39,132 @@ part that would show the case is not built.
      - serious
      - Count VCO/16, band step at most 50 MHz, Kvco at least 95 MHz/V, and a second trim one band
        toward the target.
-     - vco bench (step_max_mhz, kvco_min). Logic bench and model rows are not run yet.
+     - vco bench (step_max_mhz, kvco_min). Logic cases band_boundary and second_trim. Model bench
+       lock_time at 3.90, 4.00 and 4.10 GHz.
    * - One count of error in each trim count puts the bandwidth sum at 26 to 30 %.
      - serious
      - VCO/16 counting keeps the count difference above 55. The sum is 22.2 %.
-     - Model bandwidth rows, not run yet.
+     - Model bench rows loop_bandwidth_low and loop_bandwidth_high. The trim takes D from the tap
+       counts with a one-count error at each end, and the band, code and lock point are swept.
    * - The pump code formula leaves 0 to 15 at the gain and supply extremes and wraps.
      - serious
      - Pump current Iu (14 + icode), gain held to 95 to 160 MHz/V, code saturates with a status bit.
-     - vco bench (kvco_min, kvco_max). Logic bench and model rows are not run yet.
+     - Logic cases code_high_end and code_low_end, and the planted fault icode_wraps. Model bench
+       bandwidth rows at ss_hot and ff_cold.
    * - A single-window lock detector cannot see a slow slip with vctrl pinned at a rail.
      - serious
      - The count difference is summed over back-to-back windows, loss of lock at two counts.
-     - Logic bench, not run yet.
+     - Logic cases drift_recalibrate and drift_hold (10 MHz drift after lock).
    * - The forced control voltage charges C1 through R with a 0.5 us time constant, so C1 is still
        0.15 V off at release.
      - minor
      - The last middle-tap force lasts 320 cycles, and the model keeps the R-C1 branch.
-     - Model lock-time row, not run yet.
+     - Model bench row lock_time. The real-number vforce drives the filter through its measured
+       source resistance.
    * - The closed-loop -3 dB frequency is 1.5 times the crossover, and would fail the upper limit.
      - minor
      - The bandwidth figure is the open-loop unity-gain crossover of the sampled loop.
-     - Model, not built yet.
+     - pytest cases of the linear model on loops whose crossover is known in closed form.
    * - An error amplifier with a pfet_01v8 input pair leaves a gap near the middle tap.
      - minor
      - PMOS input pair of pfet_01v8_lvt.
-     - pump bench over 0.40 to 1.30 V at ss_hot.
+     - pump bench over 0.40 to 1.30 V at ss_hot and at the crossings.
    * - About 0.65 pF of varactor, pump, switch and wire capacitance on vctrl was left out of C2, and
        the worst phase margin drops to 59 degrees.
      - minor
      - C2 of 1.71 pF includes it, and the discrete part is smaller.
-     - loop bench, where the cells bring their own capacitance. Model phase-margin row not run yet.
+     - Model bench row phase_margin, where the filter holds the measured admittance of every cell on
+       vctrl.
    * - The first feedback edge of the transistor loop lands anywhere in the reference period, and 40
        cycles absorb only about 0.65 ns of starting error.
      - minor
      - The divider chain starts from initial conditions, so the first feedback edge is known, and the
        reference is placed 200 ps from it.
-     - loop bench, row lock_typical.
+     - loop bench. A pre-run measures the first feedback edge and the reference buffer's delay, and
+       the step is placed from them.
    * - "Bandwidth in every band" was ambiguous, and moving the reference to reach a band changes the
        count difference.
      - minor
      - Each band is forced and trimmed, with the lock point swept over what the search can select
        and the reference at f/32.
-     - Model bandwidth rows, not run yet.
+     - Model bench rows loop_bandwidth_low and loop_bandwidth_high.
    * - Static phase error samples were said to run at every corner.
      - not taken
      - signoff runs a row with samples and no corner list at the typical corner only.
      - none needed
-   * - A part calibrated at -40 C and locked near vctrl = 0.43 V needs vctrl to fall about 0.15 V when
-       heated to 125 C, below the pump's range, because the varactor threshold falls with temperature.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A part calibrated at -40 C can lock 0.31 to 0.37 V below the middle tap. Heated to 125 C with
+       its codes frozen, vctrl must fall about 0.17 V more and leaves the pump's range.
      - serious
-     - Varactor bias levels that rise with temperature. A model case that calibrates at one
-       temperature extreme and moves to the other with the codes frozen.
-     - Not covered yet. The varactor bias followers track the threshold in part, and the model case is
-       not built.
-   * - A counter gated by a synchronised start and stop resolves each window's ends separately, so the
-       lock sum random-walks and flags loss of lock on a locked loop.
+     - Last search window of 512 cycles (3.9 MHz a count). Each varactor slice is biased by a follower
+       whose current density makes it track the slice's C-V midpoint over temperature, the fixed tank
+       capacitance cancels the pair's own drift, and the tail holds the swing.
+     - Model bench rows cross_temperature_low and cross_temperature_high at every corner (calibrate at
+       one temperature extreme, move to the other with the codes frozen). vco bench drift figures.
+   * - A counter started and stopped by a synchronised gate resolves each window's ends separately,
+       so the lock sum random-walks to two counts and flags loss of lock on a locked loop.
      - serious
-     - The counter runs freely during lock detection and is captured once a window, so adjacent
-       windows share a boundary. The sum is cleared when lock is declared.
-     - Logic, not built yet.
-   * - The register block samples APB on an internal 62.5 MHz clock that the bus master cannot see, so
-       a write can be lost.
+     - The counter runs freely in the clk_cnt domain and is captured by one synchronised strobe a
+       window. The figure is the difference of successive captures, and the sum is cleared at lock.
+     - Logic case counter_jitter (clk_cnt edges with jitter on the synchroniser's sampling edge for 64
+       windows in lock).
+   * - The registers sample APB on an internal 62.5 MHz clock that no master can see, so a write can
+       be lost.
      - serious
-     - The divided clock leaves the block as pclk, and the APB master runs on it.
-     - Logic, not built yet.
+     - pll_ctrl drives its clock out as pclk and the APB master runs on it.
+     - Logic case apb_phase (writes at every phase after reset).
+   * - The 40-cycle transistor run ends in the slow tail and shows neither settling nor holding, and
+       the model agreement would miss by the start offset alone.
+     - serious
+     - Two-run form. The settling run lasts as long as the real-number model takes to settle (about
+       120 cycles), and ten transistor cycles show the count and the correction. The preset comes
+       from fixed-vctrl oscillator runs, and the model's oscillator is fitted the same way.
+     - loop bench rows lock, lock_typical and model_agreement. spe bench rows.
+   * - pclk from an unreset divide-by-2 flop is unknown in Icarus, and one reset by the synchronously
+       released reset never starts.
+     - moderate
+     - The flop takes its reset through its own synchroniser on clk_ref, and the pclk domain is
+       released after pclk runs.
+     - Icarus reset test, row logic_reset (no unknown output, pclk included).
+   * - With captures one count late at random, a lock rule of a steady sum over two windows misses
+       50 us with a probability of about 0.4.
+     - moderate
+     - Lock when the sum stays within one count of its value at the start of two successive windows.
+       The real-number model gives each capture a random one-count error.
+     - Model bench row lock_time, and every logic lock case.
+   * - With DN held, the pump's admittance at vctrl looks like about -9 pF at 1 MHz, next to C2 of
+       1.71 pF.
+     - serious
+     - The pump's admittance in each state (off, UP held, DN held) is measured from 10 kHz to 100 MHz
+       at each corner and fitted into the linear model's filter. The pump now dumps its idle
+       current into a node that a class-AB follower holds at vctrl.
+     - Model bench row phase_margin.
+   * - The 1.0 GHz output reaches 54.85 % duty at ss_hot, 0.15 % inside the limit.
+     - minor
+     - cml2cmos output inverter and retuned TSPC stack, so every output keeps at least 1 % of margin.
+     - loop bench duty rows, div bench duty figures at every corner and crossing.
+   * - The schematics were written by a converter from drafts that were not in the repository.
+     - minor
+     - The .sch files are the source, edited in xschem, and the converter is removed.
+     - none needed
+   * - The gain falls with heat, so a part trimmed cold and heated with its codes frozen loses about
+       half its bandwidth.
+     - serious
+     - Varactor bias that follows the threshold. The model reports the bandwidth after the move.
+     - Stretch rows cross_temperature_bandwidth_low and cross_temperature_bandwidth_high.
+   * - The drawn pump needs its own limits.
+     - already handled
+     - The pump's DRC, LVS and extracted mismatch rows have their own analog configuration, and the
+       static phase error runs nominal at every corner.
+     - spe bench at every corner. The drawn pump is not built yet.

@@ -158,6 +158,25 @@ Down-dump diode
    A pfet_01v8 diode used as the down-dump load sat at 0.41 V at full current. It is a pfet_01v8_lvt of
    W = 40 um.
 
+Static phase error from the dump nodes
+   The settled loop held +22 ps (tt) to +54 ps (ss_hot) with vctrl near its preset, against 20 ps. The up
+   and down switches steered their idle current into fixed dump loads, so the source and sink nodes swung
+   between the dump voltage and vctrl at every turn-on and gave up charge, and the detector's outputs drove
+   loads that differed, so the up and down pulses were 278 and 311 ps wide at tt. The dumps, those of the
+   idle DAC units included, now go to one node that a class-AB follower holds at vctrl. The switches have
+   local drivers with the same load on every detector output, and the detector is scaled for equal edges.
+   The spe bench reads 5.2 ps at tt.
+
+Dump follower headroom
+   The follower's stacks on pfet_01v8 and nfet_01v8 did not fit under 1.71 V at -40 C. The floating
+   class-AB control and the output devices are lvt.
+
+Static phase error bench convergence
+   The bench's first form moved the feedback offset by the slope inside one transient, and four
+   transients were not always enough to bracket the zero of the charge. Later moves use the secant
+   between transients, with up to six. vctrl was set through 1 GOhm for the operating point only, and the
+   pump's few nA of leakage at 125 C moved it. It is held through 1 MOhm, outside the measured current.
+
 Bias, detector and filter
 -------------------------
 
@@ -257,8 +276,20 @@ Fixed capacitance sizing
 Loop presets from the tuning curves
    With vctrl preset from the vco bench's curves the loop ended 40 cycles at 78 ps (tt) and 145 ps
    (ss_hot), because C1 still had 30 to 40 mV to travel. The ramped curves read that much high at the lock
-   point. The presets are now the settled control voltage of an earlier loop run at each corner, and the
-   errors are 22, 58 and 28 ps.
+   point. The presets were then taken from the settled control voltage of an earlier loop run. They now
+   come from fixed-vctrl oscillator runs 0.04 V either side of the lock point in the chosen band, and the
+   model's oscillator is fitted from the same runs.
+
+Model agreement held off by a static error
+   The first comparison of the two-run loop with the real-number model at tt missed by 35.5 % of the
+   step. The loop settled about 50 ps late, which the model had no cause for, and with that offset taken
+   out the two agreed within about 10 %. The offset was the pump's static phase error (see Charge pump).
+   With the pump mended the loop settles at 4.1 ps and agrees within 4.4 %.
+
+Stop time of the decks
+   The runner wrote the stop time and the reference edges with seven digits and then required the
+   waveform to reach the unrounded stop, so a run that ended exactly where its deck said was refused.
+   Times are written with eleven digits.
 
 Logic
 -----

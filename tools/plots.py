@@ -32,10 +32,11 @@ def tuning_curves(log):
 
 
 def phase_errors(path):
+    """Cycle, settling-run and model phase error (ps) from the loop bench's phase_error.txt."""
     rows = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if len(rows) < 8:
-        sys.exit(f"plots: {path} holds too few cycles")
-    return [int(row[0]) for row in rows], [float(row[1]) for row in rows]
+    if len(rows) < 40 or any(len(row) != 3 for row in rows):
+        sys.exit(f"plots: {path} does not hold 40 or more cycles of three columns")
+    return ([int(row[0]) for row in rows], [float(row[1]) for row in rows], [float(row[2]) for row in rows])
 
 
 def main():
@@ -57,15 +58,15 @@ def main():
     figure.savefig(out / "tuning_tt.png")
 
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
-    for corner in ("tt", "ss_hot", "ff_cold"):
-        cycles, errors = phase_errors(run / f"spec/loop/{corner}/phase_error.txt")
-        axes.plot(cycles, errors, marker=".", label=corner)
+    for corner, colour in (("tt", "C0"), ("ss_hot", "C1"), ("ff_cold", "C2")):
+        cycles, settled, model = phase_errors(run / f"spec/loop/{corner}/phase_error.txt")
+        axes.plot(cycles, settled, color=colour, label=f"{corner} settling run")
+        axes.plot(cycles, model, color=colour, linestyle="--", label=f"{corner} real-number model")
     axes.axhline(0, color="0.5", linewidth=0.5)
-    axes.axvspan(32, 39, color="0.92", zorder=0)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("phase error (ps)")
-    axes.set_title("transistor loop after a 200 ps step, schematic")
-    axes.legend(fontsize=7)
+    axes.set_title("loop after a 200 ps step, schematic and model")
+    axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "lock.png")
 
