@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dhole import measure
+from dhole.blocks import DIVIDER_START
 
 ROOT = Path(__file__).absolute().parents[1]
 
@@ -20,8 +21,6 @@ START_TOLERANCE = 20e-12
 OUTPUT_LOADS = {"clk_2g0": "100f", "clk_1g0": "100f", "clk_0g5": "100f"}
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
-# the operating point leaves the CML latches balanced, so they are set, and the tank is kicked
-DIVIDER_START = {"xpll.tp": 1.0, "xpll.tn": 0.8, "xpll.xcml.mp": 1.8, "xpll.xcml.mn": 1.4, "xpll.d2p": 1.8, "xpll.d2n": 1.4}
 CONTROL_NODE = "xpll.vctrl"
 REFERENCE_NODE = "xpll.ref"
 WAVES = ("v(ref_in)", f"v({REFERENCE_NODE})", "v(fb)", "v(clk_2g0)", "v(clk_1g0)", "v(clk_0g5)", "v(vdd)", "i(vdd)",
