@@ -6,11 +6,13 @@ it to the system clocks at 2.0, 1.0 and 0.5 GHz. The charge pump holds its sourc
 the output voltage with an error amplifier, and its current is Iu (14 + icode) with Iu = 20 uA at 1.8 V,
 taken from a reference that is a fraction of VDD across a res_high_po resistor, so that Icp R tracks the
 filter resistor. The loop filter is R = 8.66 kOhm, C1 = 51 pF and C2 = 1.71 pF (including the capacitance
-that the cells bring to vctrl).
+that the cells bring to vctrl). The control logic pll_ctrl picks the band, measures the oscillator's gain
+and sets icode, so the loop bandwidth holds near 2 MHz over bands, supply and corners.
 
-Every figure in this datasheet is from the schematic. No block is drawn yet, so none is from an
-extracted layout, and no figure is from a model. The corners are tt (tt, 1.8 V, 27 C), ss_hot (ss,
-1.71 V, 125 C, passives high) and ff_cold (ff, 1.89 V, -40 C, passives low).
+Every figure in this datasheet is from the schematic, or from the models fitted to schematic runs at
+the same corner, as each table says. No block is drawn yet, so no figure is from an extracted layout.
+The corners are tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, passives high) and ff_cold (ff,
+1.89 V, -40 C, passives low).
 
 Ports
 -----
@@ -52,6 +54,136 @@ Ports
      - supply
      - 1.8 V, 5 % either way
 
+Control logic
+-------------
+
+pll_ctrl (``rtl/``) runs on the buffered reference divided by 2 and drives that 62.5 MHz clock out as
+pclk, on which the APB master must run. The frequency counter is in the clk_cnt domain (VCO/16) and runs
+freely. One strobe a window, synchronised into the clk_cnt domain, captures it, and each figure is the
+difference of two successive captures, so adjacent windows share their boundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - buffered 125 MHz reference
+   * - clk_cnt
+     - in
+     - VCO/16 for the frequency counter
+   * - rst_n
+     - in
+     - asynchronous reset, released synchronously in each domain
+   * - pclk
+     - out
+     - 62.5 MHz logic and APB clock. It runs while the rest is held in reset.
+   * - psel, penable, pwrite, paddr[3:0], pwdata[7:0], prdata[7:0]
+     - APB
+     - register access on pclk, no wait states
+   * - bias_en, vco_en, band[2:0], icode[3:0], pfd_en, force_sel[1:0]
+     - out
+     - analog controls, registered. Band and code change only with the loop open.
+   * - lock, cal_fail
+     - out
+     - status, also in STATUS
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x0
+     - CTRL
+     - 0 enable, 1 auto_recal, 2 manual
+     - 0
+     - enable starts the sequence and clearing it turns the analog blocks off. auto_recal restarts
+       calibration on loss of lock. manual takes band and code from BAND and ICODE and skips calibration.
+   * - 0x1
+     - BAND
+     - 2:0
+     - 4
+     - band for manual mode. A read returns the band in use.
+   * - 0x2
+     - ICODE
+     - 3:0
+     - 6
+     - pump code for manual mode. A read returns the code in use.
+   * - 0x3
+     - STATUS
+     - 0 lock, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 4 trim_saturated
+     - 0
+     - loss_of_lock is sticky and is cleared by writing 1 to bit 1. A new loss in the same cycle wins.
+   * - 0x4
+     - COUNT_LOW
+     - 7:0
+     - 0
+     - low byte of the last window's count. A read latches the high byte.
+   * - 0x5
+     - COUNT_HIGH
+     - 5:0
+     - 0
+     - high byte latched by the last read of COUNT_LOW
+
+Calibration
+-----------
+
+After enable the sequencer turns on the bias and, 128 reference cycles later, the oscillator, and then
+calibrates with the detector held in reset. The band search is a three-step binary search with vctrl
+forced to the middle tap (0.47 VDD). Each step waits 64 cycles and counts clk_cnt over 256 reference
+cycles, and the last step counts over 512, which is 3.9 MHz a count at the oscillator. The search keeps
+the band whose middle-tap count lies nearest the target of 1024.
+
+The gain trim then forces the low and high taps (0.25 and 0.69 VDD) in the chosen band and counts each
+over 1536 cycles. The count difference D is proportional to the oscillator's gain and to VDD, and so is
+the inverse of the pump current that the trim sets, because the pump's reference and the taps are
+fractions of VDD. The code is
+
+   icode = floor((2K + D) / 2D) - 14, with K = 1460,
+
+held at 0 or 15 with trim_saturated set when the quotient leaves that range. If the target count lies
+outside the two tap counts, the neighbouring band toward it is trimmed once more. Calibration fails
+(cal_fail) when the target is still outside, when the search ends at band 0 or 7 with the target beyond
+it, or when D is not positive. The loop then stays open with vctrl forced to the middle tap.
+
+The middle tap is forced again for 320 cycles so that C1 settles, and the loop is released. Lock is
+declared when the sum of the window counts' differences from the target stays within one count of its
+value at the start of two successive windows of 256 cycles, and the sum is then cleared. Loss of lock
+is flagged when the sum reaches two counts, one feedback cycle slipped.
+
+.. list-table:: Lock time from enable
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+     - us
+   * - Bias and oscillator start
+     - 128
+     - 1.0
+   * - Band search, 2 x (64 + 256) + (64 + 512)
+     - 1216
+     - 9.7
+   * - Gain trim, 2 x (64 + 1536), then 320 at the middle tap
+     - 3520
+     - 28.2
+   * - Acquisition after release
+     - 190
+     - 1.5
+   * - Lock detection, 2 x 256
+     - 512
+     - 4.1
+   * - Total
+     - 5566
+     - 44.5
+
 Cells
 -----
 
@@ -74,7 +206,7 @@ Cells
    * - pump
      - up upb dn dnb icode0..3 iref vctrl vdd vss
      - current-steering pump with replica branch, rail-to-rail error amplifier and 4-bit DAC on 14
-       fixed units
+       fixed units. The switches' idle current goes to a node that a class-AB follower holds at vctrl.
    * - lpf
      - vctrl vss
      - R, C1 and the discrete part of C2
@@ -83,14 +215,15 @@ Cells
      - 4 kOhm ladder with transmission gates onto vctrl
    * - vco
      - tp tn tc vctrl band0..2 en ibias vdd vss
-     - NMOS pair, PMOS tail into the coil's centre tap, AC-coupled nfet_01v8 varactors at four bias
-       levels, 3-bit MIM bank
+     - NMOS pair, PMOS tail into the coil's centre tap, AC-coupled nfet_01v8 varactors in four slices
+       biased by followers that track each slice's C-V midpoint over temperature, thick-oxide native
+       fixed capacitance, 3-bit MIM bank
    * - cmldiv
      - inp inn op on ibias vdd vss
      - CML divide-by-2, AC-coupled from the tank
    * - cml2cmos
      - inp inn out ibias vdd vss
-     - differential stage into a self-biased inverter
+     - differential stage into a self-biased inverter and an output inverter
    * - tspcdiv
      - clk q qb vdd vss
      - TSPC divide-by-2
@@ -101,13 +234,40 @@ Cells
 The coil is a pi model of 1.2 nH differential with Q = 11 at 4 GHz and 60 fF to the substrate at each
 end. It is not a drawn block.
 
+Models
+------
+
+The model bench (``benches/model.py``) first measures the blocks at its corner from the schematic
+netlists: the oscillator's frequency in every band at fixed control voltages, the pump's source and sink
+current at every code over 0.40 to 1.30 V, the pump's output admittance with the switches off, UP held
+and DN held from 10 kHz to 100 MHz, the filter and every other cell's admittance on vctrl, the forcing
+taps and their source resistance, the detector's reset pulse and gain, and the divider's delay. Both
+models take their parameters from these runs, and no result is shared between benches or corners.
+
+The real-number model (``model/``) holds each analog block in SystemVerilog. Between detector edges the
+pump current is constant, so the filter is advanced in closed form and the oscillator's next edge is
+found from its phase. It asserts that vctrl stays within 0.40 to 1.30 V in lock, that band and code
+change only with the loop open, and that UP and DN are never both high for longer than the reset pulse.
+Each counter capture carries a random one-count error from a fixed seed. A calibration of 50 us runs in
+about two seconds.
+
+The linear model (``dhole/linear.py``) is the sampled loop in the phase domain: the pump current at the
+lock point, the filter with the pump's measured admittance in parallel, the oscillator's local gain, the
+divider delay and the sample-and-hold of the detector. The bandwidth is the open-loop unity-gain
+crossover and the phase margin is read there. Every band is forced and trimmed as calibration would trim
+it, with the count difference at its true value and up to two counts either way, and the lock point is
+swept over the part of the band that the search can select. The cross-temperature figures calibrate at
+one end of the temperature range with the other blocks at the corner's temperature, move the oscillator
+to the other end with the codes frozen, and read the control voltage at lock and the bandwidth there.
+
 Corner tables
 -------------
 
-All figures in these tables were made by ``signoff run signoff/dhole.toml`` on 2026-12-20, from the
-schematic. Limits are the specification's.
+Every figure in these tables was made by ``signoff run signoff/dhole.toml`` on 2026-12-21. Limits are
+the specification's, and a target is the plan's figure for a block that the specification does not
+bound.
 
-Oscillator (vco bench, with the bias cell and the CML divider as load)
+Oscillator (vco bench, schematic, with the bias cell and the CML divider as load)
 
 .. list-table::
    :header-rows: 1
@@ -119,39 +279,39 @@ Oscillator (vco bench, with the bias cell and the CML divider as load)
      - ff_cold
    * - Lowest band edge (GHz)
      - at most 3.90
-     - 3.780
-     - 3.754
-     - 3.859
+     - 3.810
+     - 3.779
+     - 3.841
    * - Highest band edge (GHz)
      - at least 4.10
-     - 4.154
-     - 4.148
-     - 4.203
+     - 4.155
+     - 4.161
+     - 4.142
    * - Smallest band overlap (MHz)
      - at least 20
-     - 72.8
-     - 65.0
-     - 77.9
+     - 72.7
+     - 73.1
+     - 68.0
    * - Kvco magnitude, lowest and highest (MHz/V)
      - 95 to 160 (target)
-     - 98.3, 161.9
-     - 100.3, 155.8
-     - 105.8, 162.5
+     - 94.1, 153.6
+     - 109.1, 159.1
+     - 87.4, 143.0
    * - Local Kvco against the trim chord (%)
      - 10 (target)
-     - 22.5
-     - 17.2
-     - 19.8
+     - 24.0
+     - 17.1
+     - 22.6
    * - Largest band step (MHz)
      - 50 (target)
-     - 46.0
-     - 48.6
-     - 41.9
+     - 41.2
+     - 46.3
+     - 35.5
 
-At ff, 125 C and 1.71 V with low passives the lowest band edge is 3.850 GHz (the project's row
+At ff, 125 C and 1.71 V with low passives the lowest band edge is 3.829 GHz (the project's row
 vco_low_edge_fast_hot in the same run).
 
-Divider chain (div bench) and pump (pump bench)
+Divider chain (div bench, schematic) and pump (pump bench, schematic)
 
 .. list-table::
    :header-rows: 1
@@ -166,23 +326,44 @@ Divider chain (div bench) and pump (pump bench)
      - 5.0 or more
      - 5.0 or more
      - 5.0 or more
-   * - Duty of 2.0, 1.0, 0.5 GHz at 4.0 GHz input (%)
+   * - Duty of 2.0 GHz, lowest and highest (%)
      - 45 to 55
-     - 51.0, 51.5, 50.4
-     - 50.0, 53.2, 50.9
-     - 52.5, 51.0, 50.1
+     - 49.3, 49.6
+     - 50.7, 51.0
+     - 48.8, 49.0
+   * - Duty of 1.0 GHz (%)
+     - 45 to 55
+     - 49.8, 50.0
+     - 50.7, 51.0
+     - 49.8, 49.9
+   * - Duty of 0.5 GHz (%)
+     - 45 to 55
+     - 49.9, 50.0
+     - 50.3, 50.4
+     - 49.9, 50.0
    * - UP/DN mismatch, every code, 0.40 to 1.30 V (%)
      - at most 2
-     - 0.156
-     - 0.258
-     - 0.122
+     - 0.103
+     - 0.265
+     - 0.124
    * - Worst of 20 mismatch samples (%)
      - at most 2
-     - 0.694
-     - 0.688
-     - 0.744
+     - 0.708
+     - 0.716
+     - 0.717
+   * - UP current at code 0, 8 and 15, vctrl 0.70 V (uA)
+     -
+     - 272, 427, 561
+     - 217, 341, 449
+     - 340, 535, 704
 
-Closed loop on transistors (loop bench, 40 reference cycles after a 200 ps step)
+The pump current follows VDD over the reference resistor, so it is lower at ss_hot (1.71 V, passives
+high) and higher at ff_cold. The divider sweep stops at 5.0 GHz. At ss, 1.71 V and -40 C (the project's row divider_fmax_slow_cold)
+the chain also divides at 5.0 GHz, and its duty cycles are 48.1 to 49.4 %.
+
+Static phase error (spe bench, schematic: reference buffer, detector, pump, filter and bias in lock,
+the offset found where the net charge a cycle is zero, at codes 0, 6 and 15 and at 0.40, 0.85 and
+1.30 V)
 
 .. list-table::
    :header-rows: 1
@@ -192,44 +373,225 @@ Closed loop on transistors (loop bench, 40 reference cycles after a 200 ps step)
      - tt
      - ss_hot
      - ff_cold
-   * - Preset band and vctrl (V)
+   * - Worst static phase error (ps)
+     - at most 20
+     - 5.2
+     - 12.0
+     - 6.8
+   * - Worst of 10 mismatch samples (ps)
+     - at most 20
+     - 14.0
      -
-     - 2, 0.893
-     - 2, 0.801
-     - 4, 0.859
-   * - Largest phase error, last 8 cycles (ps)
-     - at most 100
-     - 22.2
-     - 57.9
-     - 28.0
-   * - Supply power in lock (mW)
-     - at most 35 at tt
-     - 17.2
-     - 16.3
-     - 19.1
-   * - Duty of clk_2g0, lowest and highest (%)
-     - 45 to 55
-     - 49.1, 49.5
-     - 46.9, 47.4
-     - 51.4, 51.8
-   * - Duty of clk_1g0 (%)
-     - 45 to 55
-     - 51.9, 52.1
-     - 54.6, 54.9
-     - 51.2, 51.4
-   * - Duty of clk_0g5 (%)
-     - 45 to 55
-     - 50.4, 50.5
-     - 50.9, 51.1
-     - 50.2, 50.3
-   * - CPU time of the run (s)
      -
-     - 303
-     - 302
-     - 357
 
-The pump's icode is 6 in every loop run, which is 20 units of Iu, or 400 uA at 1.8 V by design. The
-current follows VDD/R, so it is lower at ss_hot and higher at ff_cold.
+Loop dynamics and calibration (model bench: block measurements from the schematic at the corner, then
+the linear model and the real-number model)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lowest loop bandwidth, every band trimmed (MHz)
+     - at least 1.5
+     - 1.91
+     - 1.86
+     - 1.99
+   * - Highest loop bandwidth (MHz)
+     - at most 2.5
+     - 2.23
+     - 2.26
+     - 2.33
+   * - Lowest phase margin (degrees)
+     - at least 55
+     - 67.7
+     - 66.8
+     - 66.9
+   * - Lock time from enable, worst of 3.90, 4.00 and 4.10 GHz (us)
+     - at most 50
+     - 46.3
+     - 46.3
+     - 46.3
+   * - Control voltage at lock after the temperature move, lowest (V)
+     - at least 0.40
+     - 0.687
+     - 0.624
+     - 0.711
+   * - The same, highest (V)
+     - at most 1.30
+     - 1.019
+     - 1.014
+     - 1.059
+   * - Loop bandwidth after the move, lowest (MHz)
+     - at least 1.5 (stretch)
+     - 1.78
+     - 1.71
+     - 1.90
+   * - Loop bandwidth after the move, highest (MHz)
+     - at most 2.5 (stretch)
+     - 2.41
+     - 2.79 (missed)
+     - 2.36
+
+Lock takes 44.1 us at 4.10 GHz, 45.2 us at 4.00 GHz and 46.3 us at 3.90 GHz at every corner. The
+pump's output admittance is measured with the switches off, UP held, DN held and both on. The bandwidth
+and phase-margin figures put the off and both-on admittances in parallel with the filter, weighted by
+the share of the cycle that each lasts in lock (the reset pulse for both on).
+
+Closed loop (loop bench, schematic, two-run form after a 200 ps step)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Preset band, icode and vctrl (V)
+     -
+     - 3, 4, 0.742
+     - 2, 4, 0.916
+     - 3, 5, 0.812
+   * - Settling run length (reference cycles)
+     -
+     - 124
+     - 137
+     - 105
+   * - Largest phase error, last 8 cycles of the settling run (ps)
+     - at most 100
+     - 4.1
+     - 1.6
+     - 0.7
+   * - Largest difference from the real-number model, share of the step (%)
+     - at most 20
+     - 4.4
+     - 6.0
+     - 3.1
+   * - Supply power in lock, transistor run (mW)
+     - at most 35 at tt
+     - 17.0
+     - 14.5
+     - 20.8
+   * - Duty of the three outputs, lowest and highest, transistor run (%)
+     - 45 to 55
+     - 49.1, 50.0
+     - 50.3, 51.2
+     - 48.4, 50.0
+   * - CPU time: blocks, settling run, transistor run (s)
+     -
+     - 553, 381, 493
+     - 514, 477, 512
+     - 603, 366, 587
+
+The preset comes from fixed-vctrl oscillator runs near the lock point of the band and code that
+calibration would choose. The settling run lasts until the real-number model from the same start is
+within 5 ps of its final value, plus the 8 cycles that the lock rows read. The ten-cycle transistor run
+keeps the count of 32 and corrects the step in the right direction at every corner.
+
+Logic (logic bench, Icarus with the real-number model; no corner bears on it)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failed cases of the self-checking bench
+     - 0
+     - 0
+   * - Unknown outputs after reset, pclk included
+     - 0
+     - 0
+   * - cal_fail raised for a reference that no band reaches
+     - 1
+     - 1
+
+Crossing runs
+-------------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges by
+``make crossings`` (``benches/crossings.toml``, nominal devices, no mismatch samples) on 2026-12-21,
+from the schematic. No row missed. These corners are outside CI, apart from the oscillator's low band
+edge at ff, 125 C and 1.71 V with low passives, which is the project's row vco_low_edge_fast_hot at
+ff_cold, and the divider at ss, 1.71 V and -40 C, which is the project's row divider_fmax_slow_cold at
+ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - Corner
+     -
+     - ss, 1.71 V, -40 C, passives high
+     - ff, 1.71 V, 125 C, passives low
+     - ss, 1.71 V, 125 C, passives low
+     - ff, 1.89 V, -40 C, passives high
+   * - Lowest band edge (GHz)
+     - at most 3.90
+     - 3.768
+     - 3.829
+     - 3.849
+     - 3.776
+   * - Highest band edge (GHz)
+     - at least 4.10
+     - 4.157
+     - 4.137
+     - 4.162
+     - 4.146
+   * - Smallest band overlap (MHz)
+     - at least 20
+     - 84.7
+     - 73.7
+     - 75.6
+     - 63.9
+   * - Kvco magnitude, lowest and highest (MHz/V)
+     - 95 to 160 (target)
+     - 118.6, 167.2
+     - 97.0, 147.2
+     - 98.6, 153.0
+     - 98.3, 149.2
+   * - Divide-by-32 fmax (GHz)
+     - at least 4.5
+     - 5.0 or more
+     - 5.0 or more
+     - 5.0 or more
+     - 5.0 or more
+   * - Duty of 2.0, 1.0, 0.5 GHz, lowest (%)
+     - 45 to 55
+     - 48.1, 48.6, 49.3
+     - 51.3, 50.7, 50.4
+     - 50.7, 50.7, 50.3
+     - 49.1, 49.7, 49.9
+   * - Duty of 2.0, 1.0, 0.5 GHz, highest (%)
+     - 45 to 55
+     - 48.4, 48.8, 49.4
+     - 51.6, 51.0, 50.5
+     - 51.0, 51.0, 50.4
+     - 49.5, 49.9, 50.0
+   * - UP/DN mismatch, every code, 0.40 to 1.30 V (%)
+     - at most 2
+     - 0.140
+     - 0.309
+     - 0.435
+     - 0.151
+   * - Static phase error, worst of codes 0, 6, 15 at 0.40, 0.85, 1.30 V (ps)
+     - at most 20
+     - 6.2
+     - 16.5
+     - 12.1
+     - 6.5
+
+The static phase error at ff_hot_low, 16.5 ps at 1.30 V and code 0, has the least margin of any
+crossing figure.
 
 Area
 ----
@@ -246,13 +608,13 @@ rings, wiring and the coil are not in it.
      - MIM (um2)
      - Resistor (um2)
    * - bias
-     - 473
+     - 401
      - 400
      - 405
    * - cml2cmos
-     - 20
+     - 22
      - 49
-     - 29
+     - 34
    * - cmldiv
      - 60
      - 425
@@ -266,15 +628,15 @@ rings, wiring and the coil are not in it.
      - 0
      - 0
    * - pfd
-     - 17
+     - 50
      - 0
      - 0
    * - pump
-     - 8916
-     - 2025
-     - 0
+     - 10093
+     - 2707
+     - 4
    * - refbuf
-     - 6
+     - 7
      - 1490
      - 35
    * - tspcdiv
@@ -282,9 +644,9 @@ rings, wiring and the coil are not in it.
      - 0
      - 0
    * - vco
-     - 851
+     - 1522
      - 2417
-     - 181
+     - 220
    * - vforce
      - 60
      - 0
@@ -295,7 +657,8 @@ The tspcdiv and outbuf rows count one instance. The loop uses four and three of 
 Plots
 -----
 
-The plots are made by ``tools/plots.py`` from the signoff run named under Corner tables.
+The plots are made by ``tools/plots.py`` from the signoff run named under Corner tables. The lock plot
+overlays the settling run of the loop bench and the real-number model from the same start.
 
 .. image:: plots/tuning_tt.png
 .. image:: plots/lock.png

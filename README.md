@@ -4,94 +4,118 @@ Dhole is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the clock gener
 chip. A 125 MHz reference is multiplied by 32 in an LC oscillator, and the divider chain gives the
 system clocks at 2.0, 1.0 and 0.5 GHz. The pump's error amplifier holds its source and sink branches at
 the output voltage, so UP and DN currents match over the whole 0.40 to 1.30 V control range, and a
-4-bit DAC sets the pump current so that calibration can hold the 2 MHz loop bandwidth over bands and
-corners.
+4-bit DAC sets the pump current. The calibration logic picks the oscillator band, measures the
+oscillator's gain from two forced control voltages and sets the DAC from it, so the 2 MHz loop
+bandwidth holds over bands and corners.
 
 ```
  ref_in ─► refbuf ─► pfd ─► pump ─┬─► vctrl ─► vco ◄─► coil (pi model)
-                      ▲    ▲  ▲   │             │
-                      │    │  │  lpf   vforce ──┘
-                      │    │  icode[3:0]          │
-                      │    bias                   ▼
+                      ▲      ▲    │             │
+                      │      │   lpf   vforce ──┘
+                      │     bias                  │
+                      │                           ▼
         fb (125 MHz) ◄┴── tspcdiv ×4 ◄── cml2cmos ◄── cmldiv
-                        │  │  │             │
-                        │  │  └► clk_1g0    └► clk_2g0      (outbuf each)
-                        │  └► clk_0g5
-                        └► clk_cnt (250 MHz)
+                           │  │  │           │
+                           │  │  └► clk_1g0  └► clk_2g0      (outbuf each)
+                           │  └► clk_0g5
+                           └► clk_cnt (250 MHz) ─► pll_ctrl ─► band, icode, pfd_en, force_sel
 ```
 
 Every analog block is an xschem cell at transistor level in `cells/`, and the level above is the
 hand-written `spice/pll.spice`, which also holds the coil's pi model and the wire loads between cells.
-The calibration logic, the models and the drawn pump are not built yet (see Status).
+The control logic `pll_ctrl` is synthesisable SystemVerilog in `rtl/`. A real-number SystemVerilog
+model of the analog blocks (`model/`) closes the logic's loops, and a linear phase-domain model
+(`dhole/linear.py`) gives the loop bandwidth and phase margin. Both take their parameters from block
+simulations that the model bench runs at each corner. The pump is not drawn yet.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was made by
-`signoff run signoff/dhole.toml` on 2026-12-20 (SIGNOFF OPEN, every failure on the pending list) at the
-corners tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C,
-passives high) and ff_cold (ff, 1.89 V, -40 °C, passives low).
+The figures below are from `signoff run signoff/dhole.toml` on 2026-12-21. That run ended SIGNOFF OPEN
+(every failure on the pending list) after 59 minutes on eight cores, of which the planted faults took
+18. The filter fault has since been aimed at the typical-corner row loop_bandwidth_low_typical, which
+runs one model bench in place of three. The corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C,
+passives high) and ff_cold (ff, 1.89 V, -40 °C, passives low). Every figure is from the schematic or
+from the models fitted to schematic runs, as the last column says. No block is drawn yet, so none is
+from an extracted layout.
 
-| Row of the specification | Limit | tt | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|
-| Lowest band edge over 0.40 to 1.30 V (vco bench) | at most 3.90 GHz | 3.780 | 3.754 | 3.859 | met |
-| Highest band edge over 0.40 to 1.30 V (vco bench) | at least 4.10 GHz | 4.154 | 4.148 | 4.203 | met |
-| Smallest overlap of adjacent bands (vco bench) | at least 20 MHz | 72.8 | 65.0 | 77.9 | met |
-| Lowest band edge at ff, 125 °C, 1.71 V, passives low (vco bench, the project's own row) | at most 3.90 GHz | | | 3.850 | met |
-| Divider chain fmax, divide by 32 (div bench) | at least 4.5 GHz | 5.0 or more | 5.0 or more | 5.0 or more | met (the sweep stops at 5.0 GHz) |
-| UP/DN mismatch, every code, 0.40 to 1.30 V (pump bench) | at most 2 % | 0.156 | 0.258 | 0.122 | met |
-| The same, worst of 20 mismatch samples a corner | at most 2 % | 0.694 | 0.688 | 0.744 | met |
-| Largest phase error over the last 8 of 40 cycles after a 200 ps step (loop bench) | at most 100 ps | 22.2 | 57.9 | 28.0 | met (lock_typical and lock) |
-| Supply power of the loop in lock (loop bench) | at most 35 mW at tt | 17.2 | 16.3 | 19.1 | met |
-| Output duty cycle, lowest and highest of the three outputs (loop bench) | 45 to 55 % | 49.1, 52.1 | 46.9, 54.9 | 50.2, 51.8 | met |
+| Row of the specification | Limit | tt | ss_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|
+| Lowest band edge over 0.40 to 1.30 V (vco) | at most 3.90 GHz | 3.810 | 3.779 | 3.841 | schematic | met |
+| Highest band edge over 0.40 to 1.30 V (vco) | at least 4.10 GHz | 4.155 | 4.161 | 4.142 | schematic | met |
+| Smallest overlap of adjacent bands (vco) | at least 20 MHz | 72.7 | 73.1 | 68.0 | schematic | met |
+| Lowest band edge at ff, 125 °C, 1.71 V, passives low (vco, project row) | at most 3.90 GHz | | | 3.829 | schematic | met |
+| Divider chain fmax, divide by 32 (div) | at least 4.5 GHz | ≥ 5.0 | ≥ 5.0 | ≥ 5.0 | schematic | met (the sweep stops at 5.0 GHz) |
+| The same at ss, 1.71 V, -40 °C (div, project row) | at least 4.5 GHz | | ≥ 5.0 | | schematic | met |
+| UP/DN mismatch, every code, 0.40 to 1.30 V (pump) | at most 2 % | 0.103 | 0.265 | 0.124 | schematic | met |
+| The same, worst of 20 mismatch samples a corner | at most 2 % | 0.708 | 0.716 | 0.717 | schematic | met |
+| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 5.2 | 12.0 | 6.8 | schematic | met |
+| The same, worst of 10 mismatch samples | at most 20 ps | 14.0 | | | schematic | met |
+| Lowest loop bandwidth, every band and lock point (model; at tt also the project row loop_bandwidth_low_typical) | at least 1.5 MHz | 1.91 | 1.86 | 1.99 | model | met |
+| Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.26 | 2.33 | model | met |
+| Lowest phase margin (model) | at least 55° | 67.7 | 66.8 | 66.9 | model | met |
+| Lock time from enable, 3.90 to 4.10 GHz (model) | at most 50 µs | 46.3 | 46.3 | 46.3 | model | met |
+| Lowest vctrl after the temperature move, codes frozen (model) | at least 0.40 V | 0.687 | 0.624 | 0.711 | model | met |
+| Highest vctrl after the temperature move (model) | at most 1.30 V | 1.019 | 1.014 | 1.059 | model | met |
+| Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.90 | model | met |
+| Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.41 | 2.79 | 2.36 | model | missed at ss_hot (stretch, pending) |
+| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 4.1 | 1.6 | 0.7 | schematic, settling run | met (lock_typical and lock) |
+| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 4.4 | 6.0 | 3.1 | schematic and model | met |
+| Supply power in lock (loop) | at most 35 mW at tt | 17.0 | 14.5 | 20.8 | schematic, transistor run | met |
+| Output duty cycle, lowest and highest of the three outputs (loop) | 45 to 55 % | 49.1, 50.0 | 50.3, 51.2 | 48.4, 50.0 | schematic, transistor run | met |
+| Failed cases of the logic bench (logic) | 0 | 0 | | | Icarus on the model | met |
+| Unknown outputs after reset (logic) | 0 | 0 | | | Icarus | met |
+| cal_fail for an unreachable reference (logic) | 1 | 1 | | | Icarus on the model | met |
 
-Static phase error, reference spur, bandwidth, phase margin, lock time, jitter, the model's agreement
-with the transistors and the logic rows are not measured yet (see Status).
+The loop bench uses the two-run form of the specification. The settling run holds the detector, pump,
+filter, bias and forcing cells as transistors and stands in for the oscillator and dividers with a
+phase integrator fitted to fixed-vctrl oscillator runs at the corner. It lasts until the real-number
+model has settled, and it gives the lock rows. Ten reference cycles with every cell as transistors,
+started at the lock frequency with the same step, give the count, the correction, power and duty.
+model_error_pct is the larger of the two runs' largest per-cycle difference from the real-number model,
+as a share of the 200 ps step.
 
-The transistor loop holds every cell as transistors (435 MOSFETs) and runs 40 reference cycles at
-5 ps steps. Its CPU time in that run was 303 s at tt, 302 s at ss_hot and 357 s at ff_cold, so every corner
-runs on transistors alone, well inside 30 minutes, and the two-run form with behavioural stand-ins is not
-needed. The whole `signoff run` took 11 minutes on eight cores.
+Reference spur, jitter and the logic's slack are not measured yet (see Status).
 
 ## Status
 
-The specification's rows and parts that are not met or not built yet are listed in `signoff/pending`,
-each with its reason and, where measured, its best figure. CI prints that list. In short: the static
-phase error, spur, jitter and model rows have no bench yet, the calibration logic (`pll_ctrl`), the
-real-number and linear models, the OpenROAD flow, the drawn pump and the four planted faults are not
-built, and the oscillator misses the architecture's targets for gain linearity and range.
-
-Two figures of the loop runs want attention before the rows that judge them land. The phase error
-settles at +22 ps (tt), +54 ps (ss_hot) and +28 ps (ff_cold) with the control voltage near its preset,
-which points to a static phase error above the specification's 20 ps from charge imbalance in the pump's
-switching. The 1.0 GHz output's duty cycle reaches 54.85 % at ss_hot, 0.15 % inside its limit.
+The rows and parts that are not met or not built yet are listed in `signoff/pending`, each with its
+reason and, where measured, its best figure. CI prints that list. In short: the spur and jitter rows
+have no bench yet, pll_ctrl has not been through the OpenROAD flow, the pump is not drawn (so its
+layout fault is not planted either), and the oscillator misses the plan's targets for gain range,
+gain linearity and drift over temperature, although the rows that depend on them are met.
 
 ## Tools
 
-The project needs ngspice, xschem, Python 3 with numpy and pytest, GNU make and the SKY130 PDK under
-`$PDK_ROOT` (sky130A). Its sign-off is the `signoff` command that is installed on the machine
-(`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+The project needs GNU make, ngspice, xschem, Icarus Verilog (iverilog and vvp), Python 3 with numpy and
+pytest, and the SKY130 PDK under `$PDK_ROOT` (sky130A). Its sign-off is the `signoff` command that is
+installed on the machine (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
 On a fresh machine:
 
 ```
-make          # netlists the cells, runs the typical-corner transistor loop and prints its figures
+make          # installs numpy and pytest if missing, netlists the cells and runs the loop bench at tt
 make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the run needs and then calls `make test`.
+Both stop with a message that names a missing tool. `.ci/run` installs the packages that the run needs
+and then calls `make test`. `make crossings` runs the block benches at the crossings of the
+specification's ranges outside CI, and the datasheet records their results.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells |
-| `spice/` | level above (`pll.spice`), coil model, behavioural stand-ins for development |
-| `benches/` | ngspice benches (`vco`, `div`, `pump`) and the transistor loop runner (`loop.py`) |
-| `dhole/` | waveform measurement used by the loop runner |
-| `tests/` | pytest cases of the measurement code, with their inputs in `tests/cases/` |
+| `spice/` | level above (`pll.spice`) and coil model |
+| `rtl/` | pll_ctrl, one module a file |
+| `model/` | real-number SystemVerilog models of the analog blocks |
+| `tb/` | logic bench, Icarus reset test, lock-time bench on the model |
+| `benches/` | ngspice benches (`vco`, `div`, `pump`, `spe`), the model and loop bench (`model.py`), the logic bench (`logic.py`) and the crossing corners |
+| `dhole/` | block measurements, model fitting, linear model, loop runs and waveform measurement |
+| `tests/` | pytest cases with their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
-| `tools/` | device areas (`device_area.py`) and the datasheet plots (`plots.py`) |
+| `tools/` | device areas (`device_area.py`) and the datasheet plots (`plots.py`, needs matplotlib) |
 | `doc/` | datasheet, design review, design failures |
