@@ -439,7 +439,11 @@ the linear model and the real-number model)
 Lock takes 44.1 us at 4.10 GHz, 45.2 us at 4.00 GHz and 46.3 us at 3.90 GHz at every corner. The
 pump's output admittance is measured with the switches off, UP held, DN held and both on. The bandwidth
 and phase-margin figures put the off and both-on admittances in parallel with the filter, weighted by
-the share of the cycle that each lasts in lock (the reset pulse for both on).
+the share of the cycle that each lasts in lock (the reset pulse for both on). At 1 MHz and tt the pump
+looks like 0.38 pF with the switches off, 0.80 pF with UP held, -4.3 pF with DN held and -3.9 pF with
+both on (model bench, schematic). The both-on share is the reset pulse over the reference period, about
+4 %. With the weighted admittance the phase margin is at least 66.8 degrees, so the error amplifier has
+no compensation beyond its own.
 
 Closed loop (loop bench, schematic, two-run form after a 200 ps step)
 
