@@ -1,14 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := ngspice xschem iverilog vvp signoff
+TOOLS := ngspice xschem magic iverilog vvp signoff
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := vco div pump spe
 
-.PHONY: all tools setup netlist loop test crossings clean
+.PHONY: all tools setup netlist layout loop test crossings clean
 
 all: loop
 
@@ -17,6 +18,7 @@ tools:
 	  command -v $$tool >/dev/null || { echo "make: $$tool is needed on PATH and was not found" >&2; exit 1; }; \
 	done
 	@test -f $(XSCHEMRC) || { echo "make: no sky130A xschemrc under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "make: no sky130A magicrc under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
 setup: tools
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
@@ -30,10 +32,18 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@
 
+layout: tools build/layout/pump.gds
+
+# magic refuses to overwrite a cell left by an earlier run, so every run starts in an empty folder
+build/layout/pump.gds: layout/pump.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pump.tcl </dev/null >pump.log 2>&1; \
+	  if grep -q "Error parsing" pump.log || [ ! -s pump.gds ]; then tail -5 pump.log >&2; rm -f pump.gds; exit 1; fi
+
 loop: setup netlist
 	signoff sim signoff/dhole.toml loop --corner tt
 
-test: setup netlist
+test: setup netlist layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
