@@ -9,7 +9,7 @@ TOOLS := ngspice xschem magic iverilog vvp signoff
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := vco div pump spe
 
-.PHONY: all tools setup netlist layout loop test crossings clean
+.PHONY: all tools setup netlist layout extraction loop test crossings clean
 
 all: loop
 
@@ -40,10 +40,18 @@ build/layout/pump.gds: layout/pump.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pump.tcl </dev/null >pump.log 2>&1; \
 	  if grep -q "Error parsing" pump.log || [ ! -s pump.gds ]; then tail -5 pump.log >&2; rm -f pump.gds; exit 1; fi
 
-loop: setup netlist
+# Magic's flat netlist holds every finger as a transistor; the benches take it merged back into the
+# schematic's instances, which runs about 2.5 times faster
+extraction: netlist layout build/layout/pump_reduced.spice
+
+build/layout/pump_reduced.spice: build/layout/pump.gds build/xschem/pump.spice tools/reduce_extraction.py
+	signoff extract -D pump_extracted= signoff/pump.toml pump
+	$(PYTHON) tools/reduce_extraction.py build/extracted/pump.spice build/xschem/pump.spice $@
+
+loop: setup netlist extraction
 	signoff sim signoff/dhole.toml loop --corner tt
 
-test: setup netlist layout
+test: setup netlist layout extraction
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \

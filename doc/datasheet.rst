@@ -234,6 +234,37 @@ Cells
 The coil is a pi model of 1.2 nH differential with Q = 11 at 4 GHz and 60 fF to the substrate at each
 end. It is not a drawn block.
 
+Pump layout
+-----------
+
+The pump is the drawn block. ``layout/pump.tcl`` draws it in Magic with the kit's device generators,
+places every device by coordinates in rows and wires it on explicit paths, and ``make layout`` writes
+``build/layout/pump.gds``. Each device takes its source and drain strips up on metal1 to the channel
+above its row and its gate down to the channel below, where every net has a metal2 track. Vertical
+metal3 trunks left of the rows join a net's tracks, carry the ports (labelled on metal3 at their upper
+ends) and meet the MIM capacitors, which stand in a column further left and are wired on metal4.
+
+The 53 pmos and 48 nmos mirror units are one size each (W/L 40/3 and 16/4). The output, replica and DAC
+units of each polarity fill three rows of 13 in common centroid: half of the units are interleaved in
+proportion to their counts, the single bit-0 unit takes the centre and the other half is the first
+turned about it, so every branch shares one centroid. The amplifier's and follower's sources fill a
+fourth row with their pairs in ABBA order. Each row ends in a dummy unit at both sides, with all its
+terminals on the rail. The input pairs of the error amplifier and of the follower are split in halves
+in ABBA order, and a p-tap guard ring surrounds the error amplifier. The up and down switches sit
+above one another, each beside its dump twin, with their drivers in the same order. Minimum-length
+devices are drawn finger by finger, since the generator puts every other gate contact of a short
+multi-finger device on top, where the strips run.
+
+``signoff run signoff/pump.toml`` checks the layout against the kit's DRC decks, matches it to the
+schematic (185 devices and 12 ports) and simulates the pump bench on the extraction, capacitance only,
+at the three corners and 20 mismatch samples each. Bias and detector stay schematic in that
+configuration. In ``signoff/dhole.toml`` the pump carries its layout, so every bench that holds it
+(pump, spe, spur, loop and model) simulates the extraction.
+
+.. image:: plots/pump_layout.png
+
+The plot is drawn by ``tools/layout_png.py`` from ``build/layout/pump.gds`` with KLayout.
+
 Models
 ------
 

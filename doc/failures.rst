@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first-cut cells and the loop were brought up: what failed, its
-cause and its fix. All runs named here are schematic runs.
+Each entry is a failure met while the first-cut cells, the loop and the pump's layout were brought up:
+what failed, its cause and its fix. The runs named here are schematic runs, except under Pump layout,
+where they are Magic extractions of the drawn pump.
 
 Oscillator
 ----------
@@ -310,6 +311,31 @@ Manual codes with the loop closed
 Lock windows at release
    With the lock windows starting at release, the first window took the phase pull-in and lock took two or
    three windows at random. The windows start 190 cycles after release, as the lock-time budget plans.
+
+Pump layout
+-----------
+
+Gate contacts among the strips
+   At L = 0.15 um the kit's device generator puts every other gate contact above the diffusion, where the
+   source and drain strips leave for their tracks. The first extraction merged vctrl, ps, dump and the
+   supply into one net. Each finger of a minimum-length device is now drawn as a device of its own, which
+   LVS merges again, and the layout script stops on any generated device with a gate contact above its
+   strips.
+
+Resistor wired across its body
+   A resistor's two contacts lie at the same x, and ordering them by x sent the upper contact down across
+   the body to the lower one's track. Both ends landed on one net and LVS found no resistor. The contacts
+   are ordered by height.
+
+Miller capacitor over the generator's size
+   The kit's MIM generator draws at most 30 um a side and drew the 32 um Miller capacitor at 30 um without
+   an error. The schematic holds four 16 um squares of the same area.
+
+Tracks across the whole block
+   With the trunks right of the widest unit rows every track crossed the block, and extraction gave 8.2 pF
+   of wiring, 0.32 pF of it on the switch source ps and 0.30 pF on vctrl. The trunks now lie left of the
+   rows, where the short rows of switches and amplifiers start, and the wiring is 6.0 pF, with 0.29 pF on
+   ps and 0.16 pF on vctrl.
 
 Models
 ------
