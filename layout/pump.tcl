@@ -7,10 +7,11 @@ load pump
 select top cell
 
 # rules of thumb in um
-set track_pitch 0.8
-set track_width 0.3
+set track_pitch 1.2
+set track_width 0.4
 set trunk_pitch 1.0
 set trunk_width 0.4
+set jumper_pitch 2.0
 set strip_width 0.23
 set device_gap 1.0
 set channel_margin 1.0
@@ -270,18 +271,9 @@ foreach net {iref nb vbnc fa fb fb fa tp dump_tp dump_fa dump_fb dump_fb dump_fa
 lappend devices [pmos_dummy pe1]
 lappend rows [list n $devices]
 
-# switches, dac bits and switch drivers; up above down, each main switch beside its dump twin
+# dac bit switches and the replica's switches in rows of their own, so that the channel between
+# the switch rows holds only the switch drivers' nets
 lappend rows [list n {
-  {mgu1p p 6 0.15 1 {up_gate_b upb vdd}}
-  {mgu2p p 6 0.15 2 {up_gate up_gate_b vdd}}
-  {mgud1p p 6 0.15 1 {up_dump_gate_b up vdd}}
-  {mgud2p p 6 0.15 2 {up_dump_gate up_dump_gate_b vdd}}
-  {msud p 5 0.15 8 {dump up_dump_gate ps}}
-  {msu p 5 0.15 8 {vctrl up_gate ps}}
-  {mgd1p p 6 0.15 1 {dn_gate_b dn vdd}}
-  {mgd2p p 4.5 0.15 2 {dn_gate dn_gate_b vdd}}
-  {mgdd1p p 6 0.15 1 {dn_dump_gate_b dnb vdd}}
-  {mgdd2p p 4.5 0.15 2 {dn_dump_gate dn_dump_gate_b vdd}}
   {mrsu p 3.5 0.15 4 {vrep vss psr}}
   {sp0 p 4 0.15 1 {ps icb0 pb0}}
   {spd0 p 4 0.15 1 {dump icode0 pb0}}
@@ -296,17 +288,34 @@ lappend rows [list n {
   {spd3 p 8 0.15 4 {dump icode3 pb3}}
   {ip3 p 1 0.15 1 {icb3 icode3 vdd}}
 }]
+
+# switch drivers next to the detector's trunks, then the switches, up above down and each beside
+# its dump twin
+lappend rows [list n {
+  {mgu1p p 6 0.15 1 {up_gate_b upb vdd}}
+  {mgu2p p 6 0.15 2 {up_gate up_gate_b vdd}}
+  {mgud1p p 6 0.15 1 {up_dump_gate_b up vdd}}
+  {mgud2p p 6 0.15 2 {up_dump_gate up_dump_gate_b vdd}}
+  {mgd1p p 6 0.15 1 {dn_gate_b dn vdd}}
+  {mgd2p p 4.5 0.15 2 {dn_gate dn_gate_b vdd}}
+  {mgdd1p p 6 0.15 1 {dn_dump_gate_b dnb vdd}}
+  {mgdd2p p 4.5 0.15 2 {dn_dump_gate dn_dump_gate_b vdd}}
+  {msud p 5 0.15 8 {dump up_dump_gate ps}}
+  {msu p 5 0.15 8 {vctrl up_gate ps}}
+}]
 lappend rows [list p {
   {mgu1n n 2 0.15 1 {up_gate_b upb vss}}
   {mgu2n n 4 0.15 1 {up_gate up_gate_b vss}}
   {mgud1n n 2 0.15 1 {up_dump_gate_b up vss}}
   {mgud2n n 4 0.15 1 {up_dump_gate up_dump_gate_b vss}}
-  {msdd n 4 0.15 4 {dump dn_dump_gate ns}}
-  {msd n 4 0.15 4 {vctrl dn_gate ns}}
   {mgd1n n 2 0.15 1 {dn_gate_b dn vss}}
   {mgd2n n 2 0.15 1 {dn_gate dn_gate_b vss}}
   {mgdd1n n 2 0.15 1 {dn_dump_gate_b dnb vss}}
   {mgdd2n n 2 0.15 1 {dn_dump_gate dn_dump_gate_b vss}}
+  {msdd n 4 0.15 4 {dump dn_dump_gate ns}}
+  {msd n 4 0.15 4 {vctrl dn_gate ns}}
+}]
+lappend rows [list p {
   {mrsd n 3.5 0.15 2 {vrep vdd nsr}}
   {sn0 n 2 0.15 1 {ns icode0 nb0}}
   {snd0 n 2 0.15 1 {dump icb0 nb0}}
@@ -432,9 +441,10 @@ for {set c $count} {$c >= 0} {incr c -1} {
     set y [expr {$top + $channel_margin}]
   }
 }
-set block_top $y
 
-# nets that need a trunk: more than one track, a port, a capacitor or a body tie
+# ports (the rails among them) and capacitor plates run on trunks left of the rows; any other net
+# with tracks in more than one channel gets a metal3 jumper of its own among its pins, which keeps
+# the switch drivers' nets short and alike
 set tracks_of [dict create]
 dict for {c parts} $track_y {
   dict for {part nets} $parts {
@@ -442,16 +452,44 @@ dict for {c parts} $track_y {
   }
 }
 set trunk_nets {}
-dict for {net list} $tracks_of { if {[llength $list] > 1} { add_unique trunk_nets $net } }
 foreach net $ports { add_unique trunk_nets $net }
 foreach cap $caps { add_unique trunk_nets [lindex $cap 2]; add_unique trunk_nets [lindex $cap 3] }
+set jumper_nets {}
+dict for {net list} $tracks_of {
+  if {[llength $list] > 1 && [lsearch -exact $trunk_nets $net] < 0} { lappend jumper_nets $net }
+}
 
-# trunks left of the rows, so the short rows of switches and amplifiers keep short tracks
 set trunk_x0 -4.0
 set trunk_x [dict create]
 set i 0
 foreach net $trunk_nets { dict set trunk_x $net [expr {$trunk_x0 - $i * $trunk_pitch}]; incr i }
 set trunk_left [expr {$trunk_x0 - ($i - 1) * $trunk_pitch}]
+
+# a jumper starts at the median of its pins and steps aside from jumpers whose span it shares; the
+# wide pitch keeps the switch drivers' edges off the bias and replica nets beside them
+set jumpers {}
+foreach net $jumper_nets {
+  set xs {}
+  foreach pin $pins { if {[lindex $pin 2] eq $net} { lappend xs [lindex $pin 3] } }
+  set xs [lsort -real $xs]
+  set median [expr {round([lindex $xs [expr {[llength $xs] / 2}]] * 2.0) / 2.0}]
+  set ys {}
+  foreach track [dict get $tracks_of $net] { lappend ys [lindex $track 2] }
+  set low [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
+  set high [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+  foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 11 -11 12 -12} {
+    set x [expr {$median + $step * $jumper_pitch}]
+    set free 1
+    foreach jumper $jumpers {
+      lassign $jumper jx jlow jhigh
+      if {abs($jx - $x) < $jumper_pitch - 0.01 && $jlow < $high && $low < $jhigh} { set free 0; break }
+    }
+    if {$free} break
+  }
+  if {!$free} { error "no column free for the jumper of $net" }
+  lappend jumpers [list $x $low $high]
+  dict set trunk_x $net $x
+}
 set trunk_span [dict create]
 proc reach {net y} {
   global trunk_span
@@ -498,7 +536,8 @@ dict for {c parts} $track_y {
       set x2 [expr {[dict get $track_right $key] + 0.2}]
       if {[dict exists $trunk_x $net]} {
         set tx [dict get $trunk_x $net]
-        set x1 [expr {$tx - 0.2}]
+        set x1 [expr {min($x1, $tx - 0.2)}]
+        set x2 [expr {max($x2, $tx + 0.2)}]
         via_stack {metal2 via2} $tx $ty 0.4
         reach $net $ty
       }
@@ -585,18 +624,16 @@ foreach cap $caps {
   set cap_y [expr {$wire_y + 2.5}]
 }
 
-# trunks, with every port labelled at its top end
-foreach net $trunk_nets {
+# trunks and jumpers, with every port labelled at its trunk's top end
+foreach net [concat $trunk_nets $jumper_nets] {
   set tx [dict get $trunk_x $net]
   lassign [dict get $trunk_span $net] low high
-  if {[lsearch -exact $ports $net] >= 0} { set high [expr {max($high, $block_top) + 2.0}] }
   paint_box metal3 [expr {$tx - $trunk_width / 2.0}] [expr {$low - 0.2}] [expr {$tx + $trunk_width / 2.0}] [expr {$high + 0.2}]
 }
 set n 1
 foreach net $ports {
   set tx [dict get $trunk_x $net]
   lassign [dict get $trunk_span $net] low high
-  set high [expr {max($high, $block_top) + 2.0}]
   box [um [expr {$tx - 0.2}]] [um [expr {$high - 0.2}]] [um [expr {$tx + 0.2}]] [um [expr {$high + 0.2}]]
   label $net FreeSans 0.1um 0 0 0 c metal3
   port make $n
