@@ -240,9 +240,11 @@ Pump layout
 The pump is the drawn block. ``layout/pump.tcl`` draws it in Magic with the kit's device generators,
 places every device by coordinates in rows and wires it on explicit paths, and ``make layout`` writes
 ``build/layout/pump.gds``. Each device takes its source and drain strips up on metal1 to the channel
-above its row and its gate down to the channel below, where every net has a metal2 track. Vertical
-metal3 trunks left of the rows join a net's tracks, carry the ports (labelled on metal3 at their upper
-ends) and meet the MIM capacitors, which stand in a column further left and are wired on metal4.
+above its row and its gate down to the channel below, where every net has a metal2 track. Ports
+and capacitor plates run on vertical metal3 trunks left of the rows (each port labelled on metal3 at
+its trunk's upper end), and the MIM capacitors stand in a column further left, wired on metal4. Every
+other net joins its tracks with a metal3 jumper among its own pins, placed 2 um from any jumper that
+shares its span, because the switch drivers' edges must stay off the bias and replica nets.
 
 The 53 pmos and 48 nmos mirror units are one size each (W/L 40/3 and 16/4). The output, replica and DAC
 units of each polarity fill three rows of 13 in common centroid: half of the units are interleaved in
@@ -251,7 +253,8 @@ turned about it, so every branch shares one centroid. The amplifier's and follow
 fourth row with their pairs in ABBA order. Each row ends in a dummy unit at both sides, with all its
 terminals on the rail. The input pairs of the error amplifier and of the follower are split in halves
 in ABBA order, and a p-tap guard ring surrounds the error amplifier. The up and down switches sit
-above one another, each beside its dump twin, with their drivers in the same order. Minimum-length
+above one another, each beside its dump twin, with their drivers between them and the detector's
+trunks. The DAC bit switches and the replica's switches have rows of their own. Minimum-length
 devices are drawn finger by finger, since the generator puts every other gate contact of a short
 multi-finger device on top, where the strips run.
 

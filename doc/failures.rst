@@ -334,8 +334,18 @@ Miller capacitor over the generator's size
 Tracks across the whole block
    With the trunks right of the widest unit rows every track crossed the block, and extraction gave 8.2 pF
    of wiring, 0.32 pF of it on the switch source ps and 0.30 pF on vctrl. The trunks now lie left of the
-   rows, where the short rows of switches and amplifiers start, and the wiring is 6.0 pF, with 0.29 pF on
-   ps and 0.16 pF on vctrl.
+   rows, and nets that are neither ports nor capacitor plates take a jumper among their own pins.
+
+Static phase error of the first extraction
+   With the first drawn pump the spe bench read 139 ps at tt (1.30 V, code 0), against 5.2 ps on the
+   schematic. Runs of the one worst point with parts of the extracted capacitance removed traced it to
+   the first-stage outputs of the switch drivers (up_gate_b and its three twins): without their
+   capacitors the error was 4.2 ps. The same capacitance put to ground, or 250 fF more on ps, ns and
+   dump, left the schematic's 8 ps unchanged, and doubling or tripling the first stages helped little.
+   The harm was coupling of 2 to 5 fF from those nets into vrep, vbnc, the DAC switch gates and the
+   follower's bias, through metal3 jumpers 1 um apart that ran beside each other through the switch
+   rows. The jumpers are now 2 um apart, the drivers sit next to the detector's trunks, and the DAC
+   and replica switches have rows of their own. The same point reads 2.7 ps.
 
 Models
 ------
