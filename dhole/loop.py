@@ -135,6 +135,12 @@ def simulate(directory, name, text):
     return float(cpu[0])
 
 
+def check_stop(time, stop, step, run):
+    """The run must reach its stop time. One time step of slack covers the precision that wrdata prints."""
+    if time[-1] < stop - step:
+        raise LoopError(f"the {run} stopped at {time[-1]:.6g} s of {stop:.6g} s")
+
+
 def start_edges(waves, vdd):
     """Reference buffer delay and the step's feedback edge, from a run with the detector in reset."""
     time = measure.column(waves, "time")
@@ -182,8 +188,7 @@ def step_run(directory, preset, vdd, corner, start, cycles):
 
 def figures(waves, vdd, start, stop, cycles):
     time = measure.column(waves, "time")
-    if time[-1] < stop * (1 - 1e-9):
-        raise LoopError(f"the run stopped at {time[-1]:.6g} s of {stop:.6g} s")
+    check_stop(time, stop, TIME_STEP, "run")
 
     reference = measure.crossings(time, measure.column(waves, f"v({REFERENCE_NODE})"), vdd / 2)
     feedback = measure.crossings(time, measure.column(waves, "v(fb)"), vdd / 2)
@@ -317,8 +322,7 @@ def settle_run(directory, preset, vdd, corner, table, vctrl_capacitance, refbuf_
     time = None
     data = measure.read_wrdata(waves)
     time = measure.column(data, "time")
-    if time[-1] < stop * (1 - 1e-9):
-        raise LoopError(f"the settling run stopped at {time[-1]:.6g} s of {stop:.6g} s")
+    check_stop(time, stop, SETTLE_MAX_STEP, "settling run")
     reference_edges = measure.crossings(time, measure.column(data, f"v({REFERENCE_NODE})"), vdd / 2)
     feedback = measure.crossings(time, measure.column(data, "v(fb)"), vdd / 2)
     reference_edges = reference_edges[reference_edges > SETTLE_STEP_EDGE - REFERENCE_PERIOD / 2]

@@ -22,7 +22,7 @@ def cell_area(path):
     for line in open(path):
         if not line.startswith("X"):
             continue
-        if "fet_01v8" in line or "fet_03v3" in line or "fet_g5v0" in line:
+        if "fet_01v8" in line or "fet_03v3" in line:
             area["mos"] += parameter(line, "W") * parameter(line, "L")
         elif "cap_mim" in line:
             area["mim"] += parameter(line, "W") * parameter(line, "L")
