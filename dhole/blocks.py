@@ -595,8 +595,11 @@ def split(items, parts):
 
 
 def oscillator_points(bench, points, temperature=None, windows=OSCILLATOR_WINDOWS, window=OSCILLATOR_WINDOW,
-                      start=OSCILLATOR_START, name="vco"):
-    """Settled frequency at each (band, vctrl) point, with the window frequencies it came from."""
+                      start=OSCILLATOR_START, name="vco", pilot=None):
+    """Settled frequency at each (band, vctrl) point, with the window frequencies it came from.
+
+    pilot, the result of an earlier call at the same corner and temperature, saves the pilot run.
+    """
     points = [(int(band), float(voltage)) for band, voltage in points]
     if not points:
         raise BlockError("no oscillator points")
@@ -606,13 +609,16 @@ def oscillator_points(bench, points, temperature=None, windows=OSCILLATOR_WINDOW
     temperature = bench.temp if temperature is None else temperature
     stop = start + windows * window
 
-    pilot_point = points[len(points) // 2]
-    logs, folders = simulate(bench, f"{name}_pilot", [pilot_deck(bench, pilot_point, temperature, stop, PILOT_STOP, PILOT_WINDOW)],
-                             temperature)
-    printed = results(logs[0], folders[0] / "run.log")
-    common_mode = (result(printed, "cm_long"), result(printed, "tcap_long"))
-    pilot = read_table(folders[0] / "pilot.txt", ["time", "diff"] + [f"v(xvco.vb{slice})" for slice in range(SLICES)])
-    settled = slice_bias(pilot, PILOT_STOP, PILOT_WINDOW)
+    if pilot is None:
+        pilot_point = points[len(points) // 2]
+        logs, folders = simulate(bench, f"{name}_pilot", [pilot_deck(bench, pilot_point, temperature, stop, PILOT_STOP,
+                                                                     PILOT_WINDOW)], temperature)
+        printed = results(logs[0], folders[0] / "run.log")
+        common_mode = (result(printed, "cm_long"), result(printed, "tcap_long"))
+        waves = read_table(folders[0] / "pilot.txt", ["time", "diff"] + [f"v(xvco.vb{slice})" for slice in range(SLICES)])
+        settled = slice_bias(waves, PILOT_STOP, PILOT_WINDOW)
+    else:
+        pilot_point, common_mode, settled = pilot["pilot"], pilot["common_mode"], pilot["settled_slices"]
 
     groups = split(points, bench.jobs)
     decks = [oscillator_deck(bench, group, temperature, start, stop, settled, common_mode) for group in groups]
@@ -642,7 +648,7 @@ def oscillator_points(bench, points, temperature=None, windows=OSCILLATOR_WINDOW
                 "common_mode": result(printed, f"cm_{label}", folder / "run.log"),
                 "slice_offset": np.array(late) - np.array(settled),
             })
-    return {"points": found, "settled_slices": settled, "pilot": pilot_point}
+    return {"points": found, "settled_slices": settled, "pilot": pilot_point, "common_mode": common_mode}
 
 
 def oscillator_table(bench, voltages=None, bands=range(BANDS), temperature=None, name="vco"):

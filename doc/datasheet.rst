@@ -514,6 +514,97 @@ Logic (logic bench, Icarus with the real-number model; no corner bears on it)
      - 1
      - 1
 
+Reference spur
+--------------
+
+The spur bench (``benches/spur.py``) finds the lock point for 4.0 GHz at its corner from oscillator runs
+of the schematic, with the bias cell and the CML divider as load: the band whose middle-tap frequency
+lies nearest 4.0 GHz, the pump code that the gain trim sets from the frequencies at the two outer taps,
+and the control voltage at 4.0 GHz, bracketed by two runs 50 mV either side. The oscillator's gain is
+the local slope there, from a parabola through the three measured points nearest the lock point. One
+more oscillator run at the lock point puts a 20 mV sine at 125 MHz on the control pin, and the pin's
+capacitance is read from its current while the tank oscillates.
+
+The locked run holds the reference buffer, detector, pump, filter, forcing cell and bias as transistors
+at that band, code and control voltage. The oscillator and dividers are the phase integrator of the loop
+bench's settling run, fitted to the oscillator runs above, with the measured pin capacitance on vctrl.
+A short run before it gives the reference buffer's delay and the first feedback edge, so the reference
+edge reaches the detector with the feedback edge, and the loop then finds the offset at which the
+pump's net charge a cycle is zero by itself. The first cycle still reads about -4 ps, because the two
+edges arriving together disturb each other at the detector. The run lasts 44 reference cycles with steps of at most
+10 ps. With the 20 ps of the loop bench's settling run the feedback edge jumped by up to 1.4 ps from
+cycle to cycle at ff_cold, and the ripple with it.
+
+The 125 MHz component A1 of vctrl is taken over the last 12 whole reference cycles. The waveform is
+linear between the simulator's time points and is integrated exactly, so a switching spike narrower
+than the step keeps its area. A straight line fitted to the cycle means is removed first, because a
+periodic waveform on a ramp has cycle means that lie exactly on a line. The run fails when that line
+moves more than 2 mV over the window, when a cycle mean lies more than 0.2 mV off it, or when the
+fundamental of any one cycle, cleared of the local slope, differs from the window's by more than 10 %,
+which holds the error of a ripple that is still settling to about 1 dB.
+The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Reference spur at 4.0 GHz (dBc)
+     - at most -42 (-45 stretch)
+     - -85.5
+     - -84.2
+     - -85.2
+   * - Band, icode, vctrl in lock (V)
+     -
+     - 3, 4, 0.743
+     - 2, 4, 0.916
+     - 3, 5, 0.812
+   * - Local oscillator gain (MHz/V)
+     -
+     - 142.6
+     - 148.5
+     - 132.5
+   * - 125 MHz component of vctrl (mV)
+     -
+     - 0.093
+     - 0.104
+     - 0.104
+   * - vctrl ripple, peak to peak (mV)
+     -
+     - 4.4
+     - 4.0
+     - 5.6
+   * - Phase error at the detector over the window (ps)
+     -
+     - -2.6
+     - 1.2
+     - 0.7
+   * - Largest difference of one cycle's fundamental from the window's (%)
+     - at most 10 (bench)
+     - 6.3
+     - 0.2
+     - 1.7
+   * - Oscillator control pin at 125 MHz (fF)
+     -
+     - 286
+     - 332
+     - 326
+   * - CPU time: oscillator runs, locked run (s)
+     -
+     - 99, 280
+     - 103, 259
+     - 116, 273
+
+These figures are from ``signoff sim signoff/dhole.toml spur`` at each corner on the schematic (at
+ff_cold the same bench in a copy of the configuration), the pump included, since it is not drawn yet.
+The ripple is a spike of about 60 ps at the detector's reset pulse, so its fundamental is small against
+its peak-to-peak value and the harmonics up to the fifth are of the same size. At tt the phase error is
+still moving by 0.04 ps a cycle at the end of the run, and the fundamental of one cycle falls from 98.5 to
+88.7 uV over the window, so the figure there may read up to about 0.5 dB high.
+
 Crossing runs
 -------------
 

@@ -74,15 +74,18 @@ started at the lock frequency with the same step, give the count, the correction
 model_error_pct is the larger of the two runs' largest per-cycle difference from the real-number model,
 as a share of the 200 ps step.
 
-Reference spur, jitter and the logic's slack are not measured yet (see Status).
+The spur bench reads a reference spur of -85.5 dBc at tt, -84.2 dBc at ss_hot and -85.2 dBc at ff_cold
+against -42 dBc (schematic, locked run with the oscillator's gain measured at the corner, from
+`signoff sim` runs and not yet from a whole signoff run). Jitter and the logic's slack are not
+measured yet (see Status).
 
 ## Status
 
 The rows and parts that are not met or not built yet are listed in `signoff/pending`, each with its
-reason and, where measured, its best figure. CI prints that list. In short: the spur and jitter rows
-have no bench yet, pll_ctrl has not been through the OpenROAD flow, the pump is not drawn (so its
-layout fault is not planted either), and the oscillator misses the plan's targets for gain range,
-gain linearity and drift over temperature, although the rows that depend on them are met.
+reason and, where measured, its best figure. CI prints that list. In short: the jitter row has no
+bench yet, pll_ctrl has not been through the OpenROAD flow, the pump is not drawn (so its layout fault
+is not planted either), and the oscillator misses the plan's targets for gain range, gain linearity and
+drift over temperature, although the rows that depend on them are met.
 
 ## Tools
 
@@ -113,7 +116,7 @@ specification's ranges outside CI, and the datasheet records their results.
 | `rtl/` | pll_ctrl, one module a file |
 | `model/` | real-number SystemVerilog models of the analog blocks |
 | `tb/` | logic bench, Icarus reset test, lock-time bench on the model |
-| `benches/` | ngspice benches (`vco`, `div`, `pump`, `spe`), the model and loop bench (`model.py`), the logic bench (`logic.py`) and the crossing corners |
+| `benches/` | ngspice benches (`vco`, `div`, `pump`, `spe`), the model and loop bench (`model.py`), the reference spur bench (`spur.py`), the logic bench (`logic.py`) and the crossing corners |
 | `dhole/` | block measurements, model fitting, linear model, loop runs and waveform measurement |
 | `tests/` | pytest cases with their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
