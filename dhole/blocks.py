@@ -75,6 +75,9 @@ AC_POINTS_PER_DECADE = 20
 # a resonance (near 17 MHz at ff_cold) that three parts cannot follow, and the table carries it.
 FIT_TOLERANCE = 0.05
 FIT_CHECK_STOP = 10e6
+# the drawn pump's follower and amplifier tails, coupled to vctrl, give it a negative conductance above
+# about 10 MHz (-43 uS at 30 MHz at tt) that three positive parts cannot follow, so the fit stops here
+FIT_STOP = 30e6
 FIT_FREQUENCIES = (100e3, 1e6, 10e6)
 
 # drive of static logic inputs, about the on resistance of the detector's output gates
@@ -882,13 +885,17 @@ def load_admittance(bench, band=3):
 
 
 def fit_filter(frequency, admittance):
-    """R, C1 and C2 of Y = s C2 + s C1 / (1 + s R C1), with the largest relative error of the fit up to
-    FIT_CHECK_STOP and over the whole table."""
-    frequency = np.asarray(frequency, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if frequency.shape != admittance.shape or frequency.size < 6:
-        raise BlockError("admittance table too short or misshaped")
-    if not np.all(np.isfinite(admittance)):
+    """R, C1 and C2 of Y = s C2 + s C1 / (1 + s R C1) fitted up to FIT_STOP, with the largest relative
+    error of the fit up to FIT_CHECK_STOP and over the whole table."""
+    table_frequency = np.asarray(frequency, dtype=float)
+    table_admittance = np.asarray(admittance, dtype=complex)
+    if table_frequency.shape != table_admittance.shape:
+        raise BlockError("admittance table misshaped")
+    fitted = table_frequency <= FIT_STOP
+    frequency, admittance = table_frequency[fitted], table_admittance[fitted]
+    if frequency.size < 6:
+        raise BlockError("admittance table too short")
+    if not np.all(np.isfinite(table_admittance)):
         raise BlockError("admittance not finite")
     s = 2j * np.pi * frequency
     weight = 1 / np.abs(admittance)
@@ -930,8 +937,9 @@ def fit_filter(frequency, admittance):
             raise BlockError("filter fit drove a part to zero or below")
         if np.all(np.abs(step / parameters) < 1e-10):
             break
-    error = np.abs(model(parameters) - admittance) * weight
-    inside = frequency <= FIT_CHECK_STOP
+    s = 2j * np.pi * table_frequency
+    error = np.abs(model(parameters) - table_admittance) / np.abs(table_admittance)
+    inside = table_frequency <= FIT_CHECK_STOP
     if not np.any(inside):
         raise BlockError(f"no admittance point up to {FIT_CHECK_STOP:g} Hz")
     return {"r": float(parameters[0]), "c1": float(parameters[1]), "c2": float(parameters[2]),

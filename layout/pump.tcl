@@ -295,7 +295,7 @@ lappend rows [list n {
   {mgu1p p 6 0.15 2 {up_gate_b upb vdd}}
   {mgu2p p 6 0.15 6 {up_gate up_gate_b vdd}}
   {mgud1p p 6 0.15 2 {up_dump_gate_b up vdd}}
-  {mgud2p p 6 0.15 6 {up_dump_gate up_dump_gate_b vdd}}
+  {mgud2p p 6 0.15 3 {up_dump_gate up_dump_gate_b vdd}}
   {mgd1p p 6 0.15 2 {dn_gate_b dn vdd}}
   {mgd2p p 4.5 0.15 6 {dn_gate dn_gate_b vdd}}
   {mgdd1p p 6 0.15 2 {dn_dump_gate_b dnb vdd}}
@@ -423,17 +423,27 @@ for {set c 0} {$c <= $count} {incr c} {
   lappend channel_nets [list $low $high]
 }
 
-# rows and channels from the bottom up
+# rows and channels from the bottom up; vctrl's tracks keep an empty track on either side, because
+# its coupling to the switch sources and to the follower gave the pump a negative conductance
+set quiet {vctrl}
 set track_y [dict create]
 set y 0.0
 for {set c $count} {$c >= 0} {incr c -1} {
   lassign [lindex $channel_nets $c] low high
   set y [expr {$y + $channel_margin}]
   set i 0
-  foreach net $low { dict set track_y $c low $net [expr {$y + $i * $track_pitch}]; incr i }
+  foreach net $low {
+    if {$net in $quiet} { incr i }
+    dict set track_y $c low $net [expr {$y + $i * $track_pitch}]
+    incr i [expr {$net in $quiet ? 2 : 1}]
+  }
   set y [expr {$y + $i * $track_pitch + 0.6}]
   set i 0
-  foreach net $high { dict set track_y $c high $net [expr {$y + $i * $track_pitch}]; incr i }
+  foreach net $high {
+    if {$net in $quiet} { incr i }
+    dict set track_y $c high $net [expr {$y + $i * $track_pitch}]
+    incr i [expr {$net in $quiet ? 2 : 1}]
+  }
   set y [expr {$y + $i * $track_pitch + $channel_margin}]
   if {$c > 0} {
     lassign [lindex $rows [expr {$c - 1}]] well devices

@@ -158,6 +158,16 @@ def test_filter_fit_error_counts_only_up_to_the_check_frequency():
     assert fit["error"] < 0.02 < fit["error_full"]
 
 
+def test_filter_fit_ignores_negative_conductance_above_the_fit_band():
+    frequency = 10e3 * 10 ** (np.arange(81) / 20)
+    admittance = filter_admittance(8.66e3, 51e-12, 1.71e-12, frequency)
+    tail = np.where(frequency > blocks.FIT_STOP, -45e-6, 0.0)
+    fit = blocks.fit_filter(frequency, admittance + tail)
+    assert fit["r"] == pytest.approx(8.66e3, rel=1e-6)
+    assert fit["c2"] == pytest.approx(1.71e-12, rel=1e-6)
+    assert fit["error"] < 1e-6 < 0.05 < fit["error_full"]
+
+
 def test_filter_parameters_fail_on_poor_fit():
     frequency = 10e3 * 10 ** (np.arange(81) / 20)
     clean = {"frequency": frequency, "admittance": {"off": np.zeros(frequency.size, dtype=complex)}}
