@@ -51,10 +51,21 @@ build/layout/pump_reduced.spice: build/layout/pump.gds build/xschem/pump.spice t
 loop: setup netlist extraction
 	signoff sim signoff/dhole.toml loop --corner tt
 
+# the configurations run side by side, so that the drawn pump's samples fill the cores while the
+# loop benches finish; each log is printed whole when both are done
 test: setup netlist layout extraction
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "make: signoff run $$config failed"; status=1; }; \
+	done; \
 	exit $$status
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges

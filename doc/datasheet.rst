@@ -264,6 +264,14 @@ at the three corners and 20 mismatch samples each. Bias and detector stay schema
 configuration. In ``signoff/dhole.toml`` the pump carries its layout, so every bench that holds it
 (pump, spe, spur, loop and model) simulates the extraction.
 
+The drawn pump is 292 um by 501 um (pump.area_um2 = 146,140 um2) and carries 5.32 pF of extracted
+wiring capacitance (``signoff run signoff/pump.toml --only lvs,pex`` on 2026-12-21). Of that, ps
+holds 252 fF, dump 243 fF, ns 131 fF and vctrl 156 fF, and the switch drivers' nets 13 to 43 fF each.
+Magic extracts every finger as a transistor (509 in all), and ``tools/reduce_extraction.py`` deals the
+fingers back to the schematic's 185 transistors with their shares of the extracted junction areas,
+keeping every capacitor. That netlist is what the benches simulate (``extracted`` in both
+configurations), and it runs the pump bench about 2.5 times faster than the finger-by-finger one.
+
 .. image:: plots/pump_layout.png
 
 The plot is drawn by ``tools/layout_png.py`` from ``build/layout/pump.gds`` with KLayout.

@@ -347,6 +347,17 @@ Static phase error of the first extraction
    rows. The jumpers are now 2 um apart, the drivers sit next to the detector's trunks, and the DAC
    and replica switches have rows of their own. The same point reads 2.7 ps.
 
+Static phase error over the control range on the drawn pump
+   With the jumpers apart the whole spe bench read -37 ps at 0.40 V and +2 ps at 1.30 V at tt, and -48
+   and +11 ps at ss_hot. The switch sources ps and ns carry 250 and 130 fF of array wiring, and the
+   first-cut drivers' slow edges under the drawn loads let the make and break of each switch pair
+   depend on vctrl. One-point runs (code 0, ss_hot and tt) of the extraction with the drivers scaled
+   showed the spread across vctrl falling with stronger second stages and the whole curve moving with
+   the dump drivers' strength. The drivers' first stages are now twice and their second stages three
+   times the first cut, the down dump driver pulls down with two thirds of the down switch driver's
+   width and the up dump driver pulls up with half of the up switch driver's. Spacing vctrl's tracks
+   and more dump decoupling (up to 1.8 pF) changed the error by less than 2 ps.
+
 Models
 ------
 

@@ -26,7 +26,8 @@ hand-written `spice/pll.spice`, which also holds the coil's pi model and the wir
 The control logic `pll_ctrl` is synthesisable SystemVerilog in `rtl/`. A real-number SystemVerilog
 model of the analog blocks (`model/`) closes the logic's loops, and a linear phase-domain model
 (`dhole/linear.py`) gives the loop bandwidth and phase margin. Both take their parameters from block
-simulations that the model bench runs at each corner. The pump is not drawn yet.
+simulations that the model bench runs at each corner. The pump is drawn in Magic by
+`layout/pump.tcl`, and every bench that holds it simulates its extraction.
 
 ## Results
 
@@ -89,8 +90,9 @@ drift over temperature, although the rows that depend on them are met.
 
 ## Tools
 
-The project needs GNU make, ngspice, xschem, Icarus Verilog (iverilog and vvp), Python 3 with numpy and
-pytest, and the SKY130 PDK under `$PDK_ROOT` (sky130A). Its sign-off is the `signoff` command that is
+The project needs GNU make, ngspice, xschem, Magic, Icarus Verilog (iverilog and vvp), Python 3 with
+numpy and pytest, and the SKY130 PDK under `$PDK_ROOT` (sky130A). The layout plot also needs KLayout's
+Python module (`$PYTHON_EXE tools/layout_png.py`). Its sign-off is the `signoff` command that is
 installed on the machine (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -100,7 +102,8 @@ On a fresh machine:
 
 ```
 make          # installs numpy and pytest if missing, netlists the cells and runs the loop bench at tt
-make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
+make layout   # draws the pump in Magic into build/layout/pump.gds
+make test     # what CI runs: pytest, then signoff run on every configuration in signoff/, side by side
 ```
 
 Both stop with a message that names a missing tool. `.ci/run` installs the packages that the run needs
@@ -112,6 +115,7 @@ specification's ranges outside CI, and the datasheet records their results.
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells |
+| `layout/` | the pump's Magic script |
 | `spice/` | level above (`pll.spice`) and coil model |
 | `rtl/` | pll_ctrl, one module a file |
 | `model/` | real-number SystemVerilog models of the analog blocks |
@@ -119,6 +123,6 @@ specification's ranges outside CI, and the datasheet records their results.
 | `benches/` | ngspice benches (`vco`, `div`, `pump`, `spe`), the model and loop bench (`model.py`), the reference spur bench (`spur.py`), the logic bench (`logic.py`) and the crossing corners |
 | `dhole/` | block measurements, model fitting, linear model, loop runs and waveform measurement |
 | `tests/` | pytest cases with their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | signoff configuration, the locked limits and the pending list |
-| `tools/` | device areas (`device_area.py`) and the datasheet plots (`plots.py`, needs matplotlib) |
+| `signoff/` | signoff configurations (`dhole.toml` for the whole PLL, `pump.toml` for the drawn pump), the locked limits and the pending list |
+| `tools/` | device areas (`device_area.py`), the datasheet plots (`plots.py`, needs matplotlib), the layout plot (`layout_png.py`) and the merge of the extraction's fingers (`reduce_extraction.py`) |
 | `doc/` | datasheet, design review, design failures |
