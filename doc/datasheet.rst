@@ -9,8 +9,10 @@ filter resistor. The loop filter is R = 8.66 kOhm, C1 = 51 pF and C2 = 1.71 pF (
 that the cells bring to vctrl). The control logic pll_ctrl picks the band, measures the oscillator's gain
 and sets icode, so the loop bandwidth holds near 2 MHz over bands, supply and corners.
 
-Every figure in this datasheet is from the schematic, or from the models fitted to schematic runs at
-the same corner, as each table says. No block is drawn yet, so no figure is from an extracted layout.
+Every figure in this datasheet names its source: the schematic, the extracted layout of the pump
+(Magic's extraction, capacitance only), or the models fitted to such runs at the same corner. The pump
+is the drawn block, and every bench that holds it simulates its extraction. The other cells are
+schematics.
 The corners are tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, passives high) and ff_cold (ff,
 1.89 V, -40 C, passives low).
 
@@ -305,8 +307,11 @@ to the other end with the codes frozen, and read the control voltage at lock and
 Corner tables
 -------------
 
-Every figure in these tables was made by ``signoff run signoff/dhole.toml`` on 2026-12-21. Limits are
-the specification's, and a target is the plan's figure for a block that the specification does not
+The oscillator and divider figures were made by ``signoff run signoff/dhole.toml`` on 2026-12-21,
+before the pump was drawn. Neither bench holds the pump. Every other figure in these tables was made
+with the drawn pump's extraction by ``signoff sim`` of each bench at each corner on 2026-12-21 (the
+pump bench from ``signoff/pump.toml``, the others from ``signoff/dhole.toml``). Limits are the
+specification's, and a target is the plan's figure for a block that the specification does not
 bound.
 
 Oscillator (vco bench, schematic, with the bias cell and the CML divider as load)
@@ -353,7 +358,8 @@ Oscillator (vco bench, schematic, with the bias cell and the CML divider as load
 At ff, 125 C and 1.71 V with low passives the lowest band edge is 3.829 GHz (the project's row
 vco_low_edge_fast_hot in the same run).
 
-Divider chain (div bench, schematic) and pump (pump bench, schematic)
+Divider chain (div bench, schematic) and pump (pump bench, extracted pump with schematic bias and
+detector as drivers)
 
 .. list-table::
    :header-rows: 1
@@ -385,14 +391,14 @@ Divider chain (div bench, schematic) and pump (pump bench, schematic)
      - 49.9, 50.0
    * - UP/DN mismatch, every code, 0.40 to 1.30 V (%)
      - at most 2
-     - 0.103
-     - 0.265
-     - 0.124
+     - 0.301
+     - 0.367
+     - 0.291
    * - Worst of 20 mismatch samples (%)
      - at most 2
-     - 0.708
-     - 0.716
-     - 0.717
+     - 0.902
+     - 0.920
+     - 0.888
    * - UP current at code 0, 8 and 15, vctrl 0.70 V (uA)
      -
      - 272, 427, 561
@@ -400,12 +406,13 @@ Divider chain (div bench, schematic) and pump (pump bench, schematic)
      - 340, 535, 704
 
 The pump current follows VDD over the reference resistor, so it is lower at ss_hot (1.71 V, passives
-high) and higher at ff_cold. The divider sweep stops at 5.0 GHz. At ss, 1.71 V and -40 C (the project's row divider_fmax_slow_cold)
+high) and higher at ff_cold. On the schematic the mismatch was 0.103, 0.265 and 0.124 % and the worst
+samples 0.708, 0.716 and 0.717 %. The divider sweep stops at 5.0 GHz. At ss, 1.71 V and -40 C (the project's row divider_fmax_slow_cold)
 the chain also divides at 5.0 GHz, and its duty cycles are 48.1 to 49.4 %.
 
-Static phase error (spe bench, schematic: reference buffer, detector, pump, filter and bias in lock,
-the offset found where the net charge a cycle is zero, at codes 0, 6 and 15 and at 0.40, 0.85 and
-1.30 V)
+Static phase error (spe bench: schematic reference buffer, detector, filter and bias with the extracted
+pump in lock, the offset found where the net charge a cycle is zero, at codes 0, 6 and 15 and at 0.40,
+0.85 and 1.30 V)
 
 .. list-table::
    :header-rows: 1
@@ -417,17 +424,22 @@ the offset found where the net charge a cycle is zero, at codes 0, 6 and 15 and 
      - ff_cold
    * - Worst static phase error (ps)
      - at most 20
-     - 5.2
-     - 12.0
-     - 6.8
+     - 19.5
+     - 28.1 (missed)
+     - 16.0
+   * - Range over vctrl and code, lowest and highest (ps)
+     -
+     - -6.9, 19.5
+     - -10.9, 28.1
+     - -2.4, 16.0
    * - Worst of 10 mismatch samples (ps)
      - at most 20
      - 14.0
      -
      -
 
-Loop dynamics and calibration (model bench: block measurements from the schematic at the corner, then
-the linear model and the real-number model)
+Loop dynamics and calibration (model bench: block measurements at the corner from the schematic
+cells and the extracted pump, then the linear model and the real-number model)
 
 .. list-table::
    :header-rows: 1
@@ -445,13 +457,13 @@ the linear model and the real-number model)
    * - Highest loop bandwidth (MHz)
      - at most 2.5
      - 2.23
-     - 2.26
-     - 2.33
+     - 2.25
+     - 2.32
    * - Lowest phase margin (degrees)
      - at least 55
-     - 67.7
-     - 66.8
-     - 66.9
+     - 67.0
+     - 66.1
+     - 66.4
    * - Lock time from enable, worst of 3.90, 4.00 and 4.10 GHz (us)
      - at most 50
      - 46.3
@@ -471,21 +483,24 @@ the linear model and the real-number model)
      - at least 1.5 (stretch)
      - 1.78
      - 1.71
-     - 1.90
+     - 1.89
    * - Loop bandwidth after the move, highest (MHz)
      - at most 2.5 (stretch)
-     - 2.41
-     - 2.79 (missed)
-     - 2.36
+     - 2.40
+     - 2.78 (missed)
+     - 2.35
 
 Lock takes 44.1 us at 4.10 GHz, 45.2 us at 4.00 GHz and 46.3 us at 3.90 GHz at every corner. The
 pump's output admittance is measured with the switches off, UP held, DN held and both on. The bandwidth
 and phase-margin figures put the off and both-on admittances in parallel with the filter, weighted by
-the share of the cycle that each lasts in lock (the reset pulse for both on). At 1 MHz and tt the pump
-looks like 0.38 pF with the switches off, 0.80 pF with UP held, -4.3 pF with DN held and -3.9 pF with
-both on (model bench, schematic). The both-on share is the reset pulse over the reference period, about
-4 %. With the weighted admittance the phase margin is at least 66.8 degrees, so the error amplifier has
-no compensation beyond its own.
+the share of the cycle that each lasts in lock (the reset pulse for both on, about 4 % of the reference
+period). With the weighted admittance the phase margin is at least 66.1 degrees, so the error amplifier
+has no compensation beyond its own.
+
+On the schematic the pump looked like 0.38 pF at 1 MHz with the switches off. The extracted pump looks
+like 0.49 pF, and its conductance turns negative above a few MHz (-6 uS at 10 MHz and -43 uS at
+30 MHz at tt), because its amplifier and follower tails are coupled to vctrl. The filter fit stops at
+30 MHz for that reason, and the fitted C2 is about 2.1 pF against the filter's 1.71 pF design value.
 
 Closed loop (loop bench, schematic, two-run form after a 200 ps step)
 
@@ -733,9 +748,11 @@ crossing figure.
 Area
 ----
 
-No block is drawn yet. The sum of the device areas in the schematic netlists (gate W L, MIM W L and
-resistor body, from ``tools/device_area.py build/xschem/*.spice``) is given below. Spacing, wells, guard
-rings, wiring and the coil are not in it.
+The drawn pump takes 146,140 um2 (292 um by 501 um, pump.area_um2 from ``signoff run
+signoff/pump.toml`` on 2026-12-21). The other cells are not drawn. The sum of the device areas in the
+schematic netlists (gate W L, MIM W L and resistor body, from ``tools/device_area.py
+build/xschem/*.spice``) is given below for every cell. Spacing, wells, guard rings, wiring and the coil
+are not in it, so the pump's drawn area is about 11 times its device area.
 
 .. list-table::
    :header-rows: 1
@@ -769,7 +786,7 @@ rings, wiring and the coil are not in it.
      - 0
      - 0
    * - pump
-     - 10093
+     - 10111
      - 2707
      - 4
    * - refbuf

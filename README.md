@@ -31,13 +31,13 @@ simulations that the model bench runs at each corner. The pump is drawn in Magic
 
 ## Results
 
-The figures below are from `signoff run signoff/dhole.toml` on 2026-12-21. That run ended SIGNOFF OPEN
-(every failure on the pending list) after 59 minutes on eight cores, of which the planted faults took
-18. The filter fault has since been aimed at the typical-corner row loop_bandwidth_low_typical, which
-runs one model bench in place of three. The corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C,
-passives high) and ff_cold (ff, 1.89 V, -40 °C, passives low). Every figure is from the schematic or
-from the models fitted to schematic runs, as the last column says. No block is drawn yet, so none is
-from an extracted layout.
+The oscillator and divider figures below are from `signoff run signoff/dhole.toml` on 2026-12-21,
+before the pump was drawn; neither bench holds the pump. Every other figure was taken with the drawn
+pump's extraction by `signoff sim` of each bench at each corner on 2026-12-21 (the pump rows with
+`signoff/pump.toml`, the rest with `signoff/dhole.toml`), and the last column but one says which parts
+were extracted. The corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, passives high) and
+ff_cold (ff, 1.89 V, -40 °C, passives low). The pump's drawn layout passes the kit's DRC decks in
+KLayout and Magic and matches its schematic (185 devices, 12 ports) in `signoff run signoff/pump.toml`.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,18 +47,18 @@ from an extracted layout.
 | Lowest band edge at ff, 125 °C, 1.71 V, passives low (vco, project row) | at most 3.90 GHz | | | 3.829 | schematic | met |
 | Divider chain fmax, divide by 32 (div) | at least 4.5 GHz | ≥ 5.0 | ≥ 5.0 | ≥ 5.0 | schematic | met (the sweep stops at 5.0 GHz) |
 | The same at ss, 1.71 V, -40 °C (div, project row) | at least 4.5 GHz | | ≥ 5.0 | | schematic | met |
-| UP/DN mismatch, every code, 0.40 to 1.30 V (pump) | at most 2 % | 0.103 | 0.265 | 0.124 | schematic | met |
-| The same, worst of 20 mismatch samples a corner | at most 2 % | 0.708 | 0.716 | 0.717 | schematic | met |
-| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 5.2 | 12.0 | 6.8 | schematic | met |
+| UP/DN mismatch, every code, 0.40 to 1.30 V (pump) | at most 2 % | 0.301 | 0.367 | 0.291 | extracted pump | met |
+| The same, worst of 20 mismatch samples a corner | at most 2 % | 0.902 | 0.920 | 0.888 | extracted pump | met |
+| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 19.5 | 28.1 | 16.0 | schematic with the extracted pump | missed at ss_hot (pending); at ff_cold also the project row static_phase_error_fast_cold |
 | The same, worst of 10 mismatch samples | at most 20 ps | 14.0 | | | schematic | met |
-| Lowest loop bandwidth, every band and lock point (model; at tt also the project row loop_bandwidth_low_typical) | at least 1.5 MHz | 1.91 | 1.86 | 1.99 | model | met |
-| Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.26 | 2.33 | model | met |
-| Lowest phase margin (model) | at least 55° | 67.7 | 66.8 | 66.9 | model | met |
-| Lock time from enable, 3.90 to 4.10 GHz (model) | at most 50 µs | 46.3 | 46.3 | 46.3 | model | met |
-| Lowest vctrl after the temperature move, codes frozen (model) | at least 0.40 V | 0.687 | 0.624 | 0.711 | model | met |
-| Highest vctrl after the temperature move (model) | at most 1.30 V | 1.019 | 1.014 | 1.059 | model | met |
-| Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.90 | model | met |
-| Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.41 | 2.79 | 2.36 | model | missed at ss_hot (stretch, pending) |
+| Lowest loop bandwidth, every band and lock point (model; at tt also the project row loop_bandwidth_low_typical) | at least 1.5 MHz | 1.91 | 1.86 | 1.99 | model of the schematic and the extracted pump | met |
+| Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.25 | 2.32 | the same | met |
+| Lowest phase margin (model) | at least 55° | 67.0 | 66.1 | 66.4 | the same | met |
+| Lock time from enable, 3.90 to 4.10 GHz (model) | at most 50 µs | 46.3 | 46.3 | 46.3 | the same | met |
+| Lowest vctrl after the temperature move, codes frozen (model) | at least 0.40 V | 0.687 | 0.624 | 0.711 | the same | met |
+| Highest vctrl after the temperature move (model) | at most 1.30 V | 1.019 | 1.014 | 1.059 | the same | met |
+| Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.89 | the same | met |
+| Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.40 | 2.78 | 2.35 | the same | missed at ss_hot (stretch, pending) |
 | Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 4.1 | 1.6 | 0.7 | schematic, settling run | met (lock_typical and lock) |
 | Largest difference from the real-number model, share of the step (loop) | at most 20 % | 4.4 | 6.0 | 3.1 | schematic and model | met |
 | Supply power in lock (loop) | at most 35 mW at tt | 17.0 | 14.5 | 20.8 | schematic, transistor run | met |
@@ -83,10 +83,11 @@ measured yet (see Status).
 ## Status
 
 The rows and parts that are not met or not built yet are listed in `signoff/pending`, each with its
-reason and, where measured, its best figure. CI prints that list. In short: the jitter row has no
-bench yet, pll_ctrl has not been through the OpenROAD flow, the pump is not drawn (so its layout fault
-is not planted either), and the oscillator misses the plan's targets for gain range, gain linearity and
-drift over temperature, although the rows that depend on them are met.
+reason and, where measured, its best figure. CI prints that list. In short: the static phase error on
+the drawn pump misses 20 ps at ss_hot (28.1 ps at 1.30 V) after four recorded attempts, the jitter row
+has no bench yet, pll_ctrl has not been through the OpenROAD flow, the whole sign-off takes longer
+than CI's 30-minute aim, and the oscillator misses the plan's targets for gain range, gain linearity
+and drift over temperature, although the rows that depend on them are met.
 
 ## Tools
 
