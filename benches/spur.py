@@ -27,6 +27,8 @@ PROBE_CYCLES = 2
 
 # locked run
 CYCLES = 44
+# a ripple still settling at the end of the first run gets one run of twice its length
+LONGEST = 2 * CYCLES
 WINDOW = 12
 # the loop bench's 20 ps let the feedback edge jump by a picosecond at ff_cold, which moves the ripple
 MAX_STEP = 10e-12
@@ -213,11 +215,22 @@ def main():
         raise BenchError(f"the oscillator's control pin reads {pin['capacitance'] * 1e15:.1f} fF")
     say(f"oscillator control pin at {1e-6 / PERIOD:g} MHz: {pin['capacitance'] * 1e15:.1f} fF, {pin['conductance'] * 1e6:.2f} uS")
 
-    run = locked_run(bench, preset, pin["capacitance"], CYCLES, WINDOW, MAX_STEP)
-    found = run["found"]
-    say(f"phase error by cycle (ps): {np.array2string(run['errors'] * 1e12, precision=2, max_line_width=200)}")
-    say(f"fundamental by cycle (uV): {np.array2string(found['cycle_amplitudes'] * 1e6, precision=1, max_line_width=200)}")
-    spread = spur.check_settled(found, DRIFT_LIMIT, RESIDUAL_LIMIT, SPREAD_LIMIT)
+    cycles = CYCLES
+    locked_cpu = 0.0
+    while True:
+        run = locked_run(bench, preset, pin["capacitance"], cycles, WINDOW, MAX_STEP)
+        locked_cpu += run["cpu_s"]
+        found = run["found"]
+        say(f"phase error by cycle (ps): {np.array2string(run['errors'] * 1e12, precision=2, max_line_width=200)}")
+        say(f"fundamental by cycle (uV): {np.array2string(found['cycle_amplitudes'] * 1e6, precision=1, max_line_width=200)}")
+        try:
+            spread = spur.check_settled(found, DRIFT_LIMIT, RESIDUAL_LIMIT, SPREAD_LIMIT)
+            break
+        except spur.SpurError as error:
+            if 2 * cycles > LONGEST:
+                raise
+            say(f"spur: {error}; again with {2 * cycles} cycles")
+            cycles *= 2
 
     figures = {
         "spur_dbc": spur.sideband_dbc(preset["kvco"], found["amplitude"], 1 / PERIOD),
@@ -230,13 +243,14 @@ def main():
         "ripple_pp_mv": run["peak_to_peak"] * 1e3,
         "ripple_h2_mv": found["harmonics"][1] * 1e3,
         "ripple_h3_mv": found["harmonics"][2] * 1e3,
-        "phase_error_ps": float(np.mean(run["errors"][CYCLES - WINDOW - 1:CYCLES - 1])) * 1e12,
+        "phase_error_ps": float(np.mean(run["errors"][cycles - WINDOW - 1:cycles - 1])) * 1e12,
         "drift_mv": found["drift"] * 1e3,
         "trend_residual_mv": found["residual"] * 1e3,
         "cycle_spread_pct": spread / found["amplitude"] * 100,
         "pin_capacitance_ff": pin["capacitance"] * 1e15,
         "oscillator_cpu_s": sum(bench.cpu.values()),
-        "locked_cpu_s": run["cpu_s"],
+        "locked_cpu_s": locked_cpu,
+        "locked_cycles": cycles,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
