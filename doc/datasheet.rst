@@ -434,9 +434,15 @@ pump in lock, the offset found where the net charge a cycle is zero, at codes 0,
      - -2.4, 16.0
    * - Worst of 10 mismatch samples (ps)
      - at most 20
-     - 14.0
+     - 23.9 (missed)
      -
      -
+
+The error rises with vctrl at every corner, and the worst point is 1.30 V at code 0. On the schematic
+the worst figures were 5.2, 12.0 and 6.8 ps and 14.0 ps over the samples. The drawn pump's switch
+sources carry the unit arrays' wiring (252 fF on ps and 131 fF on ns), and the make and break of each
+switch pair shifts with vctrl. The design failures record the attempts, and the row stands in the
+pending list with these figures.
 
 Loop dynamics and calibration (model bench: block measurements at the corner from the schematic
 cells and the extracted pump, then the linear model and the real-number model)

@@ -50,7 +50,7 @@ KLayout and Magic and matches its schematic (185 devices, 12 ports) in `signoff 
 | UP/DN mismatch, every code, 0.40 to 1.30 V (pump) | at most 2 % | 0.301 | 0.367 | 0.291 | extracted pump | met |
 | The same, worst of 20 mismatch samples a corner | at most 2 % | 0.902 | 0.920 | 0.888 | extracted pump | met |
 | Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 19.5 | 28.1 | 16.0 | schematic with the extracted pump | missed at ss_hot (pending); at ff_cold also the project row static_phase_error_fast_cold |
-| The same, worst of 10 mismatch samples | at most 20 ps | 14.0 | | | schematic | met |
+| The same, worst of 10 mismatch samples | at most 20 ps | 23.9 | | | schematic with the extracted pump | missed (pending) |
 | Lowest loop bandwidth, every band and lock point (model; at tt also the project row loop_bandwidth_low_typical) | at least 1.5 MHz | 1.91 | 1.86 | 1.99 | model of the schematic and the extracted pump | met |
 | Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.25 | 2.32 | the same | met |
 | Lowest phase margin (model) | at least 55° | 67.0 | 66.1 | 66.4 | the same | met |
