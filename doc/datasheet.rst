@@ -282,7 +282,7 @@ Models
 ------
 
 The model bench (``benches/model.py``) first measures the blocks at its corner from the schematic
-netlists: the oscillator's frequency in every band at fixed control voltages, the pump's source and sink
+netlists and the pump's extraction: the oscillator's frequency in every band at fixed control voltages, the pump's source and sink
 current at every code over 0.40 to 1.30 V, the pump's output admittance with the switches off, UP held
 and DN held from 10 kHz to 100 MHz, the filter and every other cell's admittance on vctrl, the forcing
 taps and their source resistance, the detector's reset pulse and gain, and the divider's delay. Both
@@ -508,7 +508,7 @@ like 0.49 pF, and its conductance turns negative above a few MHz (-6 uS at 10 MH
 30 MHz at tt), because its amplifier and follower tails are coupled to vctrl. The filter fit stops at
 30 MHz for that reason, and the fitted C2 is about 2.1 pF against the filter's 1.71 pF design value.
 
-Closed loop (loop bench, schematic, two-run form after a 200 ps step)
+Closed loop (loop bench, schematic cells with the extracted pump, two-run form after a 200 ps step)
 
 .. list-table::
    :header-rows: 1
@@ -530,19 +530,19 @@ Closed loop (loop bench, schematic, two-run form after a 200 ps step)
      - 105
    * - Largest phase error, last 8 cycles of the settling run (ps)
      - at most 100
-     - 4.1
-     - 1.6
-     - 0.7
+     - 6.5
+     - 7.0
+     - 4.6
    * - Largest difference from the real-number model, share of the step (%)
      - at most 20
-     - 4.4
      - 6.0
-     - 3.1
+     - 8.3
+     - 5.9
    * - Supply power in lock, transistor run (mW)
      - at most 35 at tt
-     - 17.0
-     - 14.5
-     - 20.8
+     - 17.2
+     - 14.7
+     - 21.0
    * - Duty of the three outputs, lowest and highest, transistor run (%)
      - 45 to 55
      - 49.1, 50.0
@@ -550,9 +550,9 @@ Closed loop (loop bench, schematic, two-run form after a 200 ps step)
      - 48.4, 50.0
    * - CPU time: blocks, settling run, transistor run (s)
      -
-     - 553, 381, 493
-     - 514, 477, 512
-     - 603, 366, 587
+     - 887, 580, 790
+     - 803, 613, 821
+     - 980, 451, 865
 
 The preset comes from fixed-vctrl oscillator runs near the lock point of the band and code that
 calibration would choose. The settling run lasts until the real-number model from the same start is
@@ -676,7 +676,8 @@ Each block's shortest bench was run once at the crossings of the specification's
 from the schematic. No row missed. These corners are outside CI, apart from the oscillator's low band
 edge at ff, 125 C and 1.71 V with low passives, which is the project's row vco_low_edge_fast_hot at
 ff_cold, and the divider at ss, 1.71 V and -40 C, which is the project's row divider_fmax_slow_cold at
-ss_hot.
+ss_hot. The pump and spe figures below are from the schematic pump, before it was drawn, and were not
+run again on its extraction.
 
 .. list-table::
    :header-rows: 1

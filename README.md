@@ -59,10 +59,10 @@ KLayout and Magic and matches its schematic (185 devices, 12 ports) in `signoff 
 | Highest vctrl after the temperature move (model) | at most 1.30 V | 1.019 | 1.014 | 1.059 | the same | met |
 | Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.89 | the same | met |
 | Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.40 | 2.78 | 2.35 | the same | missed at ss_hot (stretch, pending) |
-| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 4.1 | 1.6 | 0.7 | schematic, settling run | met (lock_typical and lock) |
-| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 4.4 | 6.0 | 3.1 | schematic and model | met |
-| Supply power in lock (loop) | at most 35 mW at tt | 17.0 | 14.5 | 20.8 | schematic, transistor run | met |
-| Output duty cycle, lowest and highest of the three outputs (loop) | 45 to 55 % | 49.1, 50.0 | 50.3, 51.2 | 48.4, 50.0 | schematic, transistor run | met |
+| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 6.5 | 7.0 | 4.6 | schematic with the extracted pump, settling run | met (lock_typical and lock) |
+| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 6.0 | 8.3 | 5.9 | the same and the model | met |
+| Supply power in lock (loop) | at most 35 mW at tt | 17.2 | 14.7 | 21.0 | the same, transistor run | met |
+| Output duty cycle, lowest and highest of the three outputs (loop) | 45 to 55 % | 49.1, 50.0 | 50.3, 51.2 | 48.4, 50.0 | the same, transistor run | met |
 | Failed cases of the logic bench (logic) | 0 | 0 | | | Icarus on the model | met |
 | Unknown outputs after reset (logic) | 0 | 0 | | | Icarus | met |
 | cal_fail for an unreachable reference (logic) | 1 | 1 | | | Icarus on the model | met |
