@@ -581,7 +581,7 @@ Reference spur
 --------------
 
 The spur bench (``benches/spur.py``) finds the lock point for 4.0 GHz at its corner from oscillator runs
-of the schematic, with the bias cell and the CML divider as load: the band whose middle-tap frequency
+of the oscillator's schematic, with the bias cell and the CML divider as load: the band whose middle-tap frequency
 lies nearest 4.0 GHz, the pump code that the gain trim sets from the frequencies at the two outer taps,
 and the control voltage at 4.0 GHz, bracketed by two runs 50 mV either side. The oscillator's gain is
 the local slope there, from a parabola through the three measured points nearest the lock point. One
@@ -617,9 +617,9 @@ The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)).
      - ff_cold
    * - Reference spur at 4.0 GHz (dBc)
      - at most -42 (-45 stretch)
-     - -85.5
-     - -84.2
-     - -85.2
+     - -91.3
+     - -89.8
+     - -93.2
    * - Band, icode, vctrl in lock (V)
      -
      - 3, 4, 0.743
@@ -632,24 +632,29 @@ The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)).
      - 132.5
    * - 125 MHz component of vctrl (mV)
      -
-     - 0.093
-     - 0.104
-     - 0.104
+     - 0.048
+     - 0.055
+     - 0.041
    * - vctrl ripple, peak to peak (mV)
      -
-     - 4.4
-     - 4.0
-     - 5.6
+     - 2.0
+     - 2.6
+     - 2.5
    * - Phase error at the detector over the window (ps)
      -
-     - -2.6
-     - 1.2
-     - 0.7
+     - -1.3
+     - 11.5
+     - 1.8
    * - Largest difference of one cycle's fundamental from the window's (%)
      - at most 10 (bench)
-     - 6.3
-     - 0.2
-     - 1.7
+     - 0.1
+     - 6.8
+     - 5.1
+   * - Locked run length (reference cycles)
+     -
+     - 88
+     - 44
+     - 44
    * - Oscillator control pin at 125 MHz (fF)
      -
      - 286
@@ -657,16 +662,16 @@ The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)).
      - 326
    * - CPU time: oscillator runs, locked run (s)
      -
-     - 99, 280
-     - 103, 259
-     - 116, 273
+     - 132, 992
+     - 102, 447
+     - 152, 634
 
-These figures are from ``signoff sim signoff/dhole.toml spur`` at each corner on the schematic (at
-ff_cold the same bench in a copy of the configuration), the pump included, since it is not drawn yet.
-The ripple is a spike of about 60 ps at the detector's reset pulse, so its fundamental is small against
-its peak-to-peak value and the harmonics up to the fifth are of the same size. At tt the phase error is
-still moving by 0.04 ps a cycle at the end of the run, and the fundamental of one cycle falls from 98.5 to
-88.7 uV over the window, so the figure there may read up to about 0.5 dB high.
+These figures are from ``signoff sim signoff/dhole.toml spur`` at each corner on 2026-12-21, with the
+drawn pump's extraction and the other cells as schematics. The ripple is a spike at the detector's
+reset pulse, so its fundamental is small against its peak-to-peak value and the harmonics up to the
+fifth are of the same size. At tt the 44-cycle run was still settling (the fundamental fell from 67 to
+56 uV over the window), and the bench ran again with 88 cycles, as it does once whenever the first run
+fails its settling checks.
 
 Crossing runs
 -------------

@@ -75,10 +75,10 @@ started at the lock frequency with the same step, give the count, the correction
 model_error_pct is the larger of the two runs' largest per-cycle difference from the real-number model,
 as a share of the 200 ps step.
 
-The spur bench reads a reference spur of -85.5 dBc at tt, -84.2 dBc at ss_hot and -85.2 dBc at ff_cold
-against -42 dBc (schematic, locked run with the oscillator's gain measured at the corner, from
-`signoff sim` runs and not yet from a whole signoff run). Jitter and the logic's slack are not
-measured yet (see Status).
+The spur bench reads a reference spur of -91.3 dBc at tt, -89.8 dBc at ss_hot and -93.2 dBc at
+ff_cold against -42 dBc (locked run of the schematic cells with the extracted pump, the oscillator's gain
+measured at the corner, `signoff sim` of 2026-12-21). Jitter and the logic's slack are not measured yet
+(see Status).
 
 ## Status
 
