@@ -358,6 +358,23 @@ Static phase error over the control range on the drawn pump
    width and the up dump driver pulls up with half of the up switch driver's. Spacing vctrl's tracks
    and more dump decoupling (up to 1.8 pF) changed the error by less than 2 ps.
 
+Filter fit on the extracted pump
+   The model and loop benches stopped at tt with "filter fit drove a part to zero or below". The
+   extracted pump's admittance on vctrl turns negative above a few MHz (-43 uS at 30 MHz at tt), because
+   its amplifier and follower tails are coupled to vctrl, and the fit ran over the whole table to
+   100 MHz. The fit now stops at 30 MHz, and its check up to 10 MHz is unchanged.
+
+Spur run still settling at tt
+   With the extracted pump the spur bench's 44-cycle locked run at tt failed its own settling check (the
+   125 MHz part fell from 67 to 56 uV over the window). The bench repeats such a run once at 88 cycles,
+   which settles (-91.3 dBc). Under a fully loaded CI machine the repeat ran past the bench's 20-minute
+   limit, which is now 45 minutes.
+
+Mismatch rows of the analog configuration
+   signoff counts a row of the analog configuration only as met on the schematic while its bench holds
+   cells with no layout, and the pump bench's bias and detector are not drawn. The rows are pending
+   until those drivers are drawn.
+
 Models
 ------
 
