@@ -14,18 +14,24 @@ module lock_detector (
   localparam int WINDOW_CYCLES  = 128;
   localparam int TARGET        = 512;
   localparam int ERROR_LIMIT   = 64;
+  localparam int HOLD_LIMIT    = 256;
 
   logic [6:0]        timer;
   logic              running;
   logic              primed;
   logic              steady;
   logic signed [7:0] sum;
+  logic              holding;
+  logic [7:0]        windows;
+  logic [8:0]        hold_left;
 
   logic signed [14:0] error_full;
   logic signed [7:0]  error;
   logic signed [7:0]  sum_next;
   logic               within_one;
   logic signed [7:0]  error_low;
+  logic [7:0]         windows_next;
+  logic [8:0]         hold_length;
 
   assign error_low = error_full[7:0];
 
@@ -36,27 +42,37 @@ module lock_detector (
     else                                error = error_low;
     sum_next   = sum + error;
     within_one = sum_next >= -1 && sum_next <= 1;
+
+    // a slip that gathered two counts in N windows gathers two again in 3N
+    windows_next = windows == 8'hff ? windows : windows + 1'b1;
+    hold_length  = windows_next > HOLD_LIMIT / 3 ? 9'(HOLD_LIMIT) : 9'(3 * windows_next);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      timer   <= '0;
-      running <= 1'b0;
-      primed  <= 1'b0;
-      steady  <= 1'b0;
-      sum     <= '0;
-      mark    <= 1'b0;
-      lock    <= 1'b0;
-      loss    <= 1'b0;
+      timer     <= '0;
+      running   <= 1'b0;
+      primed    <= 1'b0;
+      steady    <= 1'b0;
+      sum       <= '0;
+      holding   <= 1'b0;
+      windows   <= '0;
+      hold_left <= '0;
+      mark      <= 1'b0;
+      lock      <= 1'b0;
+      loss      <= 1'b0;
     end else if (!enable) begin
-      timer   <= '0;
-      running <= 1'b0;
-      primed  <= 1'b0;
-      steady  <= 1'b0;
-      sum     <= '0;
-      mark    <= 1'b0;
-      lock    <= 1'b0;
-      loss    <= 1'b0;
+      timer     <= '0;
+      running   <= 1'b0;
+      primed    <= 1'b0;
+      steady    <= 1'b0;
+      sum       <= '0;
+      holding   <= 1'b0;
+      windows   <= '0;
+      hold_left <= '0;
+      mark      <= 1'b0;
+      lock      <= 1'b0;
+      loss      <= 1'b0;
     end else begin
       loss <= 1'b0;
 
@@ -76,13 +92,36 @@ module lock_detector (
         if (primed) begin
           if (lock) begin
             if (within_one) begin
-              sum <= sum_next;
+              sum     <= sum_next;
+              windows <= windows_next;
             end else begin
-              lock   <= 1'b0;
-              loss   <= 1'b1;
-              steady <= 1'b0;
-              sum    <= '0;
+              lock      <= 1'b0;
+              loss      <= 1'b1;
+              steady    <= 1'b0;
+              sum       <= '0;
+              holding   <= 1'b1;
+              windows   <= '0;
+              hold_left <= hold_length;
             end
+
+          // after a loss with the loop closed, lock returns only after 3N quiet windows, because a
+          // slip below half a count a window passes the two-window rule
+          end else if (holding) begin
+            if (!within_one) begin
+              sum       <= '0;
+              windows   <= '0;
+              hold_left <= hold_length;
+            end else if (hold_left == 9'd1) begin
+              lock    <= 1'b1;
+              sum     <= '0;
+              holding <= 1'b0;
+              windows <= '0;
+            end else begin
+              sum       <= sum_next;
+              windows   <= windows_next;
+              hold_left <= hold_left - 1'b1;
+            end
+
           end else if (within_one) begin
             // sum within one of its value at the start of two successive windows
             steady <= !steady;

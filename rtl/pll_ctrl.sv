@@ -48,6 +48,7 @@ module pll_ctrl (
   logic        cal_active;
   logic        lock_enable;
   logic        cal_done;
+  logic        mode_manual;
 
   clock_reset clocks (
     .clk_ref,
@@ -98,7 +99,8 @@ module pll_ctrl (
     .cal_active,
     .lock_enable,
     .cal_done,
-    .cal_fail
+    .cal_fail,
+    .mode_manual
   );
 
   freq_counter counter (
@@ -154,8 +156,8 @@ module pll_ctrl (
       pfd_en    <= seq_pfd_en;
       force_sel <= cal_active ? cal_force : (hold_middle ? FORCE_MID : FORCE_OFF);
       if (!seq_pfd_en) begin
-        band  <= manual ? manual_band : cal_band;
-        icode <= manual ? manual_icode : cal_icode;
+        band  <= mode_manual ? manual_band : cal_band;
+        icode <= mode_manual ? manual_icode : cal_icode;
       end
     end
 

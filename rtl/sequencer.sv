@@ -15,7 +15,8 @@ module sequencer (
   output logic cal_active,
   output logic lock_enable,
   output logic cal_done,
-  output logic cal_fail
+  output logic cal_fail,
+  output logic mode_manual
 );
 
   // 128 reference cycles of bias, 320 at the middle tap before a manual release
@@ -26,6 +27,12 @@ module sequencer (
 
   state_t     state;
   logic [7:0] timer;
+
+  // the mode is taken once, as the sequence starts, so a write to CTRL.manual during calibration
+  // waits for the next enable
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)            mode_manual <= 1'b0;
+    else if (state == OFF) mode_manual <= manual;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -49,7 +56,7 @@ module sequencer (
         BIAS:
           if (timer == BIAS_CYCLES - 1) begin
             timer <= '0;
-            if (manual) begin
+            if (mode_manual) begin
               state <= SETTLE;
             end else begin
               state     <= CALIBRATE;
@@ -73,7 +80,7 @@ module sequencer (
           end
 
         RUN:
-          if (loss && auto_recal && !manual) begin
+          if (loss && auto_recal && !mode_manual) begin
             state     <= CALIBRATE;
             cal_start <= 1'b1;
             cal_done  <= 1'b0;
