@@ -38,6 +38,12 @@ CASES = [
     ("counter_jitter", "counter_jitter", "plant_nominal.txt", 4.00e9),
     ("apb_phase", "apb_phase", "plant_nominal.txt", 4.00e9),
     ("manual", "manual", "plant_nominal.txt", 4.00e9),
+    ("slip_4mhz", "slip_hold", "plant_nominal.txt", 4.00e9),
+    ("slip_0m5", "slip_hold", "plant_nominal.txt", 4.00e9),
+    ("slip_recalibrate", "slip_recalibrate", "plant_nominal.txt", 4.00e9),
+    *[(f"mode_write_{phase}", "mode_write", "plant_nominal.txt", 4.00e9)
+      for phase in ("bias", "search", "trim", "hold", "acquire", "lock")],
+    ("mode_clear", "mode_clear", "plant_nominal.txt", 4.00e9),
 ]
 
 # the flag row is taken from the references that no band reaches
@@ -45,6 +51,14 @@ FLAG_CASES = ("unreachable_high", "unreachable_low")
 
 # trims before the failure: none past band 0 or 7, none for a plant with no gain, two across a gap
 TRIMS = {"unreachable_high": 1, "unreachable_low": 1, "no_gain": 1, "band_gap": 2}
+
+# oscillator past the range (Hz) and windows watched for the slip cases, and the phase of each mode write
+OPTIONS = {
+    "slip_4mhz": ["+past=4e6", "+watch=64"],
+    "slip_0m5": ["+past=0.5e6", "+watch=160"],
+    "slip_recalibrate": ["+past=4e6", "+watch=32"],
+    **{f"mode_write_{phase}": [f"+phase={phase}"] for phase in ("bias", "search", "trim", "hold", "acquire", "lock")},
+}
 
 
 def figure(text, name):
@@ -68,6 +82,7 @@ def run(command, log):
 def main():
     parser = argparse.ArgumentParser(description="pll_ctrl bench on the real-number model and its reset test")
     parser.add_argument("--model", default="model/sources.f", help="list of the model sources")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the pll_ctrl sources")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     args = parser.parse_args()
 
@@ -77,9 +92,9 @@ def main():
                 raise BenchError(f"{tool} is not on PATH; the logic bench needs Icarus Verilog 13")
         work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).absolute()
         work.mkdir(parents=True, exist_ok=True)
-        rtl = sorted((ROOT / "rtl").glob("*.sv"))
+        rtl = sorted(Path(args.rtl).glob("*.sv"))
         if not rtl:
-            raise BenchError("no sources in rtl/")
+            raise BenchError(f"no sources in {args.rtl}")
 
         bench = work / "logic_tb.vvp"
         run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(bench), *map(str, rtl),
@@ -95,7 +110,7 @@ def main():
         failures = 0
         flags = []
         for name, kind, plant, target in cases:
-            options = [f"+trims={TRIMS[name]}"] if name in TRIMS else []
+            options = ([f"+trims={TRIMS[name]}"] if name in TRIMS else []) + OPTIONS.get(name, [])
             text = run(["vvp", "-n", str(bench), f"+case={kind}", f"+name={name}", f"+params={CASES_DIR / plant}",
                         f"+target={target:.6e}", "+seed=1", *options], work / f"{name}.log")
             count = figure(text, "failures")

@@ -105,9 +105,11 @@ module lock_detector (
             end
 
           // after a loss with the loop closed, lock returns only after 3N quiet windows, because a
-          // slip below half a count a window passes the two-window rule
+          // slip below half a count a window passes the two-window rule. Every further slip is a
+          // loss too, so auto_recal set during the hold still acts.
           end else if (holding) begin
             if (!within_one) begin
+              loss      <= 1'b1;
               sum       <= '0;
               windows   <= '0;
               hold_left <= hold_length;

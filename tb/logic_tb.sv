@@ -247,6 +247,34 @@ module logic_tb;
   always @(posedge pfd_en)  release_time = $realtime;
   always @(posedge lock)    lock_time = $realtime;
 
+  // after a loss with the loop closed, lock stays low for 3N windows (at most 256), N being the
+  // windows from the lock to the loss
+  realtime lock_rise, lock_fall;
+  bit      closed_since_fall = 0;
+  real     relock_windows = -1.0;
+
+  always @(negedge lock) begin
+    lock_fall = $realtime;
+    closed_since_fall = 1;
+  end
+
+  always @(posedge pclk) if (!pfd_en) closed_since_fall = 0;
+
+  always @(posedge lock) begin
+    real window, taken, low, least;
+    window = 256.0 * ref_period;
+    if (closed_since_fall) begin
+      taken = (lock_fall - lock_rise) / window;
+      low = ($realtime - lock_fall) / window;
+      least = 3.0 * $floor(taken + 0.5) < 256.0 ? 3.0 * $floor(taken + 0.5) : 256.0;
+      relock_windows = low;
+      $display("%s: lock again %0.1f windows after a loss that took %0.1f", case_name, low, taken);
+      check(low > least - 0.5, $sformatf("lock again after %0.1f windows, %0.0f expected", low, least));
+    end
+    lock_rise = $realtime;
+    closed_since_fall = 0;
+  end
+
   task automatic invariant_failed(input string message);
     invariant_failures++;
     if (invariant_failures <= 5) check(0, message);
@@ -493,6 +521,191 @@ module logic_tb;
     end
   endtask
 
+  // windows with lock high over an interval
+  task automatic watch_lock(input int windows, output int locked_windows);
+    int high;
+    high = 0;
+    repeat (windows * 256) begin
+      @(posedge clk_ref);
+      if (lock) high++;
+    end
+    locked_windows = (high + 255) / 256;
+  endtask
+
+  // the oscillator held a little past the 0.40 V floor after a loss, with the loop left closed:
+  // lock must stay low. With auto_recal set later, the next slip recalibrates; without it, the
+  // drift is removed and the loop must lock again by itself.
+  task automatic run_slip_case(input real past_hz, input bit recalibrate, input int watch_windows);
+    real gain, relock_us;
+    int  excused, locked_windows, windows;
+    logic [7:0] value;
+    start_case();
+    enable(8'h00);
+    check_calibrated_lock();
+    if (!lock) return;
+    check_hold(2);
+
+    gain = plant_gain(band, vctrl);
+    excused = plant.errors;
+    drift(gain * (0.40 - vctrl));
+
+    // a loss first, then the slip of the case
+    if (past_hz > 2e6) begin
+      fork
+        drift(-10e6);
+      join_none
+      windows = 0;
+      while (lock && windows < 12 * 256) begin
+        @(posedge clk_ref);
+        windows++;
+      end
+      wait fork;
+      check(!lock, "no loss of lock with the oscillator 10 MHz past the range");
+      drift(10e6 - past_hz);
+    end else begin
+      drift(-past_hz);
+      windows = 0;
+      while (lock && windows < 64 * 256) begin
+        @(posedge clk_ref);
+        windows++;
+      end
+      $display("%s: loss of lock %0.1f windows into the slip", case_name, windows / 256.0);
+      check(!lock, "no loss of lock in 64 windows of the slip");
+    end
+
+    watch_lock(watch_windows, locked_windows);
+    $display("%s: lock high in %0d of %0d windows with the oscillator %0.1f MHz past the range",
+             case_name, locked_windows, watch_windows, past_hz * 1e-6);
+    check(locked_windows == 0, $sformatf("lock declared in %0d windows while the feedback slips", locked_windows));
+    check(pfd_en && force_sel == FORCE_OFF, "loop opened with auto_recal clear");
+    apb_read(STATUS, value);
+    check(value[1] && !value[0], $sformatf("STATUS reads %02h with the feedback slipping", value));
+
+    if (recalibrate) begin
+      apb_write(CTRL, ENABLE | AUTO_RECAL);
+      wait (!pfd_en || $realtime > write_time + 32.0 * 256.0 * ref_period);
+      check(!pfd_en, "no recalibration after auto_recal was set");
+      excused_errors += plant.errors - excused;
+      enable_time = $realtime;
+      low_force_count = 0;
+      wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
+      check(lock, "no lock after recalibration");
+      if (!lock) return;
+      relock_us = (lock_time - enable_time) * 1e-6;
+      $display("%s: lock %0.2f us after the recalibration started", case_name, relock_us);
+      check(relock_us <= LOCK_LIMIT_US, $sformatf("lock %0.2f us after recalibration", relock_us));
+      check(band_expected(band), $sformatf("band %0d after recalibration", band));
+      apb_write(STATUS, 8'h02);
+      check_status_locked("after recalibration");
+      check_hold(4);
+    end else begin
+      relock_windows = -1.0;
+      drift(gain * (0.60 - 0.40) + past_hz);
+      excused_errors += plant.errors - excused;
+      windows = 0;
+      while (!lock && windows < 300 * 256) begin
+        @(posedge clk_ref);
+        windows++;
+      end
+      $display("%s: lock %0.1f windows after the drift was removed", case_name, windows / 256.0);
+      check(lock, "no lock after the drift was removed");
+      check(relock_windows >= 0.0, "lock returned without a loss before it");
+      if (!lock) return;
+      apb_write(STATUS, 8'h02);
+      check_status_locked("after the drift was removed");
+      check_hold(4);
+    end
+  endtask
+
+  // CTRL.manual written while a calibrated sequence runs: the calibration goes on with its own codes,
+  // and the mode changes at the next enable
+  localparam logic [7:0] MANUAL_BAND  = 8'd2;
+  localparam logic [7:0] MANUAL_ICODE = 8'd15;
+
+  task automatic wait_phase(input string phase);
+    if (phase == "bias") begin
+      wait (bias_en && !vco_en);
+    end else if (phase == "search") begin
+      wait (vco_en);
+      wait_ref(300);
+    end else if (phase == "trim") begin
+      wait (force_sel == FORCE_LOW);
+    end else if (phase == "hold") begin
+      wait (force_sel == FORCE_HIGH);
+      wait (force_sel == FORCE_MID);
+    end else if (phase == "acquire") begin
+      wait (pfd_en);
+      wait_ref(100);
+    end else if (phase == "lock") begin
+      wait (lock);
+    end else begin
+      $fatal(1, "unknown phase %s", phase);
+    end
+  endtask
+
+  task automatic check_manual_lock(input logic [7:0] manual_band, input logic [7:0] manual_icode);
+    wait_lock_or_fail(LOCK_LIMIT_US);
+    check(lock, "no lock in manual mode");
+    check(low_force_count == 0, "trim taps forced in manual mode");
+    check(band == manual_band[2:0] && icode == manual_icode[3:0],
+          $sformatf("band %0d icode %0d in manual mode, %0d and %0d written", band, icode, manual_band, manual_icode));
+    check_status(8'h01, "in manual mode");
+    if (lock) check_hold(2);
+  endtask
+
+  task automatic run_mode_write_case(input string phase);
+    int  seen;
+    logic [7:0] value;
+    start_case();
+    apb_write(BAND, MANUAL_BAND);
+    apb_write(ICODE, MANUAL_ICODE);
+    enable(8'h00);
+    wait_phase(phase);
+    apb_write(CTRL, ENABLE | MANUAL);
+    apb_read(CTRL, value);
+    check(value == (ENABLE | MANUAL), $sformatf("CTRL reads %02h", value));
+
+    seen = 0;
+    fork
+      wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
+      while (!lock && !cal_fail) begin
+        @(posedge pclk);
+        if (band == MANUAL_BAND[2:0] && icode == MANUAL_ICODE[3:0]) seen++;
+      end
+    join
+    check(seen == 0, $sformatf("manual codes on the outputs for %0d cycles of the calibration", seen));
+    check_calibrated_lock();
+    if (!lock) return;
+    check_hold(2);
+
+    // the new mode at the next enable
+    apb_write(CTRL, MANUAL);
+    wait_ref(8);
+    enable(MANUAL);
+    check_manual_lock(MANUAL_BAND, MANUAL_ICODE);
+  endtask
+
+  // the other way: CTRL.manual cleared while a manual sequence holds the middle tap
+  task automatic run_mode_clear_case();
+    logic [7:0] value;
+    start_case();
+    apb_write(BAND, MANUAL_BAND);
+    apb_write(ICODE, MANUAL_ICODE);
+    enable(MANUAL);
+    wait (vco_en);
+    wait_ref(100);
+    apb_write(CTRL, ENABLE);
+    check_manual_lock(MANUAL_BAND, MANUAL_ICODE);
+    apb_read(CTRL, value);
+    check(value == ENABLE, $sformatf("CTRL reads %02h", value));
+
+    apb_write(CTRL, 8'h00);
+    wait_ref(8);
+    enable(8'h00);
+    check_calibrated_lock();
+    if (lock) check_hold(2);
+  endtask
+
   // clk_cnt edges on the strobe edge of the synchroniser, jittered, for 64 windows in lock
   task automatic run_jitter_case();
     realtime edge_ref, edge_cnt;
@@ -580,15 +793,19 @@ module logic_tb;
     if (lock) check_hold(2);
 
     apb_write(ICODE, 8'd9);
+    apb_write(BAND, 8'd4);
     wait_ref(8);
-    check(icode == 6, "ICODE write applied with the loop closed");
+    check(icode == 6 && band == 3, "ICODE or BAND write applied with the loop closed");
     check_hold(2);
 
     apb_write(CTRL, MANUAL);
     wait_ref(8);
     check(!bias_en && !vco_en && !pfd_en && !lock && force_sel == FORCE_OFF, "not off after enable was cleared");
-    check(icode == 9, "ICODE write not applied with the loop open");
+    check(icode == 9 && band == 4, "ICODE or BAND write not applied with the loop open");
     check_status(8'h00, "after enable was cleared");
+
+    enable(MANUAL);
+    check_manual_lock(8'd4, 8'd9);
   endtask
 
   // a stopped clock would otherwise hang the run
@@ -601,12 +818,17 @@ module logic_tb;
 
   // one run a case; the runner gives the kind, the plant and the target
   initial begin
-    string kind;
+    string kind, phase;
+    real   past_hz;
+    int    watch;
     if (!$value$plusargs("case=%s", kind)) $fatal(1, "no +case");
     if (!$value$plusargs("params=%s", plant_file)) $fatal(1, "no +params");
     if (!$value$plusargs("target=%f", target_hz)) $fatal(1, "no +target");
     if (!$value$plusargs("name=%s", case_name)) case_name = kind;
     if ($value$plusargs("seed=%d", seed)) seed = $urandom(seed);
+    if (!$value$plusargs("past=%f", past_hz)) past_hz = 4e6;
+    if (!$value$plusargs("watch=%d", watch)) watch = 64;
+    if (!$value$plusargs("phase=%s", phase)) phase = "search";
     last_force = FORCE_OFF;
 
     if (kind == "lock")                   run_lock_case(8);
@@ -616,6 +838,10 @@ module logic_tb;
     else if (kind == "counter_jitter")    run_jitter_case();
     else if (kind == "apb_phase")         run_apb_case();
     else if (kind == "manual")            run_manual_case();
+    else if (kind == "slip_hold")         run_slip_case(past_hz, 0, watch);
+    else if (kind == "slip_recalibrate")  run_slip_case(past_hz, 1, watch);
+    else if (kind == "mode_write")        run_mode_write_case(phase);
+    else if (kind == "mode_clear")        run_mode_clear_case();
     else $fatal(1, "unknown case %s", kind);
 
     // the model's own checks count as well

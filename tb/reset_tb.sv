@@ -76,6 +76,40 @@ module reset_tb;
     pwrite  <= 1'b0;
   endtask
 
+  task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    pwrite  <= 1'b0;
+    paddr   <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    data = prdata;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  // every address once after a reset release, so that a register without reset shows on prdata.
+  // COUNT_HIGH is read before COUNT_LOW, whose read would load it. BAND and ICODE read the codes in
+  // use, so manual mode is selected last to bring the manual codes out.
+  int reads = 0;
+
+  task automatic read_every_register(input string when);
+    logic [7:0] value;
+    for (int address = 15; address >= 0; address--) begin
+      apb_read(4'(address), value);
+      reads++;
+      check(!$isunknown(value), $sformatf("address %0h reads %b %s", address, value, when));
+    end
+    apb_write(4'h0, 8'h04);
+    repeat (2) @(posedge pclk);
+    apb_read(4'h1, value);
+    check(value === 8'd4, $sformatf("BAND reads %b in manual mode %s, 4 expected", value, when));
+    apb_read(4'h2, value);
+    check(value === 8'd6, $sformatf("ICODE reads %b in manual mode %s, 6 expected", value, when));
+    reads += 2;
+  endtask
+
   function automatic int unknown_outputs();
     unknown_outputs = 0;
     for (int i = 0; i < OUTPUT_BITS; i++)
@@ -104,6 +138,7 @@ module reset_tb;
     #3300.0;
     rst_n = 1'b1;
     repeat (8) @(posedge pclk);
+    read_every_register("after power-up");
     apb_write(4'h0, 8'h03);
     repeat (3000) @(posedge clk_ref);
     check(bias_en && vco_en, "sequence not running after enable");
@@ -119,6 +154,7 @@ module reset_tb;
     // and again with pclk low
     rst_n = 1'b1;
     repeat (6) @(posedge pclk);
+    read_every_register("after a reset with pclk high");
     apb_write(4'h0, 8'h01);
     repeat (200) @(posedge clk_ref);
     @(negedge pclk);
@@ -127,8 +163,12 @@ module reset_tb;
     repeat (10) @(posedge clk_ref);
     check_reset_values();
     rst_n = 1'b1;
+    repeat (6) @(posedge pclk);
+    read_every_register("after a reset with pclk low");
     repeat (100) @(posedge clk_ref);
 
+    check(reads == 54, $sformatf("%0d register reads, 54 expected", reads));
+    $display("register reads = %0d", reads);
     $display("unknown_outputs = %0d", unknown_outputs());
     $display("failures = %0d", failures);
     $finish;

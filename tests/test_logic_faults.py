@@ -1,0 +1,51 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).absolute().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+
+def patched_rtl(tmp_path, fault):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    with open(FAULTS / fault) as patch:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path)], stdin=patch, check=True)
+    return tmp_path / "rtl"
+
+
+def bench(monkeypatch, capsys, tmp_path, rtl, cases):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr("sys.argv", ["logic.py", "--rtl", str(rtl), *[f"--case={case}" for case in cases]])
+    assert logic.main() == 0
+    text = capsys.readouterr().out
+    return logic.figure(text, "failures"), logic.figure(text, "unknown_outputs")
+
+
+def test_reset_test_reads_a_register_without_reset(monkeypatch, capsys, tmp_path):
+    rtl = patched_rtl(tmp_path, "count_high_unreset.patch")
+    failures, unknown = bench(monkeypatch, capsys, tmp_path, rtl, ["apb_phase"])
+    assert unknown == 6
+    assert failures > 0
+
+
+def test_live_mode_fails_the_mode_write_case(monkeypatch, capsys, tmp_path):
+    rtl = patched_rtl(tmp_path, "mode_live.patch")
+    failures, unknown = bench(monkeypatch, capsys, tmp_path, rtl, ["mode_write_search"])
+    assert failures > 0
+    assert unknown == 0
+
+
+def test_two_window_relock_fails_the_slip_case(monkeypatch, capsys, tmp_path):
+    rtl = patched_rtl(tmp_path, "relock_two_windows.patch")
+    failures, unknown = bench(monkeypatch, capsys, tmp_path, rtl, ["slip_4mhz"])
+    assert failures > 0
+
+
+def test_missing_sources_fail(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr("sys.argv", ["logic.py", "--rtl", str(tmp_path / "empty")])
+    assert logic.main() == 2
