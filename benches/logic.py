@@ -97,10 +97,11 @@ def main():
             raise BenchError(f"no sources in {args.rtl}")
 
         bench = work / "logic_tb.vvp"
-        run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(bench), *map(str, rtl),
+        include = f"-I{ROOT / 'tb'}"
+        run(["iverilog", "-g2012", include, "-s", "logic_tb", "-o", str(bench), *map(str, rtl),
              *map(str, source_list(args.model, ROOT)), str(ROOT / "tb" / "logic_tb.sv")], work / "compile_logic.log")
         reset = work / "reset_tb.vvp"
-        run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(reset), *map(str, rtl),
+        run(["iverilog", "-g2012", include, "-s", "reset_tb", "-o", str(reset), *map(str, rtl),
              str(ROOT / "tb" / "reset_tb.sv")], work / "compile_reset.log")
 
         cases = [case for case in CASES if not args.case or case[0] in args.case]

@@ -50,29 +50,9 @@ module lock_detector (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      timer     <= '0;
-      running   <= 1'b0;
-      primed    <= 1'b0;
-      steady    <= 1'b0;
-      sum       <= '0;
-      holding   <= 1'b0;
-      windows   <= '0;
-      hold_left <= '0;
-      mark      <= 1'b0;
-      lock      <= 1'b0;
-      loss      <= 1'b0;
+      {timer, running, primed, steady, sum, holding, windows, hold_left, mark, lock, loss} <= '0;
     end else if (!enable) begin
-      timer     <= '0;
-      running   <= 1'b0;
-      primed    <= 1'b0;
-      steady    <= 1'b0;
-      sum       <= '0;
-      holding   <= 1'b0;
-      windows   <= '0;
-      hold_left <= '0;
-      mark      <= 1'b0;
-      lock      <= 1'b0;
-      loss      <= 1'b0;
+      {timer, running, primed, steady, sum, holding, windows, hold_left, mark, lock, loss} <= '0;
     end else begin
       loss <= 1'b0;
 

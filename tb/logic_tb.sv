@@ -91,33 +91,7 @@ module logic_tb;
     else        master_reset <= {master_reset[0], 1'b1};
   assign master_ready = master_reset[1];
 
-  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
-    @(posedge pclk);
-    psel    <= 1'b1;
-    pwrite  <= 1'b1;
-    paddr   <= address;
-    pwdata  <= data;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    write_time = $realtime;
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
-    @(posedge pclk);
-    psel    <= 1'b1;
-    pwrite  <= 1'b0;
-    paddr   <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    data = prdata;
-    psel    <= 1'b0;
-    penable <= 1'b0;
-  endtask
+  `include "apb_master.svh"
 
   task automatic read_count(output int value);
     logic [7:0] low, high;
@@ -449,6 +423,25 @@ module logic_tb;
     end
   endtask
 
+  // reference cycles until lock reaches a level, at most limit
+  task automatic wait_lock_level(input bit level, input int limit, output int cycles);
+    cycles = 0;
+    while (lock !== level && cycles < limit) begin
+      @(posedge clk_ref);
+      cycles++;
+    end
+  endtask
+
+  // the oscillator pushed 10 MHz past the floor until the loss of lock
+  task automatic push_past_floor(output int cycles);
+    fork
+      drift(-10e6);
+    join_none
+    wait_lock_level(1'b0, 12 * 256, cycles);
+    wait fork;
+    check(!lock, "no loss of lock with the oscillator 10 MHz past the range");
+  endtask
+
   // the oscillator drifts with the loop following to 0.45 V, then another 10 MHz past the 0.40 V floor
   task automatic run_drift_case(input bit recalibrate);
     real gain;
@@ -473,17 +466,8 @@ module logic_tb;
     drift(gain * (0.40 - 0.45));
     old_band = band;
     old_icode = icode;
-    fork
-      drift(-10e6);
-    join_none
-    windows = 0;
-    while (lock && windows < 12 * 256) begin
-      @(posedge clk_ref);
-      windows++;
-    end
-    wait fork;
+    push_past_floor(windows);
     $display("%s: loss of lock %0.1f windows into the last 10 MHz of drift", case_name, windows / 256.0);
-    check(!lock, "no loss of lock with the oscillator 10 MHz past the range");
 
     if (recalibrate) begin
       opened = 0;
@@ -537,7 +521,7 @@ module logic_tb;
   // drift is removed and the loop must lock again by itself.
   task automatic run_slip_case(input real past_hz, input bit recalibrate, input int watch_windows);
     real gain, relock_us;
-    int  excused, locked_windows, windows;
+    int  excused, locked_windows, cycles;
     logic [7:0] value;
     start_case();
     enable(8'h00);
@@ -551,25 +535,12 @@ module logic_tb;
 
     // a loss first, then the slip of the case
     if (past_hz > 2e6) begin
-      fork
-        drift(-10e6);
-      join_none
-      windows = 0;
-      while (lock && windows < 12 * 256) begin
-        @(posedge clk_ref);
-        windows++;
-      end
-      wait fork;
-      check(!lock, "no loss of lock with the oscillator 10 MHz past the range");
+      push_past_floor(cycles);
       drift(10e6 - past_hz);
     end else begin
       drift(-past_hz);
-      windows = 0;
-      while (lock && windows < 64 * 256) begin
-        @(posedge clk_ref);
-        windows++;
-      end
-      $display("%s: loss of lock %0.1f windows into the slip", case_name, windows / 256.0);
+      wait_lock_level(1'b0, 64 * 256, cycles);
+      $display("%s: loss of lock %0.1f windows into the slip", case_name, cycles / 256.0);
       check(!lock, "no loss of lock in 64 windows of the slip");
     end
 
@@ -602,12 +573,8 @@ module logic_tb;
       relock_windows = -1.0;
       drift(gain * (0.60 - 0.40) + past_hz);
       excused_errors += plant.errors - excused;
-      windows = 0;
-      while (!lock && windows < 300 * 256) begin
-        @(posedge clk_ref);
-        windows++;
-      end
-      $display("%s: lock %0.1f windows after the drift was removed", case_name, windows / 256.0);
+      wait_lock_level(1'b1, 300 * 256, cycles);
+      $display("%s: lock %0.1f windows after the drift was removed", case_name, cycles / 256.0);
       check(lock, "no lock after the drift was removed");
       check(relock_windows >= 0.0, "lock returned without a loss before it");
       if (!lock) return;

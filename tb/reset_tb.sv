@@ -62,32 +62,9 @@ module reset_tb;
     check(prdata == 8'h00, "prdata not zero in reset");
   endtask
 
-  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
-    @(posedge pclk);
-    psel    <= 1'b1;
-    pwrite  <= 1'b1;
-    paddr   <= address;
-    pwdata  <= data;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
-  endtask
+  realtime write_time;
 
-  task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
-    @(posedge pclk);
-    psel    <= 1'b1;
-    pwrite  <= 1'b0;
-    paddr   <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    data = prdata;
-    psel    <= 1'b0;
-    penable <= 1'b0;
-  endtask
+  `include "apb_master.svh"
 
   // every address once after a reset release, so that a register without reset shows on prdata.
   // COUNT_HIGH is read before COUNT_LOW, whose read would load it. BAND and ICODE read the codes in

@@ -1,0 +1,27 @@
+  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    pwrite  <= 1'b1;
+    paddr   <= address;
+    pwdata  <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    write_time = $realtime;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    pwrite  <= 1'b0;
+    paddr   <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    data = prdata;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
