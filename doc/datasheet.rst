@@ -109,16 +109,20 @@ Registers
      - 0
      - enable starts the sequence and clearing it turns the analog blocks off. auto_recal restarts
        calibration on loss of lock. manual takes band and code from BAND and ICODE and skips calibration.
+       The mode is taken once, when enable starts the sequence, so a write of manual while the sequence
+       runs takes effect at the next enable. A read returns the bits as written.
    * - 0x1
      - BAND
      - 2:0
      - 4
-     - band for manual mode. A read returns the band in use.
+     - band for manual mode. A read returns the band in use. The band changes only while the loop is
+       open, so a write in lock takes effect at the next enable.
    * - 0x2
      - ICODE
      - 3:0
      - 6
-     - pump code for manual mode. A read returns the code in use.
+     - pump code for manual mode. A read returns the code in use, and a write in lock takes effect at
+       the next enable.
    * - 0x3
      - STATUS
      - 0 lock, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 4 trim_saturated
@@ -161,6 +165,17 @@ declared when the sum of the window counts' differences from the target stays wi
 value at the start of two successive windows of 256 cycles, and the sum is then cleared. Loss of lock
 is flagged when the sum reaches two counts, one feedback cycle slipped.
 
+After a loss with the loop left closed (auto_recal clear, or manual mode), lock stays low for 3N
+windows, where N is the number of windows from the lock to the loss, and for at most 256 windows
+(524 us). Two windows cannot see a slip below half a count a window (3.9 MHz at the oscillator), but a
+slip that gathered two counts in N windows gathers two again in 3N. The sum goes on over the hold, and
+each further slip of two counts flags loss of lock again and starts a new hold, with N counted from the
+previous one. Lock returns when a hold ends with the sum still within one count, and the sum is then
+cleared. A slip slower than two counts in 256 windows (about 61 kHz at the oscillator) can therefore
+raise lock for at least 128 windows between holds of 256. A recalibration or an enable clears the hold,
+so the lock after them keeps the two-window rule and the lock-time budget. With auto_recal set, every
+loss, including one flagged during a hold, restarts calibration.
+
 .. list-table:: Lock time from enable
    :header-rows: 1
 
@@ -185,6 +200,38 @@ is flagged when the sum reaches two counts, one feedback cycle slipped.
    * - Total
      - 5566
      - 44.5
+
+The trim sets the product of pump current and oscillator gain from counts over a fixed 1536 reference
+cycles, so the loop bandwidth it sets is proportional to the reference frequency. Across 3.90 to 4.10
+GHz, with the reference at f/32, the code and the bandwidth move by 2.5 % either way of their values at
+4.00 GHz. The logic has no frequency standard other than the reference, so this is not scaled out. The
+bandwidth budget after trim is summed below, worst case, and the model bench's bandwidth rows include
+every term, since they trim each band with the reference at f/32 and take the local gain at every lock
+point (see Corner tables).
+
+.. list-table:: Bandwidth after trim
+   :header-rows: 1
+
+   * - Term
+     - Share (%)
+   * - Local gain against the trim chord at the lock point
+     - 10
+   * - Count quantisation, two counts in a difference of at least 55
+     - 3.6
+   * - DAC half step at the lowest code
+     - 3.6
+   * - Pump current droop at the lock point
+     - 3
+   * - Mirror ratio and resistor matching
+     - 2
+   * - Reference frequency across 3.90 to 4.10 GHz
+     - 2.5
+   * - Total
+     - 24.7 (limit 25)
+
+The first term is the plan's target. The oscillator's chord error is 17 to 24 % at the three corners
+(see Corner tables and the pending list), so the sum does not bound the bandwidth by itself, and the
+bandwidth rows of the model bench are what meet the limit.
 
 Cells
 -----
@@ -711,6 +758,14 @@ Logic (logic bench, Icarus with the real-number model; no corner bears on it)
    * - cal_fail raised for a reference that no band reaches
      - 1
      - 1
+
+The figures are from ``signoff sim signoff/dhole.toml logic`` of 2026-12-21. The bench runs 37 cases
+around the real-number model and the Icarus reset test. After a loss with the loop left closed, lock
+stayed low over 64 windows with the oscillator 4 MHz past the range and over 160 windows at 0.5 MHz,
+and it returned 42 windows after the 0.5 MHz drift was removed (case slip_0m5). With auto_recal set
+during such a hold, the next slip recalibrated and lock followed 44.1 us later. A write of CTRL.manual
+in any phase of a calibrated sequence left the calibration's codes in place until the next enable. The
+reset test reads every address after each of its three reset releases.
 
 Logic place and route
 ~~~~~~~~~~~~~~~~~~~~~

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand, with no circuit simulation,
 and reported only faults that they could show. A second round read the first transistor loop and the
-changed parts of the plan (logic, control range over temperature, loop verification). The plan was
-fixed for each fault that held. The tables keep the result. A bench named in the last column is one of
-the benches in ``signoff/dhole.toml``, and a logic case is one of the cases of the logic bench
-(``benches/logic.py``).
+changed parts of the plan (logic, control range over temperature, loop verification), and a third read
+the finished logic and its flow. The plan was fixed for each fault that held. The tables keep the
+result. A bench named in the last column is one of the benches in ``signoff/dhole.toml``, a logic case
+is one of the cases of the logic bench (``benches/logic.py``), and a planted patch lies in
+``tests/faults/`` and is applied to a copy by a pytest case.
 
 First round
 -----------
@@ -168,3 +169,87 @@ Second round
      - The pump's DRC, LVS and extracted mismatch rows have their own analog configuration, and the
        static phase error runs nominal at every corner.
      - spe bench at every corner. The drawn pump is not built yet.
+
+Third round: the logic and its flow
+-----------------------------------
+
+The finished logic was tried with cases beyond its bench, and the flow's constraints and reports were
+read. Calibration, band boundaries, unreachable references, reset in mid-trim and enable toggles
+behaved. The faults below did not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - After a loss of lock with auto_recal clear, lock rises again while the feedback slips about
+       half a count a window (about 4 MHz at the oscillator, vctrl pinned past the floor). A part pushed
+       past a rail by heat starts slipping from zero, which eight windows cannot see either.
+     - serious
+     - After a loss with the loop closed, lock stays low for 3N windows (N windows from the lock to the
+       loss, at most 256), each further slip flags a loss and starts a new hold, and the sum is cleared
+       when lock returns. A recalibration or an enable clears the hold.
+     - Logic cases slip_4mhz and slip_0m5 (lock stays low, then locks again once the drift is
+       removed) and slip_recalibrate (auto_recal set during the hold, lock within 50 us of the
+       recalibration). Every logic case checks the 3N hold at each relock. pytest case with the planted
+       patch relock_two_windows.
+   * - CTRL.manual written during the band search moves the band to BAND at once, the trim goes on
+       forcing taps on that band, and cal_done is set for codes that the trim never chose.
+     - serious
+     - The mode is loaded into one register when the sequence starts, and the band and code
+       multiplexer, the sequencer's run state and the recalibration condition use it. A write during
+       calibration takes effect at the next enable.
+     - Logic cases mode_write_bias, _search, _trim, _hold, _acquire and _lock (manual written in each
+       phase, then the next enable in manual mode), mode_clear (the reverse) and manual (BAND and ICODE
+       written in lock). pytest case with the planted patch mode_live.
+   * - The reset test reads no register, so a register without a reset value passes, because prdata
+       is 0 whenever psel is low.
+     - moderate
+     - After each reset release the test reads every address, COUNT_HIGH before COUNT_LOW, and the
+       manual codes in manual mode, and counts unknown bits of prdata among the unknown outputs.
+     - Icarus reset test (row logic_reset). pytest case with the planted patch count_high_unreset.
+   * - The trim's code moves with the target, by about 2.5 % across 3.90 to 4.10 GHz on a plant of
+       flat gain, because the count difference is taken over a fixed number of reference cycles.
+     - minor
+     - Not scaled out, since the reference is the logic's only frequency standard. The bandwidth
+       follows the reference, and the datasheet's bandwidth budget carries the term.
+     - Model bench rows loop_bandwidth_low and loop_bandwidth_high (reference at f/32 at every lock
+       point).
+   * - The flow bench passes a design with unclocked registers, since check_setup goes only to a
+       file. With the clk_cnt clock removed from a copy of the constraints, 33 registers are unclocked
+       and the bench prints a positive slack.
+     - serious
+     - Unclocked registers, unconstrained endpoints, unannotated nets and unpowered instances are
+       figures of the flow bench, and the bench fails on any.
+     - Flow bench (project rows on each count). pytest case of the report parser on the planted
+       unclocked copy.
+   * - pclk's root buffer has no supply connection in the routed layout. It is set dont_touch before
+       the power grid's global connect.
+     - serious
+     - It is connected after the power grid, and the bench fails on any instance with an unconnected
+       supply pin.
+     - Flow bench, figure unpowered_instances.
+   * - pclk leaves as a port but is no clock there.
+     - moderate
+     - A generated clock at the pclk port, and the APB delays count from it.
+     - Flow bench (slack of the APB paths, check_setup clean with no exception for the port).
+   * - clk_cnt is constrained at its nominal 4.0 ns, but the search reaches VCO/16 of the highest band
+       edge (3.85 ns), where the counter's carry has -0.005 ns at the slow library with maximum RC.
+     - moderate
+     - clk_cnt constrained at 3.7 ns. The slow corner is timed with the maximum RC extraction and the
+       fast one with the minimum.
+     - Flow bench rows logic_setup_slack and logic_hold_slack.
+   * - The removal check from rst_ref_n into the pclk reset describes no real edge, since the divider
+       holds pclk low then, yet hold repair put seven delay cells into that path.
+     - minor
+     - A hold false path with its reason beside it.
+     - Flow bench (the path's delay cells and hold slack in its report).
+   * - The datasheet named the reset recovery check as the worst setup path. It is the counter's
+       carry, and the logic's power was not given.
+     - minor
+     - Corrected from the new run, and the logic's power from the flow's power report is in the power
+       table.
+     - Datasheet, Logic place and route.

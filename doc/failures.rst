@@ -362,6 +362,18 @@ Lock windows at release
    With the lock windows starting at release, the first window took the phase pull-in and lock took two or
    three windows at random. The windows start 190 cycles after release, as the lock-time budget plans.
 
+Lock after a loss with the loop closed
+   With auto_recal clear, lock rose again two windows after a loss while the feedback still slipped
+   about half a count a window, because the sum was cleared at every lock and two windows cannot hold
+   two counts of such a slip. Lock now stays low for 3N windows after a loss, N being the windows the
+   loss took, and each further slip starts the hold again.
+
+Manual mode during calibration
+   A write of CTRL.manual during the band search switched the band and code outputs to BAND and ICODE
+   at once while the trim went on counting, and cal_done was set for codes it never chose. The output
+   multiplexer and the sequencer read the live register bit. The mode is now taken once as the
+   sequence starts.
+
 Clock tree at the pclk divider
    With pclk defined on the divide-by-2 register's output, clock tree synthesis in OpenROAD stopped
    with a segmentation fault. After synthesis the flow now moves the pclk registers behind a buffer
