@@ -1,5 +1,6 @@
 import argparse
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import shutil
 import subprocess
@@ -84,6 +85,7 @@ def main():
     parser.add_argument("--model", default="model/sources.f", help="list of the model sources")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the pll_ctrl sources")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--jobs", type=int, default=2, help="cases run side by side")
     args = parser.parse_args()
 
     try:
@@ -108,12 +110,18 @@ def main():
         if args.case and len(cases) != len(args.case):
             raise BenchError(f"unknown case in {args.case}")
 
+        def simulate(case):
+            name, kind, plant, target = case
+            options = ([f"+trims={TRIMS[name]}"] if name in TRIMS else []) + OPTIONS.get(name, [])
+            return run(["vvp", "-n", str(bench), f"+case={kind}", f"+name={name}", f"+params={CASES_DIR / plant}",
+                        f"+target={target:.6e}", "+seed=1", *options], work / f"{name}.log")
+
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            texts = list(pool.map(simulate, cases))
+
         failures = 0
         flags = []
-        for name, kind, plant, target in cases:
-            options = ([f"+trims={TRIMS[name]}"] if name in TRIMS else []) + OPTIONS.get(name, [])
-            text = run(["vvp", "-n", str(bench), f"+case={kind}", f"+name={name}", f"+params={CASES_DIR / plant}",
-                        f"+target={target:.6e}", "+seed=1", *options], work / f"{name}.log")
+        for (name, kind, plant, target), text in zip(cases, texts):
             count = figure(text, "failures")
             failures += count
             lock = re.search(r"lock (\d+\.\d+) us", text)
