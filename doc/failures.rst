@@ -3,8 +3,9 @@ Design failures
 
 Each entry is a failure met while the first-cut cells, the loop, the pump's layout and the logic's
 place and route were brought up: what failed, its cause and its fix. The runs named here are schematic
-runs, except under Pump layout, where they are Magic extractions of the drawn pump, and the last three
-entries under Logic, which are runs of the OpenROAD flow.
+runs, except under Pump layout, where they are Magic extractions of the drawn pump, and the entries
+under Logic from "Clock tree at the pclk divider" on, which are runs of the OpenROAD flow and its
+OpenSTA sessions.
 
 Oscillator
 ----------
@@ -383,7 +384,46 @@ Clock tree at the pclk divider
 
 Clock on the pclk port
    A generated clock on the pclk output port, as a forwarded clock, kept the floorplan's check_setup
-   running for more than 10 minutes. The port has no clock of its own.
+   running for more than 10 minutes. With its -source on the divider register's own output (by
+   -divide_by 1 or -combinational), a pin that carries no clock and sits in the divider's loop,
+   check_setup's check of generated clocks still ran after a minute on the synthesised netlist, in
+   OpenSTA's search for the master clock backward from that pin. The port's clock, pclk_out, now
+   takes the reference port as its source and divides by 2, as pclk does, and check_setup takes
+   0.2 s. OpenSTA times no data into the pin a clock is defined on, and check_setup then listed the
+   port as an unconstrained endpoint without an output delay; it refuses one against the port's own
+   clock (STA-0441). A zero output delay against clk_ref, which times no path, marks the port, and
+   the APB delays count from pclk_out.
+
+Divided clocks in the flow's two-corner session
+   The flow repairs with both libraries in one session, where pclk and pclk_out take the slow
+   corner's latency up to the divider at the fast corner too. With the APB delays counted from
+   pclk_out, its repair saw prdata setup misses of up to -0.28 ns after global routing and hold
+   misses of up to -1.19 ns on APB inputs at the tree, which the one-corner reports of the routed
+   layout do not show (prdata keeps 1.4 ns of setup slack at the slow corner with the maximum RC, and
+   no hold slack is below 0.14 ns). The bench judges the divided clocks one corner at a time.
+
+Unclocked registers with a positive slack
+   With the clk_cnt clock removed from a copy of the SDC, the 33 registers of the counting domain were
+   unclocked and the bench still printed a positive slack, because check_setup went only to a file.
+   The corner report now counts check_setup's findings, and the bench fails on any.
+
+pclk_root without supplies
+   The pclk root buffer is set dont_touch after synthesis, and the grid's global connect skips such
+   an instance (ODB-0383 in the floorplan's grid log), so its VPWR, VGND, VPB and VNB were on no net
+   in the routed layout. A hook after the grid (POST_PDN_TCL) connects it and sets dont_touch again;
+   the warning still shows in that log, ahead of the hook. The bench counts instances with a supply
+   pin on no net.
+
+Removal check into the pclk reset synchroniser
+   Hold repair put seven delay cells, 2.5 ns at the fast corner, between rst_ref_n and the pclk reset
+   synchroniser, for a removal check at the reference edge that releases rst_ref_n. The divider holds
+   pclk low while rst_ref_n is low and samples its rise one reference edge later, so no pclk edge
+   comes with that release. The check has a hold false path, and the recovery check stays.
+
+Drivers without parasitics
+   report_parasitic_annotation lists 38 drivers without parasitics on the routed layout: four pwdata
+   inputs that nothing reads, the tie cells' unused outputs and the clock trees' dummy loads, none of
+   them with a load. The count of unannotated nets takes only the loaded ones.
 
 Counter at 250 MHz
    With the platform's adder map, the 14-bit clk_cnt counter was a ripple of half adders, 5.8 ns at the

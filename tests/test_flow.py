@@ -215,7 +215,7 @@ def test_unannotated_drivers_of_a_run(tmp_path):
     code, out, err = tcl(case_text("flow_annotation.txt") + "\nset names [unannotated_drivers $text]\n"
                          "puts [llength $names]; puts [lindex $names 0]", tmp_path)
     assert code == 0, err
-    assert out.splitlines() == ["38", "pwdata[4]"]
+    assert out.splitlines() == ["37", "pwdata[4]"]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -235,17 +235,17 @@ def test_power_total_of_a_run(tmp_path):
     code, out, err = tcl(case_text("flow_power.txt") + "\nputs [power_total $text]", tmp_path)
     assert code == 0, err
     internal, switching, leakage, total = (float(word) for word in out.split())
-    assert internal == pytest.approx(8.33e-4, rel=1e-9, abs=0)
-    assert switching == pytest.approx(2.39e-4, rel=1e-9, abs=0)
-    assert leakage == pytest.approx(1.32e-5, rel=1e-9, abs=0)
-    assert total == pytest.approx(1.09e-3, rel=1e-9, abs=0)
+    assert internal == pytest.approx(6.28e-4, rel=1e-9, abs=0)
+    assert switching == pytest.approx(2.03e-4, rel=1e-9, abs=0)
+    assert leakage == pytest.approx(1.35e-5, rel=1e-9, abs=0)
+    assert total == pytest.approx(8.44e-4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edit, message", [
     (("Total ", "Sum "), "report_power gave no total"),
-    (("1.09e-03 100.0%", "1.09e-O3 100.0%"), "'1.09e-O3' is not a power"),
-    (("1.09e-03 100.0%", "2.18e-03 100.0%"), "not the sum of its parts"),
-    (("8.33e-04   2.39e-04", "-8.33e-04   2.39e-04"), "'-8.33e-04' is not a power"),
+    (("8.44e-04 100.0%", "8.44e-O4 100.0%"), "'8.44e-O4' is not a power"),
+    (("8.44e-04 100.0%", "1.69e-03 100.0%"), "not the sum of its parts"),
+    (("6.28e-04   2.03e-04", "-6.28e-04   2.03e-04"), "'-6.28e-04' is not a power"),
 ])
 def test_garbled_power_report_fails(edit, message, tmp_path):
     text = flow.read_text(CASES / "flow_power.txt")
