@@ -731,15 +731,32 @@ it through their dividers; the edge noise of their own dividers and buffers is n
      - 0.13
      - 0.11
      - 0.15
-   * - Total
+   * - Total of the transistor run
      -
      - 17.64
      - 15.05
      - 21.47
+   * - Control logic, estimated, not in the total above
+     - pll_ctrl (routed layout, flow's power report)
+     - 1.31
+     - not run
+     - not run
+   * - Total with the control logic's estimate
+     -
+     - 18.95
+     - not run
+     - not run
 
 Each group's supply pins are fed through a 0 V meter in a copy of the level above that the loop bench
 writes, and the groups add up to the supply's power within 1 %. pll_ctrl is not in the transistor
-run. Its power is not measured.
+run. Its row is the flow bench's estimate from OpenROAD's report_power on the routed layout at the
+typical library (tt_025C_1v80, 1.80 V and 25 C, nominal RC extraction), with the clocks as in lock:
+clk_ref 125 MHz, pclk 62.5 MHz and clk_cnt 250 MHz. The activity is OpenSTA's default: 0.1 transition
+a period of the fastest clock (4 ns) with a duty of 0.5 at every data input, carried through the
+logic and its registers, and the clocks at their own rates. Leakage is 0.01 uW of it, and the clock
+trees and registers take most of the rest. The same report gives 1.05 mW at the slow library
+(ss_100C_1v60) and 1.52 mW at the fast one (ff_n40C_1v95), which are not the ss_hot and ff_cold
+corners. The figures are from ``signoff sim signoff/dhole.toml flow`` of 2026-12-21.
 
 Logic (logic bench, Icarus with the real-number model; no corner bears on it)
 
@@ -770,14 +787,26 @@ reset test reads every address after each of its three reset releases.
 Logic place and route
 ~~~~~~~~~~~~~~~~~~~~~
 
-pll_ctrl is placed and routed on sky130hd by the stock OpenROAD-flow-scripts from ``flow/config.mk``,
-and the routed layout is timed with OpenRCX parasitics, one library corner at a time, against
-``flow/pll_ctrl.sdc``. The slow corner is ss_100C_1v60 and the fast corner ff_n40C_1v95, and every
-cell and net delay carries a 5 % derate, early and late. clk_ref is 8 ns, pclk is generated from it at
-16 ns and clk_cnt is 4 ns. The mark toggle and the capture bus cross between pclk and clk_cnt under a
-maximum delay of one period of the receiving clock, and APB and control ports count their delays from
-the mean pclk arrival at the registers. The figures are from the flow bench (``signoff sim
-signoff/dhole.toml flow``, 2026-12-21), on the routed layout.
+pll_ctrl is placed and routed on sky130hd by the stock OpenROAD-flow-scripts from ``flow/config.mk``.
+The flow bench extracts the routed layout afresh with the kit's OpenRCX rules for each corner and times
+it one library corner at a time against ``flow/pll_ctrl.sdc``: the slow corner is ss_100C_1v60 with the
+maximum RC extraction and the fast corner ff_n40C_1v95 with the minimum. Every cell and net delay
+carries a 5 % derate, early and late, and clocks have 0.2 ns of setup and 0.05 ns of hold uncertainty.
+
+clk_ref is 8 ns, and pclk is generated from it at 16 ns behind its root buffer. clk_cnt is timed at
+3.7 ns: it is 4.0 ns in lock, but the band search takes it to VCO/16 of the highest band edge, about
+4.16 GHz (3.85 ns). pclk also leaves at its port as a forwarded clock, pclk_out, generated from clk_ref
+through the divider and the port's buffer, and the APB delays count from it: psel, penable, pwrite,
+paddr and pwdata arrive 0.5 to 5.0 ns after its edge, and prdata must be valid 5.0 ns before the next
+one and hold for 0 ns. The control outputs count their 4.0 ns from the mean pclk arrival at the
+registers. The mark toggle and the capture bus cross between pclk and clk_cnt under a maximum delay of
+one period of the receiving clock, as does the release of the clk_cnt reset synchroniser. The release
+of rst_ref_n into the pclk reset synchroniser keeps its recovery check and has no removal check,
+because the divider holds pclk low while rst_ref_n is low and as it rises. The bench counts check_setup's
+findings (unclocked registers, unconstrained endpoints and the rest), loaded nets without parasitics
+and instances with a supply pin on no net at the slow, fast and typical corners, and fails on any. The
+figures are from the flow bench in ``signoff sim signoff/dhole.toml flow`` of 2026-12-21, on the
+routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -788,12 +817,12 @@ signoff/dhole.toml flow``, 2026-12-21), on the routed layout.
      - fast
    * - Worst setup slack (ns)
      - at least 0
-     - 0.365
-     - 2.726
+     - 0.291
+     - 2.507
    * - Worst hold slack (ns)
      - at least 0
-     - 0.402
-     - 0.152
+     - 0.556
+     - 0.147
    * - Slew, capacitance and fanout violations
      - 0
      - 0
@@ -802,13 +831,27 @@ signoff/dhole.toml flow``, 2026-12-21), on the routed layout.
      - 0
      - 0
      - 0
+   * - Unclocked registers, unconstrained endpoints, other check_setup findings
+     - 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Loaded nets without parasitics
+     - 0
+     - 0
+     - 0
+   * - Instances with a supply pin on no net
+     - 0
+     - 0
+     - 0
 
-The detailed router ends with no DRC violation, so flow.violations is 0. The block holds 2275 cells,
-fill and tap cells aside, in a core of 53,708 um2 at 38.8 % utilisation. The setup path with the least
-slack is the recovery check from the clk_cnt reset synchroniser to the counter's flops at the slow
-corner, and the hold path with the least slack is the removal check of the same reset at the fast
-corner. One run of the flow took 9.3
-minutes on two cores (15.4 CPU minutes).
+The detailed router ends with no DRC violation, so flow.violations is 0. The typical corner
+(tt_025C_1v80, nominal RC), which gives the power estimate, reads 1.913 ns of setup and 0.268 ns of
+hold slack and no finding. The block holds 2460 cells, fill and tap cells aside, in a core of 56,604
+um2 at 40.2 % utilisation. The setup path with the least slack is the counter's carry at the slow
+corner, from cycles[0] through eight gates to cycles[13]: 3.54 ns of arrival against 3.83 ns required.
+The hold path with the least slack is the read pipeline's step from read_pipe[2] to read_pipe[3] on
+pclk at the fast corner. The flow took 7.1 minutes on two cores (12.2 CPU minutes), and the three
+corner reports 14 seconds more.
 
 Reference spur
 --------------
@@ -1131,7 +1174,7 @@ Area
 
 The drawn pump takes 146,140 um2 (292 um by 501 um, pump.area_um2 from ``signoff run
 signoff/pump.toml`` on 2026-12-21). The other cells are not drawn. The control logic's routed core is
-53,708 um2 (flow bench, see Corner tables). The sum of the device areas in the
+56,604 um2 (flow bench, see Logic place and route). The sum of the device areas in the
 schematic netlists (gate W L, MIM W L and resistor body, from ``tools/device_area.py
 build/xschem/*.spice``) is given below for every cell. Spacing, wells, guard rings, wiring and the coil
 are not in it, so the pump's drawn area is about 11 times its device area.
@@ -1190,7 +1233,7 @@ are not in it, so the pump's drawn area is about 11 times its device area.
 
 The tspcdiv and outbuf rows count one instance. The loop uses four and three of them.
 
-The drawn and routed parts take 199,848 um2 together (the pump and the logic's core). The undrawn
+The drawn and routed parts take 202,744 um2 together (the pump and the logic's core). The undrawn
 cells' devices add up to 33,687 um2 with the loop's four tspcdiv and three outbuf, three quarters of it
 the filter's MIM capacitors. Their drawn area is not known yet, and the coil, a pi model here, has no
 area in this total.

@@ -397,10 +397,11 @@ Clock on the pclk port
 Divided clocks in the flow's two-corner session
    The flow repairs with both libraries in one session, where pclk and pclk_out take the slow
    corner's latency up to the divider at the fast corner too. With the APB delays counted from
-   pclk_out, its repair saw prdata setup misses of up to -0.28 ns after global routing and hold
-   misses of up to -1.19 ns on APB inputs at the tree, which the one-corner reports of the routed
-   layout do not show (prdata keeps 1.4 ns of setup slack at the slow corner with the maximum RC, and
-   no hold slack is below 0.14 ns). The bench judges the divided clocks one corner at a time.
+   pclk_out, its repair in the run of the datasheet's figures saw prdata setup misses of up to
+   -0.28 ns after global routing and hold misses of up to -1.19 ns on APB inputs at the tree, which
+   the one-corner reports of the routed layout do not show (prdata keeps 1.75 ns of setup slack at
+   the slow corner with the maximum RC, and no hold slack is below 0.147 ns). The bench judges the
+   divided clocks one corner at a time.
 
 Unclocked registers with a positive slack
    With the clk_cnt clock removed from a copy of the SDC, the 33 registers of the counting domain were
@@ -421,9 +422,10 @@ Removal check into the pclk reset synchroniser
    comes with that release. The check has a hold false path, and the recovery check stays.
 
 Drivers without parasitics
-   report_parasitic_annotation lists 38 drivers without parasitics on the routed layout: four pwdata
-   inputs that nothing reads, the tie cells' unused outputs and the clock trees' dummy loads, none of
-   them with a load. The count of unannotated nets takes only the loaded ones.
+   report_parasitic_annotation lists 41 drivers without parasitics on the routed layout of the
+   datasheet's run: four pwdata inputs that nothing reads, three tie cells' unused outputs and 34
+   dummy loads of the clock trees, none of them with a load. The count of unannotated nets takes only
+   the loaded ones.
 
 Counter at 250 MHz
    With the platform's adder map, the 14-bit clk_cnt counter was a ripple of half adders, 5.8 ns at the

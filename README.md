@@ -71,9 +71,10 @@ low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic an
 | Failed cases of the logic bench (logic) | 0 | 0 | | | Icarus on the model | met |
 | Unknown outputs after reset (logic) | 0 | 0 | | | Icarus | met |
 | cal_fail for an unreachable reference (logic) | 1 | 1 | | | Icarus on the model | met |
-| Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (flow) | at least 0 ns | 0.365 | | | routed layout in the OpenROAD flow | met |
-| Worst hold slack of the same (flow) | at least 0 ns | 0.152 | | | the same | met |
+| Worst setup slack of the routed logic, slow library with maximum RC and fast with minimum, 5 % derate (flow) | at least 0 ns | 0.291 | | | routed layout in the OpenROAD flow | met |
+| Worst hold slack of the same (flow) | at least 0 ns | 0.147 | | | the same | met |
 | Routing DRC, antenna and electrical violations of the routed logic (flow) | 0 | 0 | | | the same | met |
+| Unclocked registers, unconstrained endpoints, other check_setup findings, loaded nets without parasitics and instances with a supply pin on no net of the routed logic (flow, project rows) | 0 each | 0 | | | the same | met |
 
 The loop bench uses the two-run form of the specification. The settling run holds the detector, pump,
 filter, bias and forcing cells as transistors and stands in for the oscillator and dividers with a
@@ -89,7 +90,8 @@ measured at the corner, `signoff sim` of 2026-12-21). The jitter bench estimates
 from the oscillator's impulse sensitivity and `.noise` of every block at its bias points, shaped by the
 linear model (`signoff sim` of 2026-12-21); it is an estimate, not a noise simulation. The flow rows
 come from `signoff sim signoff/dhole.toml flow` on 2026-12-21, which places and routes pll_ctrl and
-times it at the slow and fast libraries one at a time. The datasheet gives each corner's figures.
+times it one corner at a time, the slow library with the maximum RC extraction and the fast one with
+the minimum. The datasheet gives each corner's figures and the logic's estimated power.
 
 ## Status
 
