@@ -223,6 +223,9 @@ def main():
             reports[corner] = parse_corner(read_text(report), report.name)
             if reports[corner]["corner"] != corner:
                 raise BenchError(f"{report.name} is for corner {reports[corner]['corner']}")
+            for key, path in (("liberty", libraries[0]), ("rcx_rules", rules[0])):
+                if reports[corner][key] != Path(path).name:
+                    raise BenchError(f"{report.name} names {key} {reports[corner][key]}, not {Path(path).name}")
 
         route_log = Path(settings["LOG_DIR"][0]) / "5_2_route.log"
         drc = route_violations(read_text(route_log), route_log.name)
