@@ -224,8 +224,8 @@ behaved. The faults below did not.
      - serious
      - Unclocked registers, unconstrained endpoints, unannotated nets and unpowered instances are
        figures of the flow bench, and the bench fails on any.
-     - Flow bench (project rows on each count). pytest case of the report parser on the planted
-       unclocked copy.
+     - Flow bench (project rows on each count). pytest cases of the report readers on the reports of
+       a run with the planted patch clk_cnt_unclocked, which printed 33 unclocked registers and failed.
    * - pclk's root buffer has no supply connection in the routed layout. It is set dont_touch before
        the power grid's global connect.
      - serious
@@ -234,8 +234,11 @@ behaved. The faults below did not.
      - Flow bench, figure unpowered_instances.
    * - pclk leaves as a port but is no clock there.
      - moderate
-     - A generated clock at the pclk port, and the APB delays count from it.
-     - Flow bench (slack of the APB paths, check_setup clean with no exception for the port).
+     - A forwarded clock, pclk_out, at the pclk port, generated from the reference port, and the APB
+       delays count from it. OpenSTA still lists an output without an output delay as unconstrained
+       and refuses one against the port's own clock, so the port carries a zero output delay against
+       clk_ref, which times no path. No timing exception names the port.
+     - Flow bench (APB paths timed from pclk_out, check_setup clean, row logic_unconstrained_endpoints).
    * - clk_cnt is constrained at its nominal 4.0 ns, but the search reaches VCO/16 of the highest band
        edge (3.85 ns), where the counter's carry has -0.005 ns at the slow library with maximum RC.
      - moderate
