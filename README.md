@@ -99,9 +99,9 @@ The rows and parts that are not met or not built yet are listed in `signoff/pend
 reason and, where measured, its best figure. CI prints that list. In short, every row of the
 specification is met. The whole sign-off took 29 minutes and 170 CPU minutes on eight cores in its
 last clean-clone run, just inside CI's aim and with no room for a slower machine with two cores. The
-oscillator misses the plan's targets for gain range, gain linearity and drift over temperature after three recorded
-attempts, although the rows that depend on them are met, and the stretch row for the bandwidth after
-a temperature move misses at ss_hot.
+oscillator misses the plan's targets for gain range, gain linearity and drift over temperature after
+three recorded attempts, although the rows that depend on them are met, and the stretch row for the
+bandwidth after a temperature move misses at ss_hot.
 
 ## Tools
 
