@@ -1,6 +1,4 @@
-# One library corner in the session, so that pclk's latency up to its divider is that corner's. The
-# routed database is extracted afresh with the corner's own OpenRCX rules (slow with the maximum RC,
-# fast with the minimum, typical with the nominal) and timed against the project's SDC.
+# one library corner in the session, so that pclk's latency up to its divider is that corner's
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_liberty $::env(FLOW_LIBERTY)
 define_process_corner -ext_model_index 0 X
@@ -12,7 +10,8 @@ set ::clock_tree_built 1
 source $::env(PLL_CTRL_SDC)
 set_propagated_clock [all_clocks]
 
-# The text that a report prints; an error in it stops the script.
+# OpenSTA's with_output_to_variable swallows errors, so a report is captured here and an error in it
+# stops the script
 proc captured {body} {
   sta::redirect_string_begin
   set code [catch {uplevel 1 $body} result options]

@@ -1,10 +1,6 @@
-# Readers of OpenSTA's report text for flow/report.tcl. They use plain Tcl only, so that the tests run
-# them on recorded reports with tclsh. Each stops with an error on text it does not understand.
+# plain Tcl only, so that pytest can run these readers under tclsh on recorded reports
 
-# The counts of check_setup -verbose's findings, as a dict of unclocked_registers,
-# unconstrained_endpoints and other_constraint_warnings (ports without delays, registers with
-# several clocks, combinational loops, generated clocks without a source). clean is what
-# check_setup returned: 1 when it found nothing.
+# check_setup -verbose findings by kind; clean is check_setup's own result
 proc check_setup_counts {text clean} {
   set counts [dict create unclocked_registers 0 unconstrained_endpoints 0 other_constraint_warnings 0]
   set findings 0
@@ -53,8 +49,7 @@ proc check_setup_items {key listed stated} {
   }
 }
 
-# The drivers that report_parasitic_annotation -report_unannotated lists, unannotated and partially
-# unannotated together; their counts must both be stated and agree with the lists.
+# drivers listed by report_parasitic_annotation -report_unannotated, whole and partial
 proc unannotated_drivers {text} {
   set names {}
   set kind ""
@@ -81,7 +76,7 @@ proc unannotated_drivers {text} {
   return $names
 }
 
-# The design's total internal, switching, leakage and total power in W from report_power.
+# total power in W from report_power
 proc power_total {text} {
   if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$} $text -> internal switching leakage total]} {
     error "report_power gave no total"
