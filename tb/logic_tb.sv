@@ -612,6 +612,7 @@ module logic_tb;
 
   task automatic check_manual_lock(input logic [7:0] manual_band, input logic [7:0] manual_icode);
     wait_lock_or_fail(LOCK_LIMIT_US);
+    if (lock) $display("%s: lock %0.2f us", case_name, (lock_time - enable_time) * 1e-6);
     check(lock, "no lock in manual mode");
     check(low_force_count == 0, "trim taps forced in manual mode");
     check(band == manual_band[2:0] && icode == manual_icode[3:0],
@@ -745,19 +746,11 @@ module logic_tb;
 
   // codes from BAND and ICODE, no calibration; a write in lock waits for the loop to open
   task automatic run_manual_case();
-    real lock_us;
     start_case();
     apb_write(BAND, 8'd3);
     apb_write(ICODE, 8'd6);
     enable(MANUAL | AUTO_RECAL);
-    wait_lock_or_fail(LOCK_LIMIT_US);
-    lock_us = (lock_time - enable_time) * 1e-6;
-    $display("%s: lock %0.2f us", case_name, lock_us);
-    check(lock, "no lock in manual mode");
-    check(low_force_count == 0, "trim taps forced in manual mode");
-    check(band == 3 && icode == 6, "manual codes not on the outputs");
-    check_status(8'h01, "in manual mode");
-    if (lock) check_hold(2);
+    check_manual_lock(8'd3, 8'd6);
 
     apb_write(ICODE, 8'd9);
     apb_write(BAND, 8'd4);

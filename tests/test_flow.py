@@ -108,6 +108,13 @@ def test_bad_lines_fail(text):
         flow.parse_corner(text)
 
 
+@pytest.mark.parametrize("value", ["0", "-0.5"])
+def test_report_without_power_fails(value):
+    text = flow.read_text(CASES / "flow_typical.rpt").replace("power_mw 1.2500", f"power_mw {value}")
+    with pytest.raises(flow.BenchError, match="no power"):
+        flow.parse_corner(text)
+
+
 def test_missing_report_fails():
     with pytest.raises(flow.BenchError):
         flow.read_text(CASES / "flow_absent.rpt")
@@ -140,6 +147,8 @@ def figures(text):
 def test_clean_run_passes_with_its_figures(capsys):
     reports = {"slow": corner("flow_slow.rpt"), "fast": corner("flow_fast.rpt"), "typical": corner("flow_typical.rpt")}
     reports["fast"]["hold_slack_ns"] = 0.05
+    # the typical corner gives power only, so its slack and limits stay out of the timing figures
+    reports["typical"].update(setup_slack_ns=0.01, hold_slack_ns=0.02, max_slew_violations=7)
     assert flow.finish(reports, 0) == 0
     output = capsys.readouterr()
     assert output.err == ""
