@@ -10,7 +10,7 @@ TOOLS := ngspice xschem magic iverilog vvp openroad yosys signoff
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := vco div pump spe
 
-.PHONY: all tools setup netlist layout extraction loop flow test crossings clean
+.PHONY: all tools setup netlist layout extraction loop flow test crossings cpu clean
 
 all: loop
 
@@ -81,6 +81,10 @@ crossings: setup netlist
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench $$corner: exit $$?"; \
 	done; done
+
+# outside CI: CPU time of every bench, fault run and layout check, one signoff run or sim each
+cpu: setup netlist layout extraction
+	$(PYTHON) tools/cpu_table.py $(CONFIGS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+[[bench]]
+name = "vco"
+deck = "benches/vco.sp
