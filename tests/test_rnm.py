@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from dhole import rnm
@@ -33,7 +32,7 @@ def test_figures():
 
 def test_step_errors_are_seconds_in_cycle_order():
     errors = rnm.step_errors("run\n" + TABLE + "done\n", 3)
-    assert errors == pytest.approx(np.array([200.0, 191.484, -3.25]) * 1e-12)
+    assert errors / 1e-12 == pytest.approx([200.0, 191.484, -3.25], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", [TABLE.replace("# cycle phase_error_ps\n", ""), TABLE.replace("1 191", "3 191"),
@@ -57,11 +56,15 @@ def test_icarus_runs_and_complaints(tmp_path):
         "  end\n"
         "endmodule\n")
     image = rnm.compile_bench(tmp_path, "probe", [source])
-    assert rnm.figures(rnm.run_bench(image, {"value": 1.5}, "good"))["twice"] == pytest.approx(3.0)
+    assert rnm.figures(rnm.run_bench(image, {"value": 1.5}, "good"))["twice"] == pytest.approx(3.0, rel=1e-9, abs=0)
     with pytest.raises(ModelError):
         rnm.run_bench(image, {"value": -1.0}, "negative")
     with pytest.raises(ModelError):
         rnm.run_bench(image, {}, "missing")
+    garbled = tmp_path / "garbled.vvp"
+    garbled.write_text("not an image\n")
+    with pytest.raises(ModelError):
+        rnm.run_bench(garbled, {}, "garbled")
     (tmp_path / "broken.sv").write_text("module broken; initial begin $display(\"x\") end endmodule\n")
     with pytest.raises(ModelError):
         rnm.compile_bench(tmp_path, "broken", [tmp_path / "broken.sv"])
