@@ -21,29 +21,39 @@ def bowed(volts):
 
 
 def test_count_step():
-    assert tuning.count_step(512) == pytest.approx(3.90625e6)
-    assert tuning.count_step(1536) == pytest.approx(1.30208e6, rel=1e-5)
+    assert tuning.count_step(512) == pytest.approx(3.90625e6, rel=1e-12, abs=0)
+    assert tuning.count_step(1536) == pytest.approx(1.3020833e6, rel=1e-7, abs=0)
 
 
 def test_frequency_and_voltage_are_inverse():
     frequencies = straight(VOLTAGES)
-    assert tuning.frequency_at(VOLTAGES, frequencies, 0.50) == pytest.approx(4.088e9)
-    assert tuning.voltage_at(VOLTAGES, frequencies, 4.05e9) == pytest.approx(0.40 + 50 / 120)
+    assert tuning.frequency_at(VOLTAGES, frequencies, 0.50) == pytest.approx(4.088e9, rel=1e-9, abs=0)
+    assert tuning.voltage_at(VOLTAGES, frequencies, 4.05e9) == pytest.approx(0.40 + 50 / 120, rel=1e-9, abs=0)
     for volts in (0.35, 0.72, 1.29, 1.36):
         found = tuning.voltage_at(VOLTAGES, frequencies, tuning.frequency_at(VOLTAGES, frequencies, volts))
-        assert found == pytest.approx(volts)
+        assert found == pytest.approx(volts, rel=1e-9, abs=0)
 
 
 def test_end_segment_extrapolation():
     frequencies = [4.10e9, 4.08e9, 4.00e9, 3.96e9, 3.95e9]
-    assert tuning.frequency_at(VOLTAGES, frequencies, 1.40) == pytest.approx(3.95e9 - 0.01e9 * 0.10 / 0.20)
-    assert tuning.frequency_at(VOLTAGES, frequencies, 0.30) == pytest.approx(4.10e9 + 0.02e9 * 0.10 / 0.20)
+    assert tuning.frequency_at(VOLTAGES, frequencies, 1.40) == pytest.approx(3.95e9 - 0.01e9 * 0.10 / 0.20, rel=1e-9, abs=0)
+    assert tuning.frequency_at(VOLTAGES, frequencies, 0.30) == pytest.approx(4.10e9 + 0.02e9 * 0.10 / 0.20, rel=1e-9, abs=0)
+
+
+def test_kinked_curve_uses_the_segment_and_points_around_vctrl():
+    frequencies = [4.10e9, 4.08e9, 4.00e9, 3.96e9, 3.95e9]
+    assert tuning.frequency_at(VOLTAGES, frequencies, 0.70) == pytest.approx(4.048e9, rel=1e-12, abs=0)
+    assert tuning.frequency_at(VOLTAGES, frequencies, 1.20) == pytest.approx(3.955e9, rel=1e-12, abs=0)
+    assert tuning.voltage_at(VOLTAGES, frequencies, 4.048e9) == pytest.approx(0.70, rel=1e-12, abs=0)
+    assert tuning.voltage_at(VOLTAGES, frequencies, 3.955e9) == pytest.approx(1.20, rel=1e-12, abs=0)
+    # the points either side of 0.85 V lie 0.25 V away, so the parabola's slope there is the central difference
+    assert tuning.slope_at(VOLTAGES, frequencies, 0.85) == pytest.approx(-0.12e9 / 0.50, rel=1e-9, abs=0)
 
 
 def test_slope_sign_and_size():
-    assert tuning.slope_at(VOLTAGES, straight(VOLTAGES), 0.9) == pytest.approx(-120e6)
+    assert tuning.slope_at(VOLTAGES, straight(VOLTAGES), 0.9) == pytest.approx(-120e6, rel=1e-9, abs=0)
     frequencies = bowed(VOLTAGES)
-    assert tuning.slope_at(VOLTAGES, frequencies, 0.85) == pytest.approx(-100e6 - 80e6 * 0.45, rel=1e-9)
+    assert tuning.slope_at(VOLTAGES, frequencies, 0.85) == pytest.approx(-100e6 - 80e6 * 0.45, rel=1e-9, abs=0)
 
 
 def test_curve_must_fall_and_be_finite():
@@ -88,12 +98,12 @@ def test_selectable_targets():
     middle[5] -= 5e6
     count = tuning.count_step(512)
     targets = tuning.selectable_targets(middle, 5, points=3)
-    assert targets[0] == pytest.approx(middle[5] - 40e6 / 2 - count)
-    assert targets[-1] == pytest.approx(middle[5] + 50e6 / 2 + count)
+    assert targets[0] == pytest.approx(middle[5] - 40e6 / 2 - count, rel=1e-9, abs=0)
+    assert targets[-1] == pytest.approx(middle[5] + 50e6 / 2 + count, rel=1e-9, abs=0)
     first = tuning.selectable_targets(middle, 0, points=2)
-    assert first[-1] == pytest.approx(middle[0] + 45e6 / 2 + count)
+    assert first[-1] == pytest.approx(middle[0] + 45e6 / 2 + count, rel=1e-9, abs=0)
     last = tuning.selectable_targets(middle, 7, points=2)
-    assert last[0] == pytest.approx(middle[7] - 45e6 / 2 - count)
+    assert last[0] == pytest.approx(middle[7] - 45e6 / 2 - count, rel=1e-9, abs=0)
 
 
 def test_selectable_targets_garbled():
@@ -131,7 +141,7 @@ def plant(gain=120e6, shift=0.0, vdd=1.8):
 
 
 def test_pump_current_is_the_mean_and_stays_in_its_table():
-    assert tuning.pump_current(plant(), 6, 0.85) == pytest.approx(400e-6 * 1.01)
+    assert tuning.pump_current(plant(), 6, 0.85) == pytest.approx(400e-6 * 1.01, rel=1e-9, abs=0)
     with pytest.raises(TuningError):
         tuning.pump_current(plant(), 6, 0.35)
 
@@ -141,12 +151,12 @@ def test_lock_cases_on_a_straight_plant():
     cases = tuning.lock_cases(parameters, parameters, 1460, points=3)
     # D = 120 MHz/V * 0.44 * 1.8 V / 1.302 MHz = 72.99 counts, read as 71, 73 or 74
     assert {(case["code"], case["difference"]) for case in cases} == {(7, 71), (6, 73)}
-    assert all(case["kvco"] == pytest.approx(120e6) for case in cases)
+    assert all(case["kvco"] == pytest.approx(120e6, rel=1e-9, abs=0) for case in cases)
     band3 = [case for case in cases if case["band"] == 3]
     count = tuning.count_step(512)
-    assert min(case["target"] for case in band3) == pytest.approx(4.0e9 - 22.5e6 - count)
+    assert min(case["target"] for case in band3) == pytest.approx(4.0e9 - 22.5e6 - count, rel=1e-9, abs=0)
     low = min(band3, key=lambda case: case["target"])
-    assert low["vctrl"] == pytest.approx(0.846 + (22.5e6 + count) / 120e6)
+    assert low["vctrl"] == pytest.approx(0.846 + (22.5e6 + count) / 120e6, rel=1e-9, abs=0)
 
 
 def test_lock_cases_move_with_the_locked_table():
@@ -155,11 +165,11 @@ def test_lock_cases_move_with_the_locked_table():
     after = tuning.lock_cases(plant(), plant(shift=12e6), 1460, points=3)
     assert [b["code"] for b in before] == [a["code"] for a in after]
     for b, a in zip(before, after):
-        assert a["vctrl"] - b["vctrl"] == pytest.approx(0.1)
+        assert a["vctrl"] - b["vctrl"] == pytest.approx(0.1, rel=1e-9, abs=0)
     # the gain of the calibrated table sets the code, the locked table's the slope
     steep = tuning.lock_cases(plant(gain=160e6), plant(), 1460, points=3)
     assert max(case["code"] for case in steep) < min(case["code"] for case in before)
-    assert all(case["kvco"] == pytest.approx(120e6) for case in steep)
+    assert all(case["kvco"] == pytest.approx(120e6, rel=1e-9, abs=0) for case in steep)
 
 
 def oscillator_set(voltages, moved=None):
@@ -177,8 +187,8 @@ def test_temperature_drift_is_the_largest_move_in_the_range(shift):
     voltages = [0.2, 0.4, 0.85, 1.3, 1.5]
     cold = oscillator_set(voltages)
     hot = oscillator_set(voltages, [(3, 2, shift), (5, 1, 2e6), (6, 0, 40e6), (7, 4, -40e6)])
-    assert tuning.temperature_drift(cold, hot) == pytest.approx(abs(shift))
-    assert tuning.temperature_drift(hot, cold) == pytest.approx(abs(shift))
+    assert tuning.temperature_drift(cold, hot) == pytest.approx(abs(shift), rel=1e-9, abs=0)
+    assert tuning.temperature_drift(hot, cold) == pytest.approx(abs(shift), rel=1e-9, abs=0)
 
 
 def test_temperature_drift_needs_the_same_voltages():
