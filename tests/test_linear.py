@@ -41,7 +41,7 @@ def continuous(loop, frequency):
 @pytest.mark.parametrize("network", [NOMINAL, spread(1e6)])
 def test_placed_crossover_and_margin(network):
     frequency, margin = placed(network).figures(sampled=False)
-    assert frequency == pytest.approx(math.sqrt(network.zero * network.pole), rel=1e-9)
+    assert frequency == pytest.approx(math.sqrt(network.zero * network.pole), rel=1e-9, abs=0)
     assert margin == pytest.approx(margin_formula(network), abs=1e-6)
 
 
@@ -49,7 +49,7 @@ def test_sampled_tends_to_continuous():
     reference = placed(NOMINAL).figures(sampled=False)
     for period in (8e-11, 8e-13):
         frequency, margin = placed(NOMINAL, tref=period).figures()
-        assert frequency == pytest.approx(reference[0], rel=1e-4)
+        assert frequency == pytest.approx(reference[0], rel=1e-4, abs=0)
         assert margin == pytest.approx(reference[1], abs=0.01)
 
 
@@ -58,7 +58,7 @@ def test_sampling_loss(network):
     loop = placed(network)
     crossover, margin = loop.figures(sampled=False)
     excess = TREF / 2 / math.tanh(TREF / (2 * network.tau_p)) - network.tau_p
-    assert margin - loop.phase_margin() == pytest.approx(math.degrees(2 * math.pi * crossover * excess), rel=0.1)
+    assert margin - loop.phase_margin() == pytest.approx(math.degrees(2 * math.pi * crossover * excess), rel=0.1, abs=0)
 
 
 @pytest.mark.parametrize("delay", [300e-12, 1e-9])
@@ -68,13 +68,13 @@ def test_sampling_loss_with_delay(delay):
     loop = Loop(400e-6, 120e6, NOMINAL, delay=delay)
     crossover, margin = loop.figures(sampled=False)
     excess = (TREF**2 / 12 - delay * TREF / 2 + delay**2 / 2) / NOMINAL.tau_p
-    assert margin - loop.phase_margin() == pytest.approx(math.degrees(2 * math.pi * crossover * excess), rel=0.1)
+    assert margin - loop.phase_margin() == pytest.approx(math.degrees(2 * math.pi * crossover * excess), rel=0.1, abs=0)
 
 
 def test_half_period_lag_without_pole():
     loop = placed(spread(1e6))
     crossover, margin = loop.figures(sampled=False)
-    assert margin - loop.phase_margin() == pytest.approx(math.degrees(math.pi * crossover * TREF), rel=0.05)
+    assert margin - loop.phase_margin() == pytest.approx(math.degrees(math.pi * crossover * TREF), rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("delay", [0.0, 300e-12, 11e-9])
@@ -127,7 +127,7 @@ def simulate(loop, frequency, cycles=4000):
 @pytest.mark.parametrize("frequency", [2e6, 1e7])
 def test_sampled_gain_matches_cycle_simulation(frequency):
     loop = Loop(400e-6, 120e6, NOMINAL, delay=300e-12)
-    assert simulate(loop, frequency) == pytest.approx(complex(loop.sampled_gain(frequency)), rel=1e-9)
+    assert simulate(loop, frequency) == pytest.approx(complex(loop.sampled_gain(frequency)), rel=1e-9, abs=0)
 
 
 # gain and delay
@@ -144,12 +144,12 @@ def test_doubled_gain_moves_crossover():
     base = Loop(400e-6, 120e6, NOMINAL)
     pump = Loop(800e-6, 120e6, NOMINAL)
     oscillator = Loop(400e-6, 240e6, NOMINAL)
-    assert base.crossover(sampled=False) == pytest.approx(exact_crossover(base), rel=1e-9)
-    assert pump.crossover(sampled=False) == pytest.approx(exact_crossover(pump), rel=1e-9)
-    assert oscillator.crossover(sampled=False) == pytest.approx(pump.crossover(sampled=False), rel=1e-12)
+    assert base.crossover(sampled=False) == pytest.approx(exact_crossover(base), rel=1e-9, abs=0)
+    assert pump.crossover(sampled=False) == pytest.approx(exact_crossover(pump), rel=1e-9, abs=0)
+    assert oscillator.crossover(sampled=False) == pytest.approx(pump.crossover(sampled=False), rel=1e-12, abs=0)
     ratio = pump.crossover() / base.crossover()
     assert 1.6 < ratio < 2.0
-    assert ratio == pytest.approx(exact_crossover(pump) / exact_crossover(base), rel=0.01)
+    assert ratio == pytest.approx(exact_crossover(pump) / exact_crossover(base), rel=0.01, abs=0)
 
 
 def test_delay_costs_margin():
@@ -159,14 +159,14 @@ def test_delay_costs_margin():
     assert late.phase_margin(sampled=False) == pytest.approx(margin - math.degrees(2 * math.pi * crossover * 1e-9), abs=1e-9)
     loss = early.phase_margin() - late.phase_margin()
     shift = (1e-9 * TREF / 2 - 1e-18 / 2) / NOMINAL.tau_p
-    assert loss == pytest.approx(math.degrees(2 * math.pi * crossover * (1e-9 - shift)), rel=0.1)
+    assert loss == pytest.approx(math.degrees(2 * math.pi * crossover * (1e-9 - shift)), rel=0.1, abs=0)
 
 
 def test_nominal_loop_table():
-    assert NOMINAL.zero == pytest.approx(359e3, rel=0.005)
-    assert NOMINAL.pole == pytest.approx(11.1e6, rel=0.005)
+    assert NOMINAL.zero == pytest.approx(359e3, rel=0.005, abs=0)
+    assert NOMINAL.pole == pytest.approx(11.1e6, rel=0.005, abs=0)
     frequency, margin = Loop(400e-6, 120e6, NOMINAL).figures(sampled=False)
-    assert frequency == pytest.approx(2.0e6, rel=0.005)
+    assert frequency == pytest.approx(2.0e6, rel=0.005, abs=0)
     assert margin == pytest.approx(69.6, abs=0.05)
 
 
@@ -185,7 +185,7 @@ def test_extremes_in_both_orders():
         assert found.margin_low.case == "late"
         assert found.bandwidth_low.value < found.bandwidth_high.value
     found = extremes(dict(cases))
-    assert found.margin_low.value == pytest.approx(cases[1][1].phase_margin(), abs=1e-12)
+    assert found.margin_low.value == pytest.approx(cases[1][1].phase_margin(), rel=1e-12, abs=0)
 
 
 def test_extremes_fail_on_a_bad_case():
@@ -200,19 +200,36 @@ def test_extremes_fail_on_a_bad_case():
 def test_oscillator_transfer_is_high_pass():
     loop = Loop(400e-6, 120e6, NOMINAL, delay=300e-12)
     assert abs(loop.oscillator_transfer(1e4)) < 2e-4
-    assert abs(loop.oscillator_transfer(6.25e7)) == pytest.approx(1, abs=0.01)
+    assert abs(loop.oscillator_transfer(6.25e7)) == pytest.approx(1, rel=0.01, abs=0)
     fine = Loop(400e-6, 120e6, NOMINAL, tref=1e-13)
     frequency = np.geomspace(1e4, 1e9, 50)
-    assert fine.oscillator_transfer(frequency) == pytest.approx(1 / (1 + fine.continuous_gain(frequency)), rel=1e-3)
+    assert fine.oscillator_transfer(frequency) == pytest.approx(1 / (1 + fine.continuous_gain(frequency)), rel=1e-3, abs=0)
 
 
 def test_low_frequency_limits():
     loop = Loop(400e-6, 120e6, NOMINAL, delay=300e-12)
     fine = Loop(400e-6, 120e6, NOMINAL, tref=1e-13)
-    assert abs(loop.reference_transfer(1e3)) == pytest.approx(32, rel=1e-4)
-    assert abs(fine.pump_transfer(1e3)) == pytest.approx(2 * math.pi * 32 / 400e-6, rel=1e-4)
+    assert abs(loop.reference_transfer(1e3)) == pytest.approx(32, rel=1e-4, abs=0)
+    assert abs(fine.pump_transfer(1e3)) == pytest.approx(2 * math.pi * 32 / 400e-6, rel=1e-4, abs=0)
     # the vctrl ripple between kicks moves the mean oscillator phase from the sampled one by 0.4 %
-    assert abs(loop.pump_transfer(1e3)) == pytest.approx(2 * math.pi * 32 / 400e-6, rel=0.01)
+    assert abs(loop.pump_transfer(1e3)) == pytest.approx(2 * math.pi * 32 / 400e-6, rel=0.01, abs=0)
+
+
+def test_reference_and_pump_transfers():
+    # H = N G0 / (1 + G) and Z (2 pi Kvco / s) / (1 + G) = (2 pi N / Icp) G0 / (1 + G), with G0 = G exp(s Td)
+    fine = Loop(400e-6, 120e6, NOMINAL, tref=1e-13, delay=300e-12)
+    frequency = np.array([1e5, 2e6, 3e7])
+    gain = continuous(fine, frequency)
+    undelayed = gain * np.exp(2j * math.pi * frequency * 300e-12)
+    assert fine.reference_transfer(frequency) == pytest.approx(32 * undelayed / (1 + gain), rel=1e-3, abs=0)
+    assert fine.pump_transfer(frequency) == pytest.approx(2 * math.pi * 32 / 400e-6 * undelayed / (1 + gain),
+                                                          rel=1e-3, abs=0)
+
+    # with the real period, the sampled gain sits under G0 (which the aliasing sum checks)
+    loop = Loop(400e-6, 120e6, NOMINAL, delay=300e-12)
+    undelayed = continuous(Loop(400e-6, 120e6, NOMINAL), frequency)
+    closed = loop.reference_transfer(frequency) * (1 + loop.sampled_gain(frequency))
+    assert closed == pytest.approx(32 * undelayed, rel=1e-9, abs=0)
 
 
 def test_noise_bandwidth():
@@ -223,7 +240,7 @@ def test_noise_bandwidth():
     frequency = np.geomspace(natural / 2 / math.pi * 1e-4, natural / 2 / math.pi * 1e5, 40001)
     power = np.abs(loop.reference_transfer(frequency) / loop.n) ** 2
     integral = np.trapezoid(power * frequency, np.log(frequency))
-    assert integral == pytest.approx(natural / 2 * (damping + 1 / (4 * damping)), rel=1e-3)
+    assert integral == pytest.approx(natural / 2 * (damping + 1 / (4 * damping)), rel=1e-3, abs=0)
 
 
 def test_resistor_and_vctrl_transfers():
@@ -231,9 +248,9 @@ def test_resistor_and_vctrl_transfers():
     frequency = np.array([1e5, 2e6, 3e7])
     s = 2j * math.pi * frequency
     divider = NOMINAL.c1 / NOMINAL.total / (1 + s * NOMINAL.tau_p)
-    assert loop.resistor_transfer(frequency) == pytest.approx(divider * loop.vctrl_transfer(frequency), rel=1e-12)
+    assert loop.resistor_transfer(frequency) == pytest.approx(divider * loop.vctrl_transfer(frequency), rel=1e-12, abs=0)
     assert loop.vctrl_transfer(frequency) == pytest.approx(
-        2 * math.pi * 120e6 / s * loop.oscillator_transfer(frequency), rel=1e-12)
+        2 * math.pi * 120e6 / s * loop.oscillator_transfer(frequency), rel=1e-12, abs=0)
 
 
 # admittance tables
@@ -247,9 +264,9 @@ def test_table_of_the_network_gives_the_network_loop():
     frequency, passive = network_table()
     direct = Loop(400e-6, 120e6, NOMINAL, delay=300e-12)
     tabled = Loop(400e-6, 120e6, NOMINAL, delay=300e-12, table=AdmittanceTable(frequency, passive))
-    assert tabled.crossover() == pytest.approx(direct.crossover(), rel=1e-4)
+    assert tabled.crossover() == pytest.approx(direct.crossover(), rel=1e-4, abs=0)
     assert tabled.phase_margin() == pytest.approx(direct.phase_margin(), abs=0.01)
-    assert tabled.resistor_transfer(3e6) == pytest.approx(complex(direct.resistor_transfer(3e6)), rel=1e-3)
+    assert tabled.resistor_transfer(3e6) == pytest.approx(complex(direct.resistor_transfer(3e6)), rel=1e-3, abs=0)
 
 
 def test_table_interpolation_and_pump_shares():
@@ -262,11 +279,11 @@ def test_table_interpolation_and_pump_shares():
                             shares={"off": 0.7, "dn": 0.2, "both": 0.1})
     probe = np.array([3e4, 2e5, 5e7])
     expected = 1.7e-5 + 2j * math.pi * probe * (2e-12 - 0.2 * 9e-12)
-    assert table.admittance(probe) == pytest.approx(expected, rel=1e-12)
-    assert table.admittance(frequency[[0, -1]]) == pytest.approx((capacitor + conductance * 1.7 + 0.2 * negative)[[0, -1]], rel=1e-12)
+    assert table.admittance(probe) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert table.admittance(frequency[[0, -1]]) == pytest.approx((capacitor + conductance * 1.7 + 0.2 * negative)[[0, -1]], rel=1e-12, abs=0)
 
     rising = AdmittanceTable([1e4, 1e6], 2j * math.pi * np.array([1e4, 1e6]) * [1e-12, 3e-12])
-    assert rising.admittance(1e5) == pytest.approx(2j * math.pi * 1e5 * 2e-12, rel=1e-12)
+    assert rising.admittance(1e5) == pytest.approx(2j * math.pi * 1e5 * 2e-12, rel=1e-12, abs=0)
 
 
 # garbled input
@@ -344,3 +361,5 @@ def test_several_crossings():
     loop = Loop(400e-6, 120e6, NOMINAL, table=AdmittanceTable(frequency, passive * notch))
     with pytest.raises(LinearError, match="3 times"):
         loop.crossover()
+    with pytest.raises(LinearError, match="rises"):
+        loop.crossover(low=5e6, high=2e7)
