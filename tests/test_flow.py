@@ -76,9 +76,13 @@ def test_worst_is_taken_in_either_order(order):
     assert flow.worst(reports, "hold_slack_ns") == (pytest.approx(-0.087, rel=1e-9, abs=0), "fast")
 
 
-def test_violations_add_drc_antenna_once_and_every_corner_limit():
-    reports = {name: corner(f"flow_{name}.rpt") for name in ("slow", "fast")}
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_violations_add_drc_antenna_once_and_every_corner_limit(order):
+    reports = {name: corner(f"flow_{name}.rpt") for name in order}
     assert flow.violations(reports, 5) == 5 + 2 + 1 + 3
+    reports["slow"]["max_fanout_violations"] = 4
+    reports["fast"]["antenna_violations"] = 6
+    assert flow.violations(reports, 5) == 5 + 6 + 1 + 3 + 4
 
 
 def test_route_violations_reads_the_last_iteration():
@@ -92,20 +96,29 @@ def test_garbled_or_incomplete_report_fails(name):
         corner(name)
 
 
-@pytest.mark.parametrize("text", [
-    "corner slow\ncorner fast\n",
-    "corner slow extra\n",
-    "slack_ns 0.1\n",
-    "max_slew_violations -1\n",
-    "setup_slack_ns nan\n",
-    "unclocked_registers 2.0\n",
-    "unpowered_instances -1\n",
-    "power_mw 0\n",
-    "power_mw -1.2\n",
+@pytest.mark.parametrize("line, message", [
+    ("corner fast", "corner is given twice"),
+    ("power_mw 1.3", "power_mw is given twice"),
+    ("corner typical extra", "expected 'key value'"),
+    ("slack_ns 0.1", "unknown key slack_ns"),
+    ("max_slew_violations -1", "is not a count"),
+    ("setup_slack_ns nan", "setup_slack_ns is nan"),
+    ("hold_slack_ns 0.1x", "is not a number"),
+    ("unclocked_registers 2.0", "is not a count"),
+    ("unpowered_instances -1", "is not a count"),
+    ("power_mw 0", "is no power"),
+    ("power_mw -1.2", "is no power"),
+    ("leakage_power_uw 0", "is no power"),
 ])
-def test_bad_lines_fail(text):
-    with pytest.raises(flow.BenchError):
-        flow.parse_corner(text)
+def test_bad_lines_fail(line, message):
+    # each bad line replaces its key's line in a whole report, or is added where the key is already given
+    text = flow.read_text(CASES / "flow_typical.rpt")
+    key = line.split()[0]
+    lines = [line if known.split()[:1] == [key] else known for known in text.splitlines()]
+    if line not in lines or message.endswith("given twice"):
+        lines.append(line)
+    with pytest.raises(flow.BenchError, match=message):
+        flow.parse_corner("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("value", ["0", "-0.5"])
@@ -157,6 +170,15 @@ def test_clean_run_passes_with_its_figures(capsys):
         "unclocked_registers": "0", "unconstrained_endpoints": "0", "other_constraint_warnings": "0",
         "unannotated_nets": "0", "unpowered_instances": "0",
         "power_mw": "1.2500", "leakage_power_uw": "0.820"}
+
+
+def test_check_counts_of_the_power_corner_count(capsys):
+    reports = clean_reports()
+    reports["typical"]["unpowered_instances"] = 3
+    assert flow.finish(reports, 0) == 1
+    output = capsys.readouterr()
+    assert figures(output.out)["unpowered_instances"] == "3"
+    assert "unpowered_instances 3 at typical" in output.err
 
 
 def test_missing_corner_fails():
@@ -227,8 +249,17 @@ def test_unannotated_drivers_of_a_run(tmp_path):
     assert out.splitlines() == ["37", "pwdata[4]"]
 
 
+def test_unannotated_drivers_whole_and_partial(tmp_path):
+    code, out, err = tcl('puts [unannotated_drivers "Found 1 unannotated drivers.\\n a/X\\n'
+                         'Found 2 partially unannotated drivers.\\n b/Y\\n c/Z\\n"]', tmp_path)
+    assert code == 0, err
+    assert out == "a/X b/Y c/Z"
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "gave no count of unannotated drivers"),
+    ("Found 1 unannotated drivers.\\n a/X\\nFound 1 unannotated drivers.\\n b/X\\n"
+     "Found 0 partially unannotated drivers.\\n", "counts unannotated drivers twice"),
     ("Found 1 unannotated drivers.\\n a/X\\n", "gave no count of partially unannotated drivers"),
     ("Found 2 unannotated drivers.\\n a/X\\nFound 0 partially unannotated drivers.\\n",
      "counts 2 unannotated drivers but lists 1"),
@@ -254,6 +285,7 @@ def test_power_total_of_a_run(tmp_path):
     (("Total ", "Sum "), "report_power gave no total"),
     (("8.44e-04 100.0%", "8.44e-O4 100.0%"), "'8.44e-O4' is not a power"),
     (("8.44e-04 100.0%", "1.69e-03 100.0%"), "not the sum of its parts"),
+    (("8.44e-04 100.0%", "8.90e-04 100.0%"), "not the sum of its parts"),
     (("6.28e-04   2.03e-04", "-6.28e-04   2.03e-04"), "'-6.28e-04' is not a power"),
 ])
 def test_garbled_power_report_fails(edit, message, tmp_path):
