@@ -51,3 +51,42 @@ def test_missing_simulator_fails(monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["logic.py"])
     assert logic.main() == 2
     assert "iverilog" in capsys.readouterr().err
+
+
+FAILURES = {"unreachable_high": 1, "unreachable_low": 0, "lock_95_1v71_4g00": 4}
+
+
+def summary(monkeypatch, tmp_path, flags, reset="unknown_outputs = 3\nfailures = 2\n"):
+    """main() on canned outputs: each case prints its failures, the flag cases their flag."""
+    raised = dict(zip(logic.FLAG_CASES, flags))
+
+    def run(command, log):
+        if command[0] == "iverilog":
+            return ""
+        names = [word.removeprefix("+name=") for word in command if word.startswith("+name=")]
+        if not names:
+            return reset
+        text = f"failures = {FAILURES[names[0]]}\n"
+        return text + (f"cal_fail_flag = {raised[names[0]]}\n" if raised.get(names[0]) is not None else "")
+
+    monkeypatch.setattr(logic, "run", run)
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["logic.py", "--jobs=1", *[f"--case={name}" for name in FAILURES]])
+    return logic.main()
+
+
+@pytest.mark.parametrize("flags, flag", [((1, 1), 1), ((1, 0), 0), ((0, 1), 0)])
+def test_summary_adds_every_failure_and_needs_both_flags(monkeypatch, capsys, tmp_path, flags, flag):
+    assert summary(monkeypatch, tmp_path, flags) == 0
+    text = capsys.readouterr().out
+    assert logic.figure(text, "failures") == 1 + 0 + 4 + 2
+    assert logic.figure(text, "unknown_outputs") == 3
+    assert logic.figure(text, "cal_fail_flag") == flag
+
+
+@pytest.mark.parametrize("flags, reset", [((1, None), "unknown_outputs = 0\nfailures = 0\n"),
+                                          ((1, 1), "failures = 0\n"), ((1, 1), "unknown_outputs = 0\n")])
+def test_summary_without_a_flag_or_reset_figure_fails(monkeypatch, capsys, tmp_path, flags, reset):
+    assert summary(monkeypatch, tmp_path, flags, reset) == 2
+    assert "failures = " not in capsys.readouterr().out
