@@ -11,6 +11,7 @@ spec.loader.exec_module(logic)
 
 
 def patched_rtl(tmp_path, fault):
+    assert (FAULTS / fault).read_text().lower().startswith("deliberate test bug")
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     with open(FAULTS / fault) as patch:
         subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path)], stdin=patch, check=True)
@@ -19,7 +20,7 @@ def patched_rtl(tmp_path, fault):
 
 def bench(monkeypatch, capsys, tmp_path, rtl, cases):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setattr("sys.argv", ["logic.py", "--rtl", str(rtl), *[f"--case={case}" for case in cases]])
+    monkeypatch.setattr("sys.argv", ["logic.py", "--jobs=1", "--rtl", str(rtl), *[f"--case={case}" for case in cases]])
     assert logic.main() == 0
     text = capsys.readouterr().out
     return logic.figure(text, "failures"), logic.figure(text, "unknown_outputs")
@@ -49,3 +50,9 @@ def test_missing_sources_fail(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr("sys.argv", ["logic.py", "--rtl", str(tmp_path / "empty")])
     assert logic.main() == 2
+
+
+def test_clean_sources_pass_the_same_cases(monkeypatch, capsys, tmp_path):
+    failures, unknown = bench(monkeypatch, capsys, tmp_path, ROOT / "rtl", ["apb_phase", "mode_write_search", "slip_4mhz"])
+    assert failures == 0
+    assert unknown == 0
