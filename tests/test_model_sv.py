@@ -165,3 +165,82 @@ def test_step_bench_needs_its_start(benches, tmp_path):
                  "+cycles=2", cwd=tmp_path)
     assert result.returncode != 0
     assert "+first_fb" in result.stdout + result.stderr
+
+
+PROBE = """`timescale 1ps/1fs
+module probe;
+  logic ref_clk = 0, fb = 0, enable = 0, charge_up = 0, charge_dn = 0;
+  logic up, dn;
+  real vctrl = 0.6, current, up_rise, up_fall, dn_rise, dn_fall;
+
+  pfd_model pfd (.ref_clk(ref_clk), .fb(fb), .enable(enable), .up(up), .dn(dn));
+  pump_model pump (.up(charge_up), .dn(charge_dn), .icode(4'd6), .enable(enable), .vctrl(vctrl), .current(current));
+
+  always @(posedge up) up_rise = $realtime;
+  always @(negedge up) up_fall = $realtime;
+  always @(posedge dn) dn_rise = $realtime;
+  always @(negedge dn) dn_fall = $realtime;
+
+  task automatic edges(input string name, input real first, input real second, input logic reference_first);
+    real origin;
+    origin = $realtime;
+    #(first) if (reference_first) ref_clk = 1; else fb = 1;
+    #(second - first) if (reference_first) fb = 1; else ref_clk = 1;
+    #1000;
+    $display("%s_up_start_ps = %.3f", name, up_rise - origin);
+    $display("%s_up_width_ps = %.3f", name, up_fall - up_rise);
+    $display("%s_dn_width_ps = %.3f", name, dn_fall - dn_rise);
+    ref_clk = 0;
+    fb = 0;
+    #1000;
+  endtask
+
+  initial begin
+    pfd.configure(150e-12);
+    pump.set_size(2);
+    pump.set_point(0, 0.4);
+    pump.set_point(1, 0.8);
+    for (int code = 0; code < 16; code++) begin
+      pump.set_current(code, 0, code == 6 ? 100e-6 : 1e-6, code == 6 ? 104e-6 : 1e-6);
+      pump.set_current(code, 1, code == 6 ? 120e-6 : 1e-6, code == 6 ? 110e-6 : 1e-6);
+    end
+    enable = 1;
+    #1000;
+    edges("reference_first", 20, 120, 1);
+    edges("feedback_first", 20, 60, 0);
+    charge_up = 1;
+    #10 $display("source_ua = %.6f", current * 1e6);
+    charge_dn = 1;
+    #10 $display("both_ua = %.6f", current * 1e6);
+    charge_up = 0;
+    #10 $display("sink_ua = %.6f", current * 1e6);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_detector_and_pump_known_answers(tmp_path):
+    (tmp_path / "probe.sv").write_text(PROBE)
+    image = tmp_path / "probe.vvp"
+    sources = [ROOT / "model" / "pfd_model.sv", ROOT / "model" / "pump_model.sv", tmp_path / "probe.sv"]
+    result = subprocess.run([tool("iverilog"), "-g2012", "-s", "probe", "-o", str(image), *map(str, sources)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = run(image, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    figures = {name: float(value) for name, value in found.items()}
+    # the reset clears both 150 ps after the later edge
+    assert figures == {
+        "reference_first_up_start_ps": pytest.approx(20, rel=1e-9, abs=0),
+        "reference_first_up_width_ps": pytest.approx(100 + 150, rel=1e-9, abs=0),
+        "reference_first_dn_width_ps": pytest.approx(150, rel=1e-9, abs=0),
+        "feedback_first_up_start_ps": pytest.approx(60, rel=1e-9, abs=0),
+        "feedback_first_up_width_ps": pytest.approx(150, rel=1e-9, abs=0),
+        "feedback_first_dn_width_ps": pytest.approx(40 + 150, rel=1e-9, abs=0),
+        # at 0.6 V, half way along the table: source 110 uA, sink 107 uA
+        "source_ua": pytest.approx(110, rel=1e-9, abs=0),
+        "both_ua": pytest.approx(110 - 107, rel=1e-6, abs=0),
+        "sink_ua": pytest.approx(-107, rel=1e-9, abs=0),
+    }
