@@ -53,6 +53,7 @@ def test_missing_sources_fail(monkeypatch, capsys, tmp_path):
 
 
 def test_clean_sources_pass_the_same_cases(monkeypatch, capsys, tmp_path):
-    failures, unknown = bench(monkeypatch, capsys, tmp_path, ROOT / "rtl", ["apb_phase", "mode_write_search", "slip_4mhz"])
+    cases = ["apb_phase", "mode_write_search", "slip_4mhz"]
+    failures, unknown = bench(monkeypatch, capsys, tmp_path, ROOT / "rtl", cases)
     assert failures == 0
     assert unknown == 0

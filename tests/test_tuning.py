@@ -36,8 +36,8 @@ def test_frequency_and_voltage_are_inverse():
 
 def test_end_segment_extrapolation():
     frequencies = [4.10e9, 4.08e9, 4.00e9, 3.96e9, 3.95e9]
-    assert tuning.frequency_at(VOLTAGES, frequencies, 1.40) == pytest.approx(3.95e9 - 0.01e9 * 0.10 / 0.20, rel=1e-9, abs=0)
-    assert tuning.frequency_at(VOLTAGES, frequencies, 0.30) == pytest.approx(4.10e9 + 0.02e9 * 0.10 / 0.20, rel=1e-9, abs=0)
+    assert tuning.frequency_at(VOLTAGES, frequencies, 1.40) == pytest.approx(3.945e9, rel=1e-12, abs=0)
+    assert tuning.frequency_at(VOLTAGES, frequencies, 0.30) == pytest.approx(4.11e9, rel=1e-12, abs=0)
 
 
 def test_kinked_curve_uses_the_segment_and_points_around_vctrl():
