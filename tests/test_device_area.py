@@ -38,11 +38,6 @@ def test_unknown_or_garbled_device_fails(name):
     assert not any(line.startswith(f"| {Path(name).stem} ") for line in result.stdout.splitlines())
 
 
-@pytest.mark.xfail(strict=True, reason="device_area reads neither mult= nor m=, so a device of multiplier 2 "
-                                       "counts once")
-def test_multiplier_counts_or_fails():
-    try:
-        area = device_area.cell_area(CASES / "area_multiplier.spice")
-    except SystemExit:
-        return
+def test_multiplier_counts():
+    area = device_area.cell_area(CASES / "area_multiplier.spice")
     assert area["mos"] == pytest.approx(2 * 4 * 0.5, rel=1e-9, abs=0)

@@ -10,11 +10,18 @@ import sys
 RESISTOR_WIDTH = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 
 
-def parameter(line, name):
+def parameter(line, name, default=None):
     match = re.search(r"\b%s=([0-9.eE+-]+)" % name, line, re.IGNORECASE)
     if not match:
+        if default is not None:
+            return default
         sys.exit(f"device_area: no {name} in: {line.strip()}")
     return float(match.group(1))
+
+
+def copies(line):
+    # the kit's subcircuits scale by mult, and ngspice scales the instance by m
+    return parameter(line, "mult", 1.0) * parameter(line, "m", 1.0)
 
 
 def cell_area(path):
@@ -23,12 +30,12 @@ def cell_area(path):
         if not line.startswith("X"):
             continue
         if "fet_01v8" in line or "fet_03v3" in line:
-            area["mos"] += parameter(line, "W") * parameter(line, "L")
+            area["mos"] += parameter(line, "W") * parameter(line, "L") * copies(line)
         elif "cap_mim" in line:
-            area["mim"] += parameter(line, "W") * parameter(line, "L")
+            area["mim"] += parameter(line, "W") * parameter(line, "L") * copies(line)
         elif "res_high_po" in line:
             width = RESISTOR_WIDTH[re.search(r"res_high_po_(\d+p\d+)", line).group(1)]
-            area["res"] += width * parameter(line, "L")
+            area["res"] += width * parameter(line, "L") * copies(line)
         else:
             sys.exit(f"device_area: unknown device in {path}: {line.strip()}")
     return area
