@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from tools.reduce_extraction import ReduceError, reduce
+
+CASES = Path(__file__).parent / "cases"
 
 SCHEMATIC = """** sch_path: cells/cell.sch
 .subckt cell a b vdd vss
@@ -40,9 +44,10 @@ def test_fingers_are_dealt_to_the_schematic_instances():
     assert set(result) == {"XM1", "XM2", "XM3"}
     assert field(result["XM1"], "nf") == "2" and field(result["XM1"], "w") == "4"
     assert field(result["XM2"], "nf") == "1" and field(result["XM2"], "w") == "2"
-    # the pool's 6 um2 of drain area is shared by fingers, two thirds to the two-finger instance
-    assert float(field(result["XM1"], "ad")) == pytest.approx(4.0)
-    assert float(field(result["XM2"], "ad")) == pytest.approx(2.0)
+    # 7 um2 on net a (X1 is written reversed), two thirds to the two-finger instance
+    assert float(field(result["XM1"], "ad")) == pytest.approx(14 / 3, rel=1e-5, abs=0)
+    assert float(field(result["XM2"], "ad")) == pytest.approx(7 / 3, rel=1e-5, abs=0)
+    assert float(field(result["XM1"], "as")) == pytest.approx(4 / 3, rel=1e-5, abs=0)
     assert result["XM3"][1:6] == ["b", "a", "vdd", "vdd", "sky130_fd_pr__pfet_01v8"]
 
 
@@ -80,3 +85,28 @@ def test_garbled_input_fails():
         reduce(EXTRACTED.replace("ad=6", "ad=six"), SCHEMATIC)
     with pytest.raises(ReduceError, match="no transistor"):
         reduce(EXTRACTED, "")
+
+
+MIRROR = """.subckt mirror in out vdd vss
+XM1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2
+XM2 out in vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
+XM3 in in in vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+.ends
+"""
+
+
+def junctions(words):
+    return [float(field(words, name)) for name in ("ad", "as", "pd", "ps")]
+
+
+def test_areas_follow_the_nets_of_reversed_fingers():
+    result = devices(reduce((CASES / "reduce_reversed.spice").read_text(), MIRROR))
+    # shared drain in the middle, both sources at the ends; X1 is written source first
+    assert junctions(result["XM1"]) == pytest.approx([0.58, 1.16, 4.58, 9.16], rel=1e-9, abs=0)
+    # a single finger written the other way round from the schematic
+    assert junctions(result["XM2"]) == pytest.approx([0.58, 0.87, 4.58, 6.58], rel=1e-9, abs=0)
+
+
+def test_drain_tied_to_source_takes_half_of_each():
+    result = devices(reduce((CASES / "reduce_reversed.spice").read_text(), MIRROR))
+    assert junctions(result["XM3"]) == pytest.approx([0.4, 0.4, 3.4, 3.4], rel=1e-9, abs=0)

@@ -3,7 +3,9 @@
 Magic extracts every finger as a transistor of its own, so the drawn pump simulates with 509 devices
 where its schematic has 185. Fingers with the same model, length, finger width, gate, bulk and channel
 ends are pooled, and the pool is dealt out to the schematic's instances of that kind by their finger
-counts, each with its share of the extracted junction areas and perimeters. Every other line of the
+counts, each with its share of the extracted junction areas and perimeters. Magic writes a finger's
+drain and source in either order, so the areas are summed by the net they sit on, and an instance takes
+those of its drain net as ad and pd and those of its source net as as and ps. Every other line of the
 extraction (capacitors, resistors, MIM capacitors) is kept as it is. Transistors with all four
 terminals on one net are the layout's dummies and are dropped. Any finger left over or missing is an
 error, so the result holds exactly the schematic's transistors.
@@ -105,7 +107,7 @@ def reduce(extracted, schematic):
             drain, gate, source, bulk = words[1:5]
             if drain == gate == source == bulk:
                 continue
-            pools[key(words[5], length, finger, drain, gate, source, bulk)].append(areas)
+            pools[key(words[5], length, finger, drain, gate, source, bulk)].append((drain, source, areas))
         elif not line.lower().startswith(".ends"):
             kept.append(line)
 
@@ -121,10 +123,20 @@ def reduce(extracted, schematic):
         if len(pool) != total:
             names = " ".join(name for name, _, _ in instances)
             raise ReduceError(f"{names}: {total} fingers in the schematic, {len(pool)} in the extraction")
-        sums = [sum(areas[i] for areas in pool) for i in range(4)]
+        area = defaultdict(float)
+        perimeter = defaultdict(float)
+        for finger_drain, finger_source, (ad, as_, pd, ps) in pool:
+            area[finger_drain] += ad
+            area[finger_source] += as_
+            perimeter[finger_drain] += pd
+            perimeter[finger_source] += ps
         for name, fingers, (drain, gate, source, bulk) in instances:
             share = fingers / total
-            ad, as_, pd, ps = (value * share for value in sums)
+            # a drain tied to the source holds both ends, so each side takes half
+            if drain == source:
+                share /= 2
+            ad, pd = area[drain] * share, perimeter[drain] * share
+            as_, ps = area[source] * share, perimeter[source] * share
             devices.append(f"{name} {drain} {gate} {source} {bulk} {model} w={finger * fingers:g} l={length:g} "
                            f"nf={fingers} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
     if pools:
