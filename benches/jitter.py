@@ -19,9 +19,12 @@ TARGET = tuning.DIVIDE / tuning.REFERENCE_PERIOD
 BRACKET = 0.04
 
 # impulse sensitivity
-KICKS = 32
-CYCLES_A_KICK = 8
-SETTLE_CYCLES = 16
+# tc's phase settles in 15 to 20 cycles after a kick, so the kicks lie 24 cycles apart, and 12 of them
+# resolve the ISF to its fifth harmonic
+KICKS = 12
+SPACING = 24
+SETTLE_CYCLES = 12
+SPARE_CYCLES = 3
 STEPS_A_CYCLE = 200
 KICK_WIDTH = 10e-12
 KICK_CHARGES = {"tp": 30e-15, "tc": 300e-15}
@@ -39,6 +42,14 @@ WHITE_FREQUENCY = 1e9
 BIAS_DEVICES = ("xbias.", "xvco.xmd.", "xvco.xmsn.", "xvco.xmsp.", "xvco.xmoff.", "xvco.xrx.", "xvco.xmrs.",
                 "xref.", "xc2c.")
 SUM_TOLERANCE = 0.02
+
+# dump node
+DUMP_EVENT = 1e-9
+DUMP_STOP = 5e-9
+DUMP_READ = 0.5e-9
+DUMP_OFFSET = 10e-3
+DUMP_OFFSETS = (1e-3, 50e-3)
+FOLD_TAIL = 0.05
 
 # edges
 LOGIC_SWING = 0.2
@@ -226,66 +237,87 @@ def oscillator_body(bench, lock):
     return body, controls
 
 
-def kick_times(period):
-    start = SETTLE_CYCLES * period
-    return np.array([start + index * (CYCLES_A_KICK * period + period / KICKS) for index in range(KICKS)])
+def kick_times(edges, start):
+    """One kick every SPACING cycles of the unkicked run from its first rising crossing after start,
+    each a KICKS-th of its cycle later in phase than the one before."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    cycles = np.arange(KICKS) * SPACING
+    if edges.size < cycles[-1] + SPACING + 1:
+        raise BenchError(f"{edges.size} crossings after {start:.4g} s, {cycles[-1] + SPACING + 1} needed")
+    return edges[cycles] + np.arange(KICKS) / KICKS * (edges[cycles + 1] - edges[cycles])
 
 
-def kick_source(node, charge, times):
-    peak = 2 * charge / KICK_WIDTH
+def kick_charges(charge):
+    """Kick charges of alternating sign, so that the slow drift that each kick leaves is undone by the next."""
+    return charge * (-1.0) ** np.arange(KICKS)
+
+
+def kick_source(node, charges, times):
     points = [(0.0, 0.0)]
-    for time in times:
-        points += [(time - KICK_WIDTH / 2, 0.0), (time, peak), (time + KICK_WIDTH / 2, 0.0)]
-    text = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    for time, charge in zip(times, charges):
+        points += [(time - KICK_WIDTH / 2, 0.0), (time, 2 * charge / KICK_WIDTH), (time + KICK_WIDTH / 2, 0.0)]
+    text = " ".join(f"{time:.9e} {value:.6g}" for time, value in points)
     return f"iisf 0 {node} pwl({text})"
 
 
-def isf_decks(bench, lock):
-    period = 1 / lock["frequency"]
-    times = kick_times(period)
-    stop = times[-1] + (CYCLES_A_KICK + 1) * period
-    step = period / STEPS_A_CYCLE
+def isf_stop(lock):
+    return (SETTLE_CYCLES + KICKS * SPACING + SPARE_CYCLES) / lock["frequency"]
+
+
+def isf_deck(bench, lock, node=None, charges=None, times=None):
+    """The oscillator at the lock point, unkicked or with kicks into node, saving the tank and tc."""
+    step = 1 / lock["frequency"] / STEPS_A_CYCLE
     body, controls = oscillator_body(bench, lock)
-    decks = {}
-    for node in ("base",) + tuple(KICK_CHARGES):
-        lines = list(body)
-        if node != "base":
-            lines.append(kick_source(node, KICK_CHARGES[node], times))
-        lines += control_lines() + controls
-        lines += ["reset", f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", "let diff = v(tp) - v(tn)",
-                  "wrdata isf.txt diff v(tp) v(tn) v(tc)", "quit", ".endc", ".end"]
-        decks[node] = "\n".join(lines) + "\n"
-    return decks, times
+    lines = list(body)
+    if node is not None:
+        lines.append(kick_source(node, charges, times))
+    lines += control_lines() + controls
+    lines += ["reset", f"tran {step:.4g} {isf_stop(lock):.6e} 0 {step:.4g}", "let diff = v(tp) - v(tn)",
+              "wrdata isf.txt diff v(tp) v(tn) v(tc)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def kick_shifts(base, kicked, times, period):
-    """Phase left by each kick (rad, an advance positive) and the kick's phase after the rising crossing."""
+def kick_shifts(base, kicked, times):
+    """Phase left by each kick (rad, an advance positive) and the kick's phase in the kicked run's cycle,
+    both read against the unkicked run's own cycle.
+
+    The delay of the kicked run's crossings is read in a window that ends just before each kick and
+    after the last. The kicked run's crossing is the nearest one, because a kick near a crossing can
+    add one, and the kick's phase is taken from the unkicked crossing before it and the delay read
+    before it.
+    """
     reference = blocks.crossings(base["time"], base["diff"])
     moved = blocks.crossings(kicked["time"], kicked["diff"])
-    if np.count_nonzero(reference < times[0] - period / 2) < 4:
+    times = np.asarray(times, dtype=float)
+    if np.count_nonzero(reference < times[0]) < 4 or moved.size < 2:
         raise BenchError("too few crossings before the first kick")
-    count = min(reference.size, moved.size)
-    if abs(reference.size - moved.size) > 1:
-        raise BenchError(f"the kicked run has {moved.size} crossings, the unkicked {reference.size}")
-    reference, moved = reference[:count], moved[:count]
-    delay = moved - reference
-    if np.max(np.abs(delay)) > period / 4:
-        raise BenchError("the kicks moved the phase by more than a quarter period, too large to be small")
+    inside = reference[(reference > times[0]) & (reference < times[-1])]
+    if inside.size < 2:
+        raise BenchError("no crossings between the first and last kick")
+    period = float(np.mean(np.diff(inside)))
 
-    ends = list(times[1:]) + [times[-1] + CYCLES_A_KICK * period]
-    settled = [float(np.mean(delay[(reference > times[0] - READ_CYCLES * period) & (reference < times[0])]))]
-    for end in ends:
-        inside = (reference > end - READ_CYCLES * period) & (reference < end - 0.2 * period)
-        if np.count_nonzero(inside) < 2:
+    settled = []
+    for end in list(times) + [times[-1] + SPACING * period]:
+        window = reference[(reference > end - READ_CYCLES * period) & (reference < end - 0.2 * period)]
+        if window.size < 2:
             raise BenchError(f"no crossings to read before {end:.4g} s")
-        settled.append(float(np.mean(delay[inside])))
+        later = np.clip(np.searchsorted(moved, window), 1, moved.size - 1)
+        earlier = later - 1
+        closer = np.abs(moved[later] - window) < np.abs(moved[earlier] - window)
+        nearest = np.where(closer, moved[later], moved[earlier])
+        delay = nearest - window
+        if np.max(np.abs(delay)) > period / 4:
+            raise BenchError("the kicks moved the phase by more than a quarter period, too large to be small")
+        settled.append(float(np.mean(delay)))
     shifts = -2 * math.pi * np.diff(settled) / period
+
     phases = []
-    for time in times:
-        before = reference[reference <= time]
-        if before.size == 0:
-            raise BenchError("a kick lies before the first crossing")
-        phases.append(2 * math.pi * (time - before[-1]) / period)
+    for time, delay in zip(times, settled):
+        before, after = reference[reference <= time], reference[reference > time]
+        if before.size == 0 or after.size == 0:
+            raise BenchError("a kick lies outside the crossings")
+        phases.append(2 * math.pi * (time - before[-1] - delay) / (after[0] - before[-1]))
     return np.array(phases), shifts
 
 
@@ -320,25 +352,37 @@ def frozen_deck(bench, lock, states):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_noise(bench, lock, offsets):
-    period = 1 / lock["frequency"]
-    decks, times = isf_decks(bench, lock)
-    names = list(decks)
-    _, folders = blocks.simulate(bench, "isf", [decks[name] for name in names])
-    waves = {name: blocks.read_table(folder / "isf.txt", ("time", "diff", "v(tp)", "v(tn)", "v(tc)"))
-             for name, folder in zip(names, folders)}
-    measured = waves["base"]
-    edges = blocks.crossings(measured["time"], measured["diff"])
-    running = (edges.size - 1) / (edges[-1] - edges[0])
-    say(f"oscillator runs at {running * 1e-9:.4f} GHz in the kick runs, {lock['frequency'] * 1e-9:.4f} GHz intended")
+def free_running(offsets, isf, densities):
+    """Free-running phase density of each noise group: the tank nodes, tn adding what tp adds with its
+    phase turned by half a cycle because the tank is symmetric, and the tail node tc."""
+    free = {}
+    for group in sorted({group for _, group in densities}):
+        tank = 2 * jitter.injected_phase_density(offsets, isf["tp"], *densities["tp", group])
+        tail = jitter.injected_phase_density(offsets, isf["tc"], *densities["tc", group])
+        free[group] = tank + tail
+        free[f"{group}_tank"], free[f"{group}_tail"] = tank, tail
+    return free
 
+
+def oscillator_noise(bench, lock, offsets):
+    _, folders = blocks.simulate(bench, "isf_base", [isf_deck(bench, lock)])
+    names = ("time", "diff", "v(tp)", "v(tn)", "v(tc)")
+    measured = blocks.read_table(folders[0] / "isf.txt", names)
+    edges = blocks.crossings(measured["time"], measured["diff"])
+    times = kick_times(edges, SETTLE_CYCLES / lock["frequency"])
+    period = float(np.mean(np.diff(edges[(edges > times[0]) & (edges < times[-1])])))
+    say(f"oscillator runs at {1e-9 / period:.4f} GHz in the kick runs, {lock['frequency'] * 1e-9:.4f} GHz intended")
+
+    decks = [isf_deck(bench, lock, node, kick_charges(charge), times) for node, charge in KICK_CHARGES.items()]
+    _, folders = blocks.simulate(bench, "isf", decks)
     grid = None
     isf = {}
-    for node, charge in KICK_CHARGES.items():
-        phases, shifts = kick_shifts(measured, waves[node], times, period)
-        grid, isf[node] = jitter.periodic(phases, jitter.isf_from_kicks(phases, shifts, charge))
+    for (node, charge), folder in zip(KICK_CHARGES.items(), folders):
+        phases, shifts = kick_shifts(measured, blocks.read_table(folder / "isf.txt", names), times)
+        grid, isf[node] = jitter.fourier_fit(phases, jitter.isf_from_kicks(phases, shifts, kick_charges(charge)))
         dc, rms = jitter.isf_figures(isf[node])
-        say(f"ISF at {node}: dc {dc:.4g} rad/C, rms {rms:.4g} rad/C")
+        say(f"ISF at {node}: dc {dc:.4g} rad/C, rms {rms:.4g} rad/C, kicks from {np.min(phases):.3f} to "
+            f"{np.max(phases):.3f} rad")
 
     phases, states = frozen_states(measured, times, period)
     _, folders = blocks.simulate(bench, "frozen", [frozen_deck(bench, lock, states)])
@@ -353,20 +397,13 @@ def oscillator_noise(bench, lock, offsets):
                 parts[group][1].append(at(raw["frequency"], density, harmonics))
         for group, (low, high) in parts.items():
             densities[node, group] = (resample(phases, np.array(low)), resample(phases, np.array(high)))
-
-    # the tank is symmetric, so tn adds what tp adds with its phase turned by half a cycle
-    free = {}
-    for group in ("oscillator", "bias"):
-        tank = 2 * jitter.injected_phase_density(offsets, isf["tp"], *densities["tp", group])
-        tail = jitter.injected_phase_density(offsets, isf["tc"], *densities["tc", group])
-        free[group] = tank + tail
-        free[f"{group}_tank"], free[f"{group}_tail"] = tank, tail
+    free = free_running(offsets, isf, densities)
 
     gains = bank_gains(bench, lock)
     free["varactor_bias"] = sum(
         jitter.frequency_noise_phase_density(offsets, gain, device_sum(read_noise(folders[0] / f"varactor_{bank}.txt"), offsets))
         for bank, gain in enumerate(gains))
-    return {"free": free, "isf": isf, "grid": grid, "running": running, "bank_gains": gains}
+    return {"free": free, "isf": isf, "grid": grid, "running": 1 / period, "bank_gains": gains}
 
 
 def bank_gains(bench, lock):
@@ -412,27 +449,124 @@ def resample(phases, values):
 
 # control voltage
 
+def both_share(detector):
+    """Fraction of a reference period that the pump spends with both switches on."""
+    return detector["reset"] / tuning.REFERENCE_PERIOD
+
+
+def control_sources(raw, share, offsets, rate):
+    """Short-circuit noise current density on vctrl (A^2/Hz) of the pump, the filter and the forcing cell,
+    from the noise tables of the pump off and both on, each source weighted by its time in each state.
+
+    The pump's own noise with both switches on reaches vctrl only during the reset pulse. Its replica
+    loop's part lies far below the reference and passes with share^2, its white part with share, so it
+    is taken as gated (see jitter.gated_density). The filter and the forcing cell are in circuit
+    throughout, so their two states are weighted by time.
+    """
+    found = {"pump": 0.0, "filter": 0.0, "vforce": 0.0}
+    for state, weight in (("off", 1 - share), ("both", share)):
+        if state not in raw:
+            raise BenchError(f"no control noise table with the pump {state}")
+        for name, density in device_totals(raw[state], f"control noise, pump {state}").items():
+            path = name.split(".", 1)[1] if "." in name else name
+            group = "filter" if path.startswith("xlpf.") else "vforce" if path.startswith("xvf.") else "pump"
+            if group == "pump" and state == "both":
+                found[group] = found[group] + jitter.gated_density(offsets, raw[state]["frequency"], density, rate,
+                                                                   share)
+            else:
+                found[group] = found[group] + weight * at(raw[state]["frequency"], density, offsets)
+    return found
+
+
 def control_noise(bench, lock, share, offsets):
-    """Short-circuit noise current density on vctrl (A^2/Hz) of the pump, the filter and the forced-voltage
-    switch, the pump weighted by its time in each state."""
+    """Noise current densities on vctrl (A^2/Hz): the pump, the filter and the forcing cell, and the dump
+    node's noise that each turn-on of the switches moves onto vctrl."""
     lines = blocks.pump_circuit(bench, "dhole jitter control voltage noise")
     split = lines.index(".control")
     extra = ["xlpf vctrl 0 lpf", "vsel sel 0 0", f"rsel0 sel sel0 {blocks.CONTROL_SOURCE_RESISTANCE}",
              f"rsel1 sel sel1 {blocks.CONTROL_SOURCE_RESISTANCE}", "xvf vctrl sel0 sel1 vdd 0 vforce",
              "hprobe probe 0 vctl 1", "vnoise noise_in 0 dc 0 ac 1", "rnoise noise_in 0 1k"]
     lines = lines[:split] + extra + lines[split:] + [f"alter vctl dc = {lock['vctrl']:.6g}"]
-    for state in ("off", "both"):
+    for state in ("both", "off"):
         lines += blocks.pump_state_lines(bench, state, lock["code"]) + noise_lines("probe", f"control_{state}")
+    # the dump is sampled as the switches turn on, so its noise is taken with the pump off
+    lines += noise_lines("xpump.dump,vctrl", "dump")
     lines += ["quit", ".endc", ".end"]
     _, folders = blocks.simulate(bench, "control", ["\n".join(lines) + "\n"])
-    found = {"pump": 0.0, "filter": 0.0, "vforce": 0.0}
-    for state, weight in (("off", 1 - share), ("both", share)):
-        raw = read_noise(folders[0] / f"control_{state}.txt")
-        for name, density in device_totals(raw, f"control noise, pump {state}").items():
-            path = name.split(".", 1)[1] if "." in name else name
-            group = "filter" if path.startswith("xlpf.") else "vforce" if path.startswith("xvf.") else "pump"
-            found[group] = found[group] + weight * at(raw["frequency"], density, offsets)
+    rate = 1 / tuning.REFERENCE_PERIOD
+    raw = {state: read_noise(folders[0] / f"control_{state}.txt") for state in ("off", "both")}
+    found = control_sources(raw, share, offsets, rate)
+
+    sensitivity, offset = dump_sensitivity(bench, lock, share * tuning.REFERENCE_PERIOD)
+    table = read_noise(folders[0] / "dump.txt")
+    found["dump"], tail = jitter.sampled_density(offsets, table["frequency"], table["onoise_spectrum"] ** 2, rate,
+                                                 sensitivity)
+    if tail > FOLD_TAIL:
+        raise BenchError(f"the dump noise folded from the top tenth of the analysis range is {100 * tail:.1f} % of "
+                         "the total, so the sum has not converged")
+    level = math.sqrt(float(at(table["frequency"], table["onoise_spectrum"] ** 2, 1e6)[0]))
+    say(f"dump node: {sensitivity * 1e12:.3f} fC/mV onto vctrl at each turn-on ({offset * 1e3:.1f} mV offset), "
+        f"noise {level * 1e9:.1f} nV/rtHz at 1 MHz, {100 * tail:.2f} % of it folded from the top tenth")
+    found["dump_sensitivity"] = sensitivity
     return found
+
+
+def dump_sensitivity(bench, lock, width):
+    """Charge onto vctrl at one turn-on of both switches per volt of offset between dump and vctrl (C/V).
+
+    The dump follower's output is near 1 ohm, so the dump is held by a source at vctrl and then at vctrl
+    plus an offset, and the charge is the difference of the two runs.
+    """
+    lines = blocks.pump_circuit(bench, "dhole jitter dump sensitivity")
+    split = lines.index(".control")
+    edges = (DUMP_EVENT - loop.EDGE / 2, DUMP_EVENT + loop.EDGE / 2, DUMP_EVENT + width - loop.EDGE / 2,
+             DUMP_EVENT + width + loop.EDGE / 2)
+    levels = {"up": (0.0, bench.vdd), "dn": (0.0, bench.vdd), "upb": (bench.vdd, 0.0), "dnb": (bench.vdd, 0.0)}
+    body = []
+    for line in lines[:split]:
+        fields = line.split()
+        name = fields[0][1:] if fields else ""
+        if len(fields) == 4 and fields[0][0] == "v" and name in levels and fields[1] == f"{name}_source":
+            rest, active = levels[name]
+            values = (rest, rest, active, active, rest)
+            line = f"{fields[0]} {fields[1]} 0 pwl(" + " ".join(
+                f"{time:.6e} {value:g}" for time, value in zip((0.0,) + edges, values)) + ")"
+        body.append(line)
+    if sum(line.startswith(("vup ", "vupb ", "vdn ", "vdnb ")) and "pwl" in line for line in body) != 4:
+        raise BenchError("the pump deck's switch sources were not found")
+    body.append(f"vdump xpump.dump 0 dc {lock['vctrl']:.6g}")
+    controls = [f"alter vctl dc = {lock['vctrl']:.6g}"]
+    controls += [f"alter vcode{bit} dc = {((lock['code'] >> bit) & 1) * bench.vdd:g}" for bit in range(4)]
+    for index, offset in enumerate((0.0, DUMP_OFFSET)):
+        controls += [f"alter vdump dc = {lock['vctrl'] + offset:.6g}",
+                     f"tran {blocks.TIME_STEP:g} {DUMP_STOP:.6e} 0 {blocks.TIME_STEP:g}",
+                     f"wrdata dump_{index}.txt i(vctl) v(xpump.dump)", "destroy all"]
+    deck = body + lines[split:] + controls + ["quit", ".endc", ".end"]
+    _, folders = blocks.simulate(bench, "dump", ["\n".join(deck) + "\n"])
+    names = ("time", "i(vctl)", "v(xpump.dump)")
+    runs = [blocks.read_table(folders[0] / f"dump_{index}.txt", names) for index in range(2)]
+    return charge_per_volt(runs, DUMP_EVENT - DUMP_READ, DUMP_EVENT)
+
+
+def charge_per_volt(runs, start, event):
+    """Charge per volt (C/V) and offset (V) of the second run against the first. The charge into vctrl
+    counts from start to the end of each run, and the dump's level is its mean from start to the event."""
+    charges, levels = [], []
+    for run in runs:
+        time = run["time"]
+        if time[0] > start or time[-1] <= event:
+            raise BenchError("the dump runs do not span the turn-on")
+        after = time >= start
+        charges.append(float(np.trapezoid(run["i(vctl)"][after], time[after])))
+        before = (time >= start) & (time < event)
+        if np.count_nonzero(before) < 2:
+            raise BenchError("no samples of the dump node before the turn-on")
+        levels.append(float(np.mean(run["v(xpump.dump)"][before])))
+    offset = levels[1] - levels[0]
+    if not DUMP_OFFSETS[0] <= abs(offset) <= DUMP_OFFSETS[1]:
+        raise BenchError(f"the dump offset of {offset * 1e3:.2f} mV lies outside {DUMP_OFFSETS[0] * 1e3:g} to "
+                         f"{DUMP_OFFSETS[1] * 1e3:g} mV")
+    return (charges[1] - charges[0]) / offset, offset
 
 
 # edges on the reference side
@@ -658,7 +792,7 @@ def divider_side(bench, lock, netlist):
 def loop_at(bench, lock, measured_pump, load, detector, delay):
     fit = blocks.filter_parameters(measured_pump, load)
     network = linear.Network(fit["r"], fit["c1"], fit["c2"])
-    both = detector["reset"] / tuning.REFERENCE_PERIOD
+    both = both_share(detector)
     level = 2j * np.pi * load["frequency"] * fit["level_capacitance"]
     table = linear.AdmittanceTable(load["frequency"], sum(load["admittance"].values()) + level,
                                    pump={"off": measured_pump["admittance"]["off"],
@@ -698,6 +832,9 @@ def main():
     refbuf, detector_edges = reference_side(bench, netlist)
 
     rate = 1 / tuning.REFERENCE_PERIOD
+    if abs(jitter.CRYSTAL_FREQUENCY * tuning.REFERENCE_PERIOD - 1) > 1e-9:
+        raise BenchError(f"the crystal mask is stated at {jitter.CRYSTAL_FREQUENCY * 1e-6:g} MHz, "
+                         f"the reference runs at {rate * 1e-6:g} MHz")
     free = oscillator["free"]
     sources = {
         "oscillator": jitter.through_loop(system, offsets, oscillator=free["oscillator"]),
@@ -706,6 +843,9 @@ def main():
         "pump": jitter.through_loop(system, offsets, control_current=control["pump"]),
         "filter": jitter.through_loop(system, offsets, control_current=control["filter"]),
         "vforce": jitter.through_loop(system, offsets, control_current=control["vforce"]),
+        "dump": jitter.through_loop(system, offsets, control_current=control["dump"]),
+        "reference": jitter.through_loop(system, offsets,
+                                         reference_phase=jitter.crystal_phase_density(offsets)),
         "refbuf": jitter.through_loop(system, offsets, reference_timing=jitter.timing_density(offsets, refbuf, rate)),
         "pfd": jitter.through_loop(system, offsets, reference_timing=jitter.timing_density(offsets, detector_edges, rate)),
         "divider": jitter.through_loop(system, offsets, reference_timing=jitter.timing_density(offsets, dividers, rate)),
@@ -733,6 +873,9 @@ def main():
         "isf_tp_dc": jitter.isf_figures(oscillator["isf"]["tp"])[0],
         "isf_tc_rms": jitter.isf_figures(oscillator["isf"]["tc"])[1],
         "isf_tc_dc": jitter.isf_figures(oscillator["isf"]["tc"])[0],
+        "running_ghz": oscillator["running"] * 1e-9,
+        "both_share_pct": both * 100,
+        "dump_fc_per_mv": control["dump_sensitivity"] * 1e12,
         "band": lock["band"],
         "code": lock["code"],
         "vctrl_v": lock["vctrl"],

@@ -11,6 +11,10 @@ POINTS_PER_DECADE = 50
 GRID = 256
 HARMONICS = 4
 
+# crystal reference at 125 MHz: L (dBc/Hz) at each offset, flat above the last
+CRYSTAL_FREQUENCY = 125e6
+CRYSTAL_MASK = ((10e3, -145.0), (100e3, -155.0), (1e6, -160.0))
+
 
 class JitterError(ValueError):
     pass
@@ -94,14 +98,47 @@ def periodic(phases, values, points=GRID):
     return grid, np.interp(grid, wrapped, ordered, period=2 * math.pi)
 
 
-def isf_from_kicks(phases, shifts, charge):
-    """ISF samples (rad/C) from the phase shift (rad, an advance positive) that each kick of charge (C) left."""
+def fourier_fit(phases, values, points=GRID):
+    """Fourier series through samples at arbitrary phases (rad), up to the highest harmonic that their
+    number resolves, by least squares. Returns a uniform grid over one period and the series on it.
+
+    A sampled ISF is smooth, so the series keeps its rms where straight lines between 12 samples would
+    lose 2 % of it at tp and 8 % at tc.
+    """
+    phases = _array("phases", phases)
+    values = _array("values", values)
+    if phases.shape != values.shape or phases.size < 3:
+        raise JitterError("phases and values differ in length or hold fewer than three points")
+    if np.any(np.diff(np.sort(np.mod(phases, 2 * math.pi))) <= 0):
+        raise JitterError("two samples share one phase")
+    harmonics = (phases.size - 1) // 2
+
+    def basis(x):
+        columns = [np.ones_like(x)]
+        for order in range(1, harmonics + 1):
+            columns += [np.cos(order * x), np.sin(order * x)]
+        return np.column_stack(columns)
+
+    design = basis(phases)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise JitterError("the sample phases do not resolve the harmonics")
+    coefficients = np.linalg.lstsq(design, values, rcond=None)[0]
+    grid = np.arange(points) * 2 * math.pi / points
+    return grid, basis(grid) @ coefficients
+
+
+def isf_from_kicks(phases, shifts, charges):
+    """ISF samples (rad/C) from the phase shift (rad, an advance positive) that each kick of charge (C,
+    one value or one a kick, either sign) left."""
     shifts = _array("shifts", shifts)
     _array("phases", phases)
-    charge = float(charge)
-    if not math.isfinite(charge) or charge == 0:
-        raise JitterError(f"kick charge must be finite and non-zero, got {charge!r}")
-    return shifts / charge
+    try:
+        charges = np.broadcast_to(np.asarray(charges, dtype=float), shifts.shape)
+    except (TypeError, ValueError):
+        raise JitterError("kick charges are not numbers or differ in length from the shifts") from None
+    if not np.all(np.isfinite(charges)) or np.any(charges == 0):
+        raise JitterError(f"kick charges must be finite and non-zero, got {charges!r}")
+    return shifts / charges
 
 
 def isf_figures(isf):
@@ -155,6 +192,86 @@ def frequency_noise_phase_density(frequency, gain, voltage_density):
     if frequency.shape != voltage_density.shape:
         raise JitterError("frequency and voltage density differ in length")
     return (float(gain) / frequency) ** 2 * voltage_density
+
+
+def _folded(frequency, source_frequency, source_density, rate, weight):
+    """sum over n of weight(n) S(|f - n rate|), n running as far as the source's analysis range reaches.
+
+    A periodically switched or sampled noise puts every band n rate either side of f at f.
+    """
+    frequency = _array("frequency", frequency)
+    source_frequency = _array("source frequency", source_frequency)
+    source_density = _array("source density", source_density)
+    rate = _positive("rate", rate)
+    if source_frequency.shape != source_density.shape or source_frequency.size < 2 or \
+            np.any(np.diff(source_frequency) <= 0):
+        raise JitterError("source density needs two or more increasing frequencies")
+    if np.any(source_density < 0):
+        raise JitterError("a noise density is negative")
+    if np.any(frequency <= 0) or np.any(frequency > rate / 2 * (1 + 1e-12)):
+        raise JitterError(f"offsets must lie above zero and at most {rate / 2:g} Hz")
+    low, high = source_frequency[0], source_frequency[-1]
+    if frequency.min() < low or frequency.max() + rate > high:
+        raise JitterError(f"the source density from {low:g} to {high:g} Hz does not reach one rate past the offsets")
+    terms = int((high - frequency.max()) // rate)
+
+    def density(points):
+        return np.exp(np.interp(np.log(points), np.log(source_frequency), np.log(np.maximum(source_density, 1e-300))))
+
+    total = weight(0) * density(frequency)
+    for index in range(1, terms + 1):
+        total = total + weight(index) * (density(np.abs(frequency - index * rate)) + density(frequency + index * rate))
+    return total, terms, source_density[-1]
+
+
+def gated_density(frequency, source_frequency, source_density, rate, duty):
+    """One-sided density at the offsets of a noise current switched on for a fraction duty of every period.
+
+    The gate's Fourier coefficients are G_n = duty sinc(n duty), so noise well below the rate passes with
+    duty^2 and white noise with duty, the sum of every |G_n|^2. The terms past the analysis range are
+    taken at the density at its top.
+    """
+    duty = _positive("duty", duty)
+    if duty >= 1:
+        raise JitterError(f"duty must be below 1, got {duty!r}")
+
+    def weight(index):
+        return (duty * np.sinc(index * duty)) ** 2
+
+    total, terms, top = _folded(frequency, source_frequency, source_density, rate, weight)
+    remainder = duty - weight(0) - 2 * sum(weight(index) for index in range(1, terms + 1))
+    return total + max(remainder, 0.0) * top
+
+
+def sampled_density(frequency, source_frequency, source_density, rate, charge_per_volt):
+    """One-sided current density (A^2/Hz) at the offsets of a charge k v(t) moved once a period, with v a
+    noise voltage of one-sided density S_v (V^2/Hz): (k rate)^2 sum over n of S_v(|f - n rate|).
+
+    Returns the density and the fraction of it that the top tenth of the folded terms holds, since the
+    sum must have converged inside the analysis range.
+    """
+    gain = (float(charge_per_volt) * _positive("rate", rate)) ** 2
+    if not math.isfinite(gain) or gain == 0:
+        raise JitterError(f"charge per volt must be finite and non-zero, got {charge_per_volt!r}")
+    total, terms, _ = _folded(frequency, source_frequency, source_density, rate, lambda index: 1.0)
+    if terms < 10:
+        raise JitterError(f"only {terms} folded terms inside the analysis range")
+    tail, _, _ = _folded(frequency, source_frequency, source_density, rate,
+                         lambda index: 1.0 if index > terms - terms // 10 else 0.0)
+    return gain * total, float(np.max(tail / total))
+
+
+def crystal_phase_density(frequency, mask=CRYSTAL_MASK):
+    """One-sided phase density (rad^2/Hz) of the reference, 2 L, with L (dBc/Hz) straight in log f between
+    the mask's points and flat outside them."""
+    frequency = _array("frequency", frequency)
+    if np.any(frequency <= 0):
+        raise JitterError("offset frequency must be positive")
+    points = np.array(mask, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or np.any(np.diff(points[:, 0]) <= 0):
+        raise JitterError("the mask needs offsets in increasing order, each with a level")
+    level = np.interp(np.log10(frequency), np.log10(points[:, 0]), points[:, 1])
+    return 2 * 10 ** (level / 10)
 
 
 # edge noise of logic on the reference side
@@ -223,13 +340,15 @@ def timing_density(frequency, crossings, rate):
 
 # through the loop
 
-def through_loop(loop, frequency, oscillator=None, control_current=None, reference_timing=None):
+def through_loop(loop, frequency, oscillator=None, control_current=None, reference_timing=None,
+                 reference_phase=None):
     """Output phase density (rad^2/Hz) of each kind of source, shaped by the loop.
 
     oscillator is the free-running phase density, control_current a noise current density on vctrl
-    (A^2/Hz) and reference_timing an edge-time density at the detector (s^2/Hz). The reference-side
-    timing becomes phase at the reference, (2 pi fref)^2 S_t, and passes N G / (1 + G); the oscillator's
-    own noise passes 1 / (1 + G).
+    (A^2/Hz), reference_timing an edge-time density at the detector (s^2/Hz) and reference_phase the
+    reference's own phase density (rad^2/Hz). The reference-side timing becomes phase at the reference,
+    (2 pi fref)^2 S_t, and with the reference's phase passes N G / (1 + G); the oscillator's own noise
+    passes 1 / (1 + G).
     """
     if not isinstance(loop, Loop):
         raise JitterError("loop must be a Loop")
@@ -244,6 +363,8 @@ def through_loop(loop, frequency, oscillator=None, control_current=None, referen
     if reference_timing is not None:
         phase = (2 * math.pi / loop.tref) ** 2 * _density(reference_timing, frequency)
         shaped += np.abs(loop.reference_transfer(frequency)) ** 2 * phase
+    if reference_phase is not None:
+        shaped += np.abs(loop.reference_transfer(frequency)) ** 2 * _density(reference_phase, frequency)
     return shaped
 
 
