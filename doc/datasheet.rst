@@ -683,7 +683,7 @@ output loaded by 100 fF)
      - 500.9, 49.9 to 50.0
    * - all three
      - Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate)
-     - 0.260
+     - 0.235
      -
      -
 
@@ -968,32 +968,54 @@ voltage between two runs 40 mV either side, whose chord gives the local gain. It
 current at that code, the filter fit and admittance on vctrl, the detector's reset pulse and the
 divider's delay, and builds the loop from them. The oscillator sources are then taken as follows.
 
-- Impulse sensitivity. One transient of the oscillator at the lock point, at 200 steps a cycle, puts
-  32 kicks of 30 fC into tp, one every 8 cycles, each a thirty-second of a cycle later in phase than the
-  one before, and a second puts 300 fC kicks into the centre tap tc. The phase left by each kick is read
-  from the zero crossings of the tank against an unkicked run, after the amplitude has settled. The
-  ISF of tn is that of tp half a cycle later.
+- Impulse sensitivity. An unkicked transient of the oscillator at the lock point, at 200 steps a
+  cycle, places the kicks by its own zero crossings, so they follow the cycle the oscillator runs at
+  (4.005 GHz at tt) and not the intended one. After 12 cycles of settling there are 12 kicks, one every
+  24 cycles, each a twelfth of a cycle later in phase than the one before and of the opposite sign.
+  Two more runs put these kicks into tp (30 fC) and into the centre tap tc (300 fC). The phase left
+  by each kick is read from the zero crossings of the tank against the unkicked run just before the
+  next kick, since tc's phase takes 15 to 20 cycles to settle. The alternating sign keeps the slow
+  drift that each kick leaves from adding up over the run. A Fourier series to the fifth harmonic
+  through the 12 samples gives the ISF. The ISF of tn is that of tp half a cycle later.
 - Device noise. With tp, tn and tc held by sources at 16 phases of one cycle of the unkicked run,
   ``.noise`` gives the short-circuit noise current into tp and into tc, device by device, at the
   offsets and at the first four harmonics. The devices of the bias cell and of the tail mirror's input
   form the bias source, every other device the oscillator source.
 - Phase noise. For each held node, g(x) = h(x) sqrt(S(x)), with h the ISF and S the noise density at
-  phase x, gives S_phi(f) = (c0(f)^2 + 2 sum |cn|^2) / (2 pi f)^2 over its Fourier coefficients cn
+  phase x, gives S_phi(f) = (c0(f)^2 + 2 sum abs(cn)^2) / (2 pi f)^2 over its Fourier coefficients cn
   (Hajimiri and Lee). Flicker noise enters through c0.
 - Varactor bias. Each bank's coupling node carries the noise of its follower and bias resistor into
   the varactor. Its density from ``.noise`` is multiplied by the bank's gain, measured by holding the
   bank's bias node 50 mV either side of its settled value.
 
 The pump, filter and forcing cell are held at the lock point's control voltage, and their
-short-circuit noise current on vctrl, the pump's weighted by its time in the off and reset states, is
-shaped by the pump's transfer function. The reference buffer, detector and divider chain are each
-frozen at the crossing of every node that times their edge, from one transient with real edges
-(the buffer and detector with the pump as load, the chain driven by the oscillator). The edge jitter
-of a node is sigma^2 = S_w t_w / (2 I^2), with S_w the short-circuit white noise density into the node,
-I the device current that slews it at the crossing and t_w the time it has slewed before crossing. The
-flicker above S_w moves each edge by t_w dI / I. A single-ended node of a current-mode pair counts a
-quarter. Edges are taken as independent from cycle to cycle, so the white part spreads over 0 to
-62.5 MHz at the detector, and the reference-side sources pass N G / (1 + G) in the model.
+short-circuit noise current on vctrl is shaped by the pump's transfer function. The filter and the
+forcing cell are weighted by their time in the off and reset states. The pump's own noise with both
+switches on reaches vctrl only during the reset pulse, a share d of the reference period, so its
+density is taken as gated. The gate's Fourier coefficients d sinc(n d) fold the noise near every
+multiple of 125 MHz onto the offset, so white noise passes with d and the replica loop's noise, which
+lies well below the reference, with d^2.
+
+The dump node holds each source and sink node while its switch is off, and at every turn-on the charge
+between the two moves onto vctrl. With the dump held 10 mV above vctrl, a turn-on of both switches
+moves 3.76 fC more onto vctrl than with the two equal, so k = 0.376 fC/mV. The noise of v(dump) -
+v(vctrl), from ``.noise`` with the pump off, is sampled once a period and enters as a current on vctrl
+of density (k fref)^2 sum S_v(abs(f - n fref)), summed over every band up to 30 GHz. The bench fails if
+the top tenth of those bands holds more than 5 % of the sum.
+
+The reference is taken as a crystal oscillator at 125 MHz with L = -145, -155 and -160 dBc/Hz at
+10 kHz, 100 kHz and 1 MHz and above, straight in log f between those points. This is a stated mask, not
+a measured part. Its phase noise passes the reference transfer N G / (1 + L), which is N times the
+closed-loop low-pass.
+
+The reference buffer, detector and divider chain are each frozen at the crossing of every node that
+times their edge, from one transient with real edges (the buffer and detector with the pump as load,
+the chain driven by the oscillator). The edge jitter of a node is sigma^2 = S_w t_w / (2 I^2), with
+S_w the short-circuit white noise density into the node, I the device current that slews it at the
+crossing and t_w the time it has slewed before crossing. The flicker above S_w moves each edge by
+t_w dI / I. A single-ended node of a current-mode pair counts a quarter. Edges are taken as independent
+from cycle to cycle, so the white part spreads over 0 to 62.5 MHz at the detector, and the
+reference-side sources pass N G / (1 + G) in the model.
 
 .. list-table::
    :header-rows: 1
@@ -1004,43 +1026,51 @@ quarter. Edges are taken as independent from cycle to cycle, so the white part s
      - Share of the variance (%)
    * - Pump (drawn, extraction)
      - pump current into vctrl
-     - 0.200
-     - 59.1
+     - 0.112
+     - 22.7
+   * - Dump node, sampled at each turn-on
+     - pump current into vctrl
+     - 0.108
+     - 21.1
    * - Divider chain
      - reference side
      - 0.105
-     - 16.3
+     - 19.9
    * - Varactor bias
      - oscillator
      - 0.091
-     - 12.2
+     - 15.0
    * - Filter
      - pump current into vctrl
      - 0.059
-     - 5.2
+     - 6.4
+   * - Oscillator tank and tail
+     - oscillator
+     - 0.052
+     - 5.0
    * - Detector
      - reference side
      - 0.049
-     - 3.6
-   * - Oscillator tank and tail
+     - 4.4
+   * - Crystal reference (stated mask)
+     - reference
+     - 0.041
+     - 3.1
+   * - Bias into the tail
      - oscillator
-     - 0.044
-     - 2.9
+     - 0.033
+     - 1.9
    * - Reference buffer
      - reference side
      - 0.019
-     - 0.5
-   * - Bias into the tail
-     - oscillator
-     - 0.011
-     - 0.2
+     - 0.7
    * - Forcing cell, off
      - pump current into vctrl
      - 0.0001
      - 0.0
    * - Total
      - at most 1.5 (1.0 stretch)
-     - 0.260
+     - 0.235
      - 100
 
 .. list-table::
@@ -1056,31 +1086,50 @@ quarter. Edges are taken as independent from cycle to cycle, so the white part s
      - 349.1
    * - Loop bandwidth (MHz), phase margin (degrees)
      - 2.06, 67.1
+   * - Both switches on, share of the period (%)
+     - 2.84
+   * - Charge onto vctrl per dump offset (fC/mV)
+     - 0.376
+   * - Oscillator frequency in the kick runs (GHz)
+     - 4.0052
    * - Free-running L at 1 MHz: every oscillator source, tank and tail, varactor bias (dBc/Hz)
-     - -113.7, -121.9, -114.5
+     - -113.0, -120.3, -114.5
    * - Varactor bank gains, sum (MHz/V)
      - 202.1
    * - ISF of tp: rms, dc (rad/C)
-     - 2.81e11, -8.8e8
+     - 3.00e11, 1.33e10
    * - ISF of tc: rms, dc (rad/C)
-     - 1.98e10, 5.16e9
+     - 2.76e10, 1.50e10
    * - Edge jitter, white: reference buffer, detector, divider chain (fs rms)
      - 59, 175, 394
-   * - CPU time of the bench, ngspice runs (min)
-     - 6.9 to 8.7 over three runs
+   * - CPU time of the bench: ngspice runs, whole ``signoff sim`` (min)
+     - 4.4, 4.5
 
-These figures are from the jitter bench of the ``signoff sim`` named under Corner tables, with the
-drawn pump's extraction (its switch drivers enlarged) and the other cells as schematics. The CPU times
-are from three earlier runs before that change, which read 0.261 ps. The reference buffer's white edge jitter of
-59 fs meets the 100 fs that the jitter budget gives it. The varactor banks' bias (followers and bias
-resistors) sets the free-running phase noise near 1 MHz, and the whole oscillator meets the budget's
--112 dBc/Hz there. The four bank gains add up to 202 MHz/V, where they would add up to the oscillator's
-142 MHz/V if each varactor saw only vctrl less its bias, so that source is likely overstated.
+These figures are from ``signoff sim -j 2 signoff/dhole.toml jitter --corner tt`` of 2026-12-21,
+with the drawn pump's extraction (its switch drivers enlarged) and the other cells as schematics. The
+same command before the method was mended read 0.260 ps, with the pump at 59 % of the variance. That
+run timed the kicks for 4.000 GHz while the oscillator ran at 4.005 GHz, so its 32 kicks covered 1.3
+cycles, read each kick 8 cycles later, weighted the pump's whole noise with both switches on by d,
+and had neither the dump node nor the reference. Its whole ``signoff sim`` took 4.8 CPU minutes. The
+tc ISF now repeats every half cycle, as a tail node's should, and the tp ISF's dc of 4 % of its rms
+(against -0.3 % before) raises the bias source, whose flicker enters through c0, from 0.011 to
+0.033 ps.
+
+The reference buffer's white edge jitter of 59 fs meets the 100 fs that the jitter budget gives it.
+The varactor banks' bias (followers and bias resistors) sets the free-running phase noise near 1 MHz,
+and the whole oscillator meets the budget's -112 dBc/Hz there. The four bank gains add up to 202 MHz/V,
+where they would add up to the oscillator's 142 MHz/V if each varactor saw only vctrl less its bias, so
+that source is likely overstated.
 
 The estimate leaves out the correlation between the noise into tp and into tc (the coil's series
 resistance feeds both), holds the coil's resistance as a source across held nodes, and counts every
 node that switches between a cell's input and output edge, including some of the next state's, so
-the divider chain's figure is high rather than low. The reference's own jitter is not included.
+the divider chain's figure is high rather than low. It also leaves out the slow part of a kick's
+response. In a hand run of the bench's deck on 2026-12-21 with a single kick followed for 80 cycles,
+the phase after a tp kick went on moving by about 0.6 fs a cycle, a quarter of the kick's step over 75
+cycles, and after a tc kick by about 0.5 fs a cycle, two fifths of its step by the 80th cycle.
+
+The plot is made by ``tools/plots.py --jitter build/jitter_tt`` from the run above.
 
 .. image:: plots/phase_noise.png
 

@@ -65,8 +65,10 @@ def jitter_plot(run, out):
     offsets, columns = phase_noise(run / "spec/jitter/tt/phase_noise.txt")
     figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
     axes.semilogx(offsets, columns.pop("free_running"), color="0.6", linestyle="--", label="oscillator, free-running")
-    for name, values in columns.items():
-        axes.semilogx(offsets, values, label=name.replace("_", " "))
+    # eleven sources outrun the default cycle of ten colours
+    colours = plt.get_cmap("tab20").colors
+    for index, (name, values) in enumerate(columns.items()):
+        axes.semilogx(offsets, values, color=colours[(2 * index) % 20 + (2 * index) // 20], label=name.replace("_", " "))
     axes.set_ylim(-170, -80)
     axes.set_xlabel("offset from 4.0 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
