@@ -208,6 +208,22 @@ def preset_for(bench, measured, k):
     return {"band": band, "icode": code, "vctrl": vctrl}, merged
 
 
+def model_agreement(settle, transistors, model):
+    """Largest difference of each run from the real-number model, in percent of the step."""
+    settle = np.asarray(settle, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if settle.size != model.size or transistors.size > model.size or transistors.size == 0:
+        raise BenchError(f"{settle.size} settling and {transistors.size} transistor cycles against {model.size} of the model")
+    settle_error = np.max(np.abs(settle - model)) / STEP * 100
+    transistor_error = np.max(np.abs(transistors - model[:transistors.size])) / STEP * 100
+    return {
+        "model_error_pct": max(settle_error, transistor_error),
+        "settle_model_error_pct": settle_error,
+        "transistor_model_error_pct": transistor_error,
+    }
+
+
 def loop_bench(bench):
     k = tuning.design_constant()
     measured = blocks.measure_blocks(bench)
@@ -232,8 +248,7 @@ def loop_bench(bench):
     transistors = loop.step_run(bench.directory, preset, bench.vdd, bench.corner, start, TRANSISTOR_CYCLES)
 
     model = model_step(bench.directory, parameters, preset, loop.SETTLE_STEP_EDGE, cycles, "model_step")
-    settle_error = np.max(np.abs(settle["errors"] - model)) / STEP * 100
-    transistor_error = np.max(np.abs(transistors["errors"] - model[:TRANSISTOR_CYCLES])) / STEP * 100
+    agreement = model_agreement(settle["errors"], transistors["errors"], model)
 
     # the transistor run must keep the count and correct toward the reference
     if abs(transistors["feedback_mhz"] * 1e6 * tuning.REFERENCE_PERIOD - 1) > COUNT_TOLERANCE:
@@ -249,12 +264,12 @@ def loop_bench(bench):
 
     figures = {
         "phase_error_ps": settle["phase_error_ps"],
-        "model_error_pct": max(settle_error, transistor_error),
+        "model_error_pct": agreement["model_error_pct"],
         "power_mw": transistors["power_mw"],
         "duty_min_pct": transistors["duty_min_pct"],
         "duty_max_pct": transistors["duty_max_pct"],
-        "settle_model_error_pct": settle_error,
-        "transistor_model_error_pct": transistor_error,
+        "settle_model_error_pct": agreement["settle_model_error_pct"],
+        "transistor_model_error_pct": agreement["transistor_model_error_pct"],
         "settle_cycles": cycles,
         "preset_band": preset["band"],
         "preset_icode": preset["icode"],

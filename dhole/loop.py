@@ -320,19 +320,33 @@ BIAS_LOADS = (
 )
 
 
-def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl):
-    """Level above for the settling run: the transistor cells of spice/pll.spice that the stand-in
-    does not replace, with their wire loads, and the stand-in itself.
+def stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl):
+    """Oscillator and divider stand-in between vctrl and fb.
 
-    The stand-in carries only the phase deviation from 32 fref, in oscillator cycles on a 1 nF
-    capacitor, so the phase keeps its precision over the run. The feedback rises when the divided
-    phase crosses a whole cycle.
+    It carries only the phase deviation from 32 fref, in oscillator cycles on a 1 nF capacitor, so the
+    phase keeps its precision over the run. The feedback rises when the divided phase crosses a whole
+    cycle.
     """
     table = ", ".join(f"{volts:.6g}, {(frequency - NOMINAL) * 1e-6:.6g}" for volts, frequency in zip(voltages, frequencies))
     preset = float(np.interp(preset_vctrl, voltages, frequencies))
     # first rising feedback edge at first_edge while vctrl rests at its preset
     offset = -math.fmod(preset * first_edge / 32, 1.0)
+    return [
+        f"Cvco vctrl vss {vctrl_capacitance:.6g}",
+        f"Bdeviation vss deviation I = time > 0 ? 1e-3*pwl(v(vctrl,vss), {table}) : 0",
+        "Cdeviation deviation vss 1n",
+        "Rdeviation deviation vss 1e15",
+        f"Bfeedback fbi vss V = v(vdd,vss)*(0.5 + 0.5*tanh({FEEDBACK_SHARPNESS}"
+        f"*sin(6.283185307179586*(time*{NOMINAL / 32:.9g} + v(deviation,vss)/32 + {offset:.12g}))))",
+        f"Rfeedback fbi fb {FEEDBACK_RESISTANCE}",
+        "Rcount clk_cnt vss 1meg",
+        *(f"Rrest_{name} {name} vss 1meg" for name in ("clk_2g0", "clk_1g0", "clk_0g5")),
+    ]
 
+
+def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl):
+    """Level above for the settling run: the transistor cells of spice/pll.spice that the stand-in
+    does not replace, with their wire loads, and the stand-in itself."""
     _, header, inside = pll_level()
     body = [header[0].replace(" pll ", " pll_settle ", 1)] + header[1:]
     loads = []
@@ -357,15 +371,7 @@ def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vc
     body += [
         "* oscillator and divider stand-in",
         *BIAS_LOADS,
-        f"Cvco vctrl vss {vctrl_capacitance:.6g}",
-        f"Bdeviation vss deviation I = time > 0 ? 1e-3*pwl(v(vctrl,vss), {table}) : 0",
-        "Cdeviation deviation vss 1n",
-        "Rdeviation deviation vss 1e15",
-        f"Bfeedback fbi vss V = v(vdd,vss)*(0.5 + 0.5*tanh({FEEDBACK_SHARPNESS}"
-        f"*sin(6.283185307179586*(time*{NOMINAL / 32:.9g} + v(deviation,vss)/32 + {offset:.12g}))))",
-        f"Rfeedback fbi fb {FEEDBACK_RESISTANCE}",
-        "Rcount clk_cnt vss 1meg",
-        *(f"Rrest_{name} {name} vss 1meg" for name in ("clk_2g0", "clk_1g0", "clk_0g5")),
+        *stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl),
         ".ends pll_settle",
     ]
     return "\n".join(body) + "\n"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dhole import loop
+from dhole import loop, measure
 
 
 def test_stop_within_one_step():
@@ -56,10 +56,42 @@ def test_power_by_block_and_output_frequencies():
     waves, start, stop, cycles = loop_waves()
     result = loop.figures(waves, 1.8, start, stop, cycles)
     for index, group in enumerate(loop.GROUPS):
-        assert result["block_power_mw"][group] == pytest.approx(1.8 * (index + 1), rel=1e-3)
-    assert result["power_mw"] == pytest.approx(1.8 * 21, rel=1e-3)
-    assert result["output_mhz"] == pytest.approx({"clk_2g0": 2000, "clk_1g0": 1000, "clk_0g5": 500}, rel=1e-3)
-    assert result["phase_error_ps"] == pytest.approx(200, abs=2)
+        assert result["block_power_mw"][group] == pytest.approx(1.8 * (index + 1), rel=1e-3, abs=0)
+    assert result["power_mw"] == pytest.approx(1.8 * 21, rel=1e-3, abs=0)
+    assert result["output_mhz"] == pytest.approx({"clk_2g0": 2000, "clk_1g0": 1000, "clk_0g5": 500}, rel=1e-3, abs=0)
+    assert result["phase_error_ps"] == pytest.approx(200, rel=1e-2, abs=0)
+
+
+def stand_in_edges(tmp_path, vctrl, preset_vctrl, first_edge, stop=100e-9):
+    """Rising feedback edges of the stand-in alone with vctrl held, from ngspice."""
+    voltages, frequencies = [0.4, 1.2], [4.1e9, 3.9e9]
+    lines = ["dhole stand-in check", "Vss vss 0 0", "Vdd vdd 0 1.8", f"Vctrl vctrl 0 {vctrl}"]
+    lines += loop.stand_in(voltages, frequencies, 1e-12, first_edge, preset_vctrl)
+    lines += [
+        ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 5p {stop:g} 0 {loop.SETTLE_MAX_STEP:g}", "wrdata waves.txt v(fb)", "rusage time", "quit", ".endc", ".end",
+    ]
+    loop.simulate(tmp_path, "stand_in", "\n".join(lines) + "\n")
+    waves = measure.read_wrdata(tmp_path / "waves.txt")
+    return measure.crossings(waves["time"], waves["v(fb)"], 0.9)
+
+
+@pytest.mark.parametrize("vctrl, frequency", [(0.6, 4.05e9), (1.0, 3.95e9)])
+def test_stand_in_runs_at_the_table_frequency(tmp_path, vctrl, frequency):
+    # a doubled gain would put the feedback at 4.1 or 3.9 GHz over 32, a reversed one at 3.95 or 4.05
+    edges = stand_in_edges(tmp_path, vctrl, vctrl, 12e-9)
+    periods = np.diff(edges)
+    assert periods * 1e15 == pytest.approx(np.full(periods.size, 32 / frequency * 1e15), rel=1e-4, abs=0)
+    assert edges[edges > 8e-9][0] * 1e12 == pytest.approx(12e3, rel=1e-4, abs=0)
+
+
+def test_stand_in_follows_vctrl_away_from_the_preset(tmp_path):
+    # preset phase for 4.05 GHz, vctrl held at 3.95 GHz: by 12 ns the phase is 12 ns * 100 MHz / 32 =
+    # 0.0375 cycles short, so that edge comes 0.0375 periods late
+    edges = stand_in_edges(tmp_path, 1.0, 0.6, 12e-9)
+    period = 32 / 3.95e9
+    assert np.diff(edges) * 1e15 == pytest.approx(np.full(edges.size - 1, period * 1e15), rel=1e-4, abs=0)
+    assert edges[edges > 8e-9][0] * 1e12 == pytest.approx((12e-9 + 0.0375 * period) * 1e12, rel=1e-4, abs=0)
 
 
 def test_groups_that_miss_the_supply_fail():

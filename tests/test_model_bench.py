@@ -51,23 +51,23 @@ def crossover(icp, kvco=120e6):
 def test_bandwidth_over_bands_follows_the_trim():
     figures = model.model_figures(measured(), 1460)
     # every band reads D = 71, 73 or 74 counts, so the pump runs 21 or 20 units of 20 uA
-    assert figures["bw_min_mhz"] == pytest.approx(crossover(400e-6) * 1e-6, rel=1e-3)
-    assert figures["bw_max_mhz"] == pytest.approx(crossover(420e-6) * 1e-6, rel=1e-3)
+    assert figures["bw_min_mhz"] == pytest.approx(crossover(400e-6) * 1e-6, rel=1e-3, abs=0)
+    assert figures["bw_max_mhz"] == pytest.approx(crossover(420e-6) * 1e-6, rel=1e-3, abs=0)
     assert 60 < figures["pm_min_deg"] < 70
 
 
 def test_cross_temperature_moves_the_lock_point_by_the_drift():
     reach = (22.5e6 + tuning.count_step(512)) / 120e6
     figures = model.model_figures(measured(cold=12e6, hot=-12e6), 1460)
-    assert figures["vctrl_cross_min_v"] == pytest.approx(TAPS[1] - reach - 0.2, abs=1e-6)
-    assert figures["vctrl_cross_max_v"] == pytest.approx(TAPS[1] + reach + 0.2, abs=1e-6)
+    assert figures["vctrl_cross_min_v"] == pytest.approx(TAPS[1] - reach - 0.2, rel=1e-6, abs=0)
+    assert figures["vctrl_cross_max_v"] == pytest.approx(TAPS[1] + reach + 0.2, rel=1e-6, abs=0)
     # both directions are taken, so drift of the other sign gives the same extremes
     swapped = model.model_figures(measured(cold=-12e6, hot=12e6), 1460)
-    assert swapped["vctrl_cross_min_v"] == pytest.approx(figures["vctrl_cross_min_v"], abs=1e-6)
-    assert swapped["vctrl_cross_max_v"] == pytest.approx(figures["vctrl_cross_max_v"], abs=1e-6)
+    assert swapped["vctrl_cross_min_v"] == pytest.approx(figures["vctrl_cross_min_v"], rel=1e-6, abs=0)
+    assert swapped["vctrl_cross_max_v"] == pytest.approx(figures["vctrl_cross_max_v"], rel=1e-6, abs=0)
     # an unequal drift sets the worst end by its larger part
     unequal = model.model_figures(measured(cold=6e6, hot=-18e6), 1460)
-    assert unequal["vctrl_cross_max_v"] == pytest.approx(TAPS[1] + reach + 0.2, abs=1e-6)
+    assert unequal["vctrl_cross_max_v"] == pytest.approx(TAPS[1] + reach + 0.2, rel=1e-6, abs=0)
 
 
 def test_cross_temperature_bandwidth_takes_the_new_gain():
@@ -91,3 +91,34 @@ def test_settling_length():
     assert model.settling_length(np.zeros(400)) == model.SHORTEST_RUN
     with pytest.raises(model.BenchError):
         model.settling_length(100e-12 * np.exp(-np.arange(400) / 200.0))
+
+
+
+def test_model_agreement_in_percent_of_the_step():
+    step = 200e-12 * np.exp(-np.arange(40) / 10.0)
+    settle = step.copy()
+    settle[20] += 10e-12
+    transistors = step[:10].copy()
+    transistors[3] -= 4e-12
+    found = model.model_agreement(settle, transistors, step)
+    # 10 ps and 4 ps of a 200 ps step
+    assert found["settle_model_error_pct"] == pytest.approx(5.0, rel=1e-9, abs=0)
+    assert found["transistor_model_error_pct"] == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert found["model_error_pct"] == pytest.approx(5.0, rel=1e-9, abs=0)
+
+
+def test_model_agreement_takes_the_worse_run_in_both_orders():
+    step = 200e-12 * np.exp(-np.arange(40) / 10.0)
+    settle = step - 6e-12
+    transistors = step[:10] + 14e-12
+    found = model.model_agreement(settle, transistors, step)
+    assert found["model_error_pct"] == pytest.approx(7.0, rel=1e-9, abs=0)
+    found = model.model_agreement(step + 14e-12, step[:10] - 6e-12, step)
+    assert found["model_error_pct"] == pytest.approx(7.0, rel=1e-9, abs=0)
+    assert found["transistor_model_error_pct"] == pytest.approx(3.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("settle, transistors", [(30, 10), (40, 0), (40, 41)])
+def test_model_agreement_with_missing_cycles_fails(settle, transistors):
+    with pytest.raises(model.BenchError):
+        model.model_agreement(np.zeros(settle), np.zeros(transistors), np.zeros(40))
