@@ -25,7 +25,6 @@ LONGEST_RUN = 200
 MODEL_RUN = 400
 TRANSISTOR_CYCLES = 10
 PRESET_BRACKET = 0.04
-COUNT_TOLERANCE = 2e-3
 CORRECTION = 0.25
 ERRORS = (BlockError, LinearError, LoopError, MeasureError, ModelError, TuningError, OSError)
 
@@ -224,6 +223,27 @@ def model_agreement(settle, transistors, model):
     }
 
 
+def correction(errors, open_loop):
+    """How far the loop pulled the phase in over the transistor run, in seconds: the error must fall by
+    CORRECTION of the step from its start and from the path of the open-loop oscillator over the
+    same cycles, so that the oscillator's own drift from the preset cannot stand in for the pump."""
+    errors = np.asarray(errors, dtype=float)
+    open_loop = np.asarray(open_loop, dtype=float)
+    if errors.size < 2 or errors.size != open_loop.size:
+        raise BenchError(f"transistor run: {errors.size} phase errors against {open_loop.size} open-loop cycles")
+    fall = errors[0] - errors[-1]
+    against = open_loop[-1] - errors[-1]
+    short = []
+    if not fall > CORRECTION * STEP:
+        short.append(f"fell by {fall * 1e12:.1f} ps over the run")
+    if not against > CORRECTION * STEP:
+        short.append(f"ends {against * 1e12:.1f} ps below the open-loop oscillator's")
+    if short:
+        raise BenchError(f"transistor run: the phase error {' and '.join(short)}, "
+                         f"{CORRECTION * STEP * 1e12:.0f} ps needed")
+    return {"fall": fall, "against_open_loop": against, "open_loop_drift": open_loop[-1] - open_loop[0]}
+
+
 def loop_bench(bench):
     k = tuning.design_constant()
     measured = blocks.measure_blocks(bench)
@@ -240,7 +260,7 @@ def loop_bench(bench):
         raise BenchError(f"the model settles after {cycles} cycles, beyond the {LONGEST_RUN} that the bench allows")
     say(f"settling run of {cycles} cycles")
 
-    start = loop.prerun(bench.directory, preset, bench.vdd, bench.corner)
+    start = loop.prerun(bench.directory, preset, bench.vdd, bench.corner, TRANSISTOR_CYCLES)
     say(f"pre-run: reference buffer delay {start['refbuf_delay'] * 1e12:.1f} ps, step at "
         f"{start['step_feedback'] * 1e9:.4f} ns, {start['cpu_s']:.0f} s")
     settle = loop.settle_run(bench.directory, preset, bench.vdd, bench.corner, tuning.curve(parameters, preset["band"]),
@@ -249,12 +269,7 @@ def loop_bench(bench):
 
     model = model_step(bench.directory, parameters, preset, loop.SETTLE_STEP_EDGE, cycles, "model_step")
     agreement = model_agreement(settle["errors"], transistors["errors"], model)
-
-    # the transistor run must keep the count and correct toward the reference
-    if abs(transistors["feedback_mhz"] * 1e6 * tuning.REFERENCE_PERIOD - 1) > COUNT_TOLERANCE:
-        raise BenchError(f"transistor run: feedback at {transistors['feedback_mhz']:.3f} MHz, not the reference's")
-    if not transistors["errors"][-1] < transistors["errors"][0] - CORRECTION * STEP:
-        raise BenchError("transistor run: the phase error did not fall after the step")
+    pulled = correction(transistors["errors"], loop.open_loop_errors(start["open_loop"]))
 
     rows = np.column_stack((np.arange(cycles), settle["errors"] * 1e12, model * 1e12))
     np.savetxt(bench.directory / "phase_error.txt", rows, fmt=("%d", "%.3f", "%.3f"),
@@ -270,6 +285,9 @@ def loop_bench(bench):
         "duty_max_pct": transistors["duty_max_pct"],
         "settle_model_error_pct": agreement["settle_model_error_pct"],
         "transistor_model_error_pct": agreement["transistor_model_error_pct"],
+        "transistor_fall_ps": pulled["fall"] * 1e12,
+        "transistor_pull_ps": pulled["against_open_loop"] * 1e12,
+        "open_loop_drift_ps": pulled["open_loop_drift"] * 1e12,
         "settle_cycles": cycles,
         "preset_band": preset["band"],
         "preset_icode": preset["icode"],

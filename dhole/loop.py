@@ -49,7 +49,9 @@ ENABLE_LEAD = 1e-9
 
 # refbuf has three inverting stages, so the falling edge at ref_in is the active one
 PRERUN_REFERENCE_EDGE = 4.5e-9
-PRERUN_STOP = (LEAD_EDGES + 2) * REFERENCE_PERIOD
+
+# rising edges of each output in every feedback period
+OUTPUT_EDGES = {"clk_2g0": 16, "clk_1g0": 8, "clk_0g5": 4}
 
 
 class LoopError(Exception):
@@ -155,8 +157,23 @@ def check_stop(time, stop, step, run):
         raise LoopError(f"the {run} stopped at {time[-1]:.6g} s of {stop:.6g} s")
 
 
-def start_edges(waves, vdd):
-    """Reference buffer delay and the step's feedback edge, from a run with the detector in reset."""
+def check_counts(time, waves, feedback, vdd, run):
+    """Every whole feedback period must hold exactly OUTPUT_EDGES rising edges of each output."""
+    if feedback.size < 2:
+        raise LoopError(f"{feedback.size} feedback edges in the {run}, at least 2 needed")
+    for name, expected in OUTPUT_EDGES.items():
+        rising = measure.crossings(time, measure.column(waves, f"v({name})"), vdd / 2)
+        counts = np.diff(np.searchsorted(rising, feedback))
+        wrong = np.nonzero(counts != expected)[0]
+        if wrong.size:
+            index = wrong[0]
+            raise LoopError(f"{counts[index]} rising edges of {name} in the feedback period from "
+                            f"{feedback[index] * 1e9:.4f} ns of the {run}, {expected} expected")
+
+
+def start_edges(waves, vdd, cycles):
+    """Reference buffer delay, the step's feedback edge and the feedback edges that follow it with the
+    loop open, from a run with the detector in reset."""
     time = measure.column(waves, "time")
     source = measure.crossings(time, measure.column(waves, "v(ref_in)"), vdd / 2, "falling")
     reference = measure.crossings(time, measure.column(waves, f"v({REFERENCE_NODE})"), vdd / 2)
@@ -166,24 +183,36 @@ def start_edges(waves, vdd):
     reference = reference[reference > source[0]]
     if reference.size == 0:
         raise LoopError("the reference edge did not reach the detector in the pre-run")
-    if feedback.size < LEAD_EDGES + 1:
-        raise LoopError(f"{feedback.size} feedback edges in the pre-run, {LEAD_EDGES + 1} needed")
+    if feedback.size < LEAD_EDGES + cycles:
+        raise LoopError(f"{feedback.size} feedback edges in the pre-run, {LEAD_EDGES + cycles} needed")
     periods = np.diff(feedback[: LEAD_EDGES + 1])
     if np.any(np.abs(periods - REFERENCE_PERIOD) > 0.02 * REFERENCE_PERIOD):
         raise LoopError(f"feedback periods {periods * 1e9} ns in the pre-run, not near the reference period")
-    return reference[0] - source[0], feedback[LEAD_EDGES]
+    check_counts(time, waves, feedback, vdd, "pre-run")
+    return reference[0] - source[0], feedback[LEAD_EDGES:LEAD_EDGES + cycles]
 
 
-def prerun(directory, preset, vdd, corner):
-    """Whole loop with the detector held in reset, to find the start of the step run."""
+def open_loop_errors(open_loop):
+    """Phase errors that the step would leave with the loop open: the open-loop feedback edges against
+    an ideal reference STEP ahead of the first."""
+    open_loop = np.asarray(open_loop, dtype=float)
+    if open_loop.size < 2 or np.any(np.diff(open_loop) <= 0):
+        raise LoopError(f"{open_loop.size} open-loop feedback edges, at least 2 increasing ones needed")
+    return STEP + open_loop - open_loop[0] - np.arange(open_loop.size) * REFERENCE_PERIOD
+
+
+def prerun(directory, preset, vdd, corner, cycles):
+    """Whole loop with the detector held in reset, to find the start of the step run and the path of
+    the open-loop oscillator over the same cycles."""
     waves = Path(directory) / "prerun.txt"
     waves.unlink(missing_ok=True)
     level = write_metered_level(directory)
     reference = reference_source(PRERUN_REFERENCE_EDGE, vdd, 1)
-    text = deck(f"dhole loop pre-run, transistors, {corner}", preset, vdd, reference, None, PRERUN_STOP, waves.name, level)
+    stop = (LEAD_EDGES + cycles + 1) * REFERENCE_PERIOD
+    text = deck(f"dhole loop pre-run, transistors, {corner}", preset, vdd, reference, None, stop, waves.name, level)
     cpu = simulate(directory, "prerun", text)
-    delay, step_edge = start_edges(measure.read_wrdata(waves), vdd)
-    return {"refbuf_delay": delay, "step_feedback": step_edge, "cpu_s": cpu}
+    delay, open_loop = start_edges(measure.read_wrdata(waves), vdd, cycles)
+    return {"refbuf_delay": delay, "step_feedback": open_loop[0], "open_loop": open_loop, "cpu_s": cpu}
 
 
 def step_run(directory, preset, vdd, corner, start, cycles):
@@ -209,6 +238,7 @@ def figures(waves, vdd, start, stop, cycles):
 
     reference = measure.crossings(time, measure.column(waves, f"v({REFERENCE_NODE})"), vdd / 2)
     feedback = measure.crossings(time, measure.column(waves, "v(fb)"), vdd / 2)
+    check_counts(time, waves, feedback, vdd, "run")
     reference = reference[reference > start["step_feedback"] - REFERENCE_PERIOD / 2]
     if reference.size != cycles:
         raise LoopError(f"{reference.size} reference edges at the detector, {cycles} expected")
@@ -248,7 +278,6 @@ def figures(waves, vdd, start, stop, cycles):
         "power_mw": power * 1e3,
         "duty_min_pct": min(low for low, _ in duties.values()) * 100,
         "duty_max_pct": max(high for _, high in duties.values()) * 100,
-        "feedback_mhz": measure.frequency(feedback[-SETTLED - 1:]) * 1e-6,
     }
 
 

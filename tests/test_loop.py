@@ -62,6 +62,116 @@ def test_power_by_block_and_output_frequencies():
     assert result["phase_error_ps"] == pytest.approx(200, rel=1e-2, abs=0)
 
 
+def drop_pulse(waves, name, at):
+    """Hold an output low over the pulse that rises next after at."""
+    time = waves["time"]
+    rise = measure.crossings(time, waves[name], 0.9)
+    rise = rise[rise > at][0]
+    fall = measure.crossings(time, waves[name], 0.9, "falling")
+    fall = fall[fall > rise][0]
+    waves[name] = np.where((time > rise - 10e-12) & (time < fall + 10e-12), 0.0, waves[name])
+
+
+def test_output_edges_in_every_feedback_period():
+    waves, start, stop, cycles = loop_waves()
+    feedback = measure.crossings(waves["time"], waves["v(fb)"], 0.9)
+    assert feedback.size == 11
+    loop.check_counts(waves["time"], waves, feedback, 1.8, "run")
+
+
+@pytest.mark.parametrize("name, expected", [("clk_2g0", 16), ("clk_1g0", 8), ("clk_0g5", 4)])
+def test_a_missing_output_edge_fails(name, expected):
+    waves, start, stop, cycles = loop_waves()
+    drop_pulse(waves, f"v({name})", 50e-9)
+    with pytest.raises(loop.LoopError, match=f"{expected - 1} rising edges of {name} in the feedback period from 43.9990 ns"):
+        loop.figures(waves, 1.8, start, stop, cycles)
+
+
+def test_an_extra_output_edge_fails():
+    waves, start, stop, cycles = loop_waves()
+    time = waves["time"]
+    glitch = (time > 60.02e-9) & (time < 60.06e-9)
+    waves["v(clk_2g0)"] = np.where(glitch, 1.8, waves["v(clk_2g0)"])
+    with pytest.raises(loop.LoopError, match="17 rising edges of clk_2g0 in the feedback period from 59.9990 ns"):
+        loop.figures(waves, 1.8, start, stop, cycles)
+
+
+@pytest.mark.parametrize("ratio", [33 / 32, 31 / 32])
+def test_a_divider_off_by_one_count_fails(ratio):
+    # one oscillator cycle in 32 more or fewer is 3 % in frequency, and shows within two periods
+    waves, start, stop, cycles = loop_waves()
+    waves["v(clk_2g0)"] = square(waves["time"], 2.0e9 * ratio, 0.1e-9, 1.8)
+    with pytest.raises(loop.LoopError, match="rising edges of clk_2g0"):
+        loop.figures(waves, 1.8, start, stop, cycles)
+
+
+def test_a_feedback_edge_short_of_the_count_fails():
+    # a feedback period 0.18 % short still holds 16 edges, one a whole output period short does not
+    waves, start, stop, cycles = loop_waves()
+    feedback = 4e-9 + 8e-9 * np.arange(10)
+    loop.check_counts(waves["time"], waves, feedback * (1 - 1.8e-3), 1.8, "run")
+    feedback[5] -= 0.5e-9
+    with pytest.raises(loop.LoopError, match="15 rising edges of clk_2g0 in the feedback period from 36.0000 ns"):
+        loop.check_counts(waves["time"], waves, feedback, 1.8, "run")
+
+
+def sine(time, period, first_rise, vdd):
+    return vdd / 2 * (1 + np.sin(2 * np.pi * (time - first_rise) / period))
+
+
+def prerun_waves(period=8e-9, stop=None, vdd=1.8):
+    """Pre-run with the detector in reset: one active reference edge at 4.5 ns, arriving 300 ps later,
+    and an open-loop feedback of the given period from 4.6 ns."""
+    stop = stop or (loop.LEAD_EDGES + 10 + 1) * 8e-9
+    time = np.arange(0, stop, 2e-12)
+    source = np.where(time < 4.5e-9 - 4e-9, vdd / 2, np.where(time < 4.5e-9, vdd, 0.0))
+    arrival = np.where(time < 4.8e-9, 0.0, vdd)
+    return {
+        "time": time,
+        "v(ref_in)": source,
+        f"v({loop.REFERENCE_NODE})": arrival,
+        "v(fb)": sine(time, period, 4.6e-9, vdd),
+        "v(clk_2g0)": square(time, 16 / period, 4.6e-9 + 25e-12, vdd),
+        "v(clk_1g0)": square(time, 8 / period, 4.6e-9 + 40e-12, vdd),
+        "v(clk_0g5)": square(time, 4 / period, 4.6e-9 + 60e-12, vdd),
+    }
+
+
+def test_prerun_gives_the_start_and_the_open_loop_edges():
+    period = 8e-9 * (1 + 7e-4)
+    delay, open_loop = loop.start_edges(prerun_waves(period), 1.8, 10)
+    assert delay * 1e12 == pytest.approx(300, rel=1e-3, abs=0)
+    expected = 4.6e-9 + period * np.arange(loop.LEAD_EDGES, loop.LEAD_EDGES + 10)
+    assert open_loop * 1e12 == pytest.approx(expected * 1e12, rel=1e-6, abs=0)
+
+
+def test_prerun_too_short_for_the_open_loop_path_fails():
+    with pytest.raises(loop.LoopError, match="feedback edges in the pre-run"):
+        loop.start_edges(prerun_waves(stop=(loop.LEAD_EDGES + 9) * 8e-9), 1.8, 10)
+
+
+def test_prerun_count_fails():
+    waves = prerun_waves()
+    drop_pulse(waves, "v(clk_2g0)", 30e-9)
+    with pytest.raises(loop.LoopError, match="15 rising edges of clk_2g0 .* of the pre-run"):
+        loop.start_edges(waves, 1.8, 10)
+
+
+@pytest.mark.parametrize("fast, sign", [(7e-4, -1), (-7e-4, 1)])
+def test_open_loop_path_follows_the_drift(fast, sign):
+    # 0.07 % fast is 5.6 ps earlier every cycle
+    edges = 36e-9 + 8e-9 / (1 + fast) * np.arange(10)
+    errors = loop.open_loop_errors(edges)
+    assert errors[0] * 1e12 == pytest.approx(200, rel=1e-9, abs=0)
+    assert (errors[-1] - errors[0]) * 1e12 == pytest.approx(sign * 9 * 8000 * 7e-4, rel=2e-3, abs=0)
+
+
+@pytest.mark.parametrize("edges", [[36e-9], [36e-9, 44e-9, 44e-9], [44e-9, 36e-9]])
+def test_open_loop_path_garbled_fails(edges):
+    with pytest.raises(loop.LoopError, match="open-loop feedback edges"):
+        loop.open_loop_errors(edges)
+
+
 def stand_in_edges(tmp_path, vctrl, preset_vctrl, first_edge, stop=100e-9):
     """Rising feedback edges of the stand-in alone with vctrl held, from ngspice."""
     voltages, frequencies = [0.4, 1.2], [4.1e9, 3.9e9]

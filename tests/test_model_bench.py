@@ -93,7 +93,6 @@ def test_settling_length():
         model.settling_length(100e-12 * np.exp(-np.arange(400) / 200.0))
 
 
-
 def test_model_agreement_in_percent_of_the_step():
     step = 200e-12 * np.exp(-np.arange(40) / 10.0)
     settle = step.copy()
@@ -122,3 +121,47 @@ def test_model_agreement_takes_the_worse_run_in_both_orders():
 def test_model_agreement_with_missing_cycles_fails(settle, transistors):
     with pytest.raises(model.BenchError):
         model.model_agreement(np.zeros(settle), np.zeros(transistors), np.zeros(40))
+
+
+def open_loop(drift_per_cycle, cycles=10):
+    return model.STEP + drift_per_cycle * np.arange(cycles)
+
+
+def test_correction_of_a_working_loop():
+    # the loop takes 40 % of the step off in nine cycles, the oscillator alone would stay put
+    errors = model.STEP * (1 - 0.4 * np.arange(10) / 9)
+    found = model.correction(errors, open_loop(0.0))
+    assert found["fall"] * 1e12 == pytest.approx(80, rel=1e-9, abs=0)
+    assert found["against_open_loop"] * 1e12 == pytest.approx(80, rel=1e-9, abs=0)
+    assert found["open_loop_drift"] == 0
+
+
+def test_correction_against_a_slow_oscillator():
+    # 0.07 % slow is 5.6 ps later every cycle, 50.4 ps over the run
+    errors = model.STEP - 60e-12 * np.arange(10) / 9
+    found = model.correction(errors, open_loop(5.6e-12))
+    assert found["against_open_loop"] * 1e12 == pytest.approx(110.4, rel=1e-9, abs=0)
+    assert found["open_loop_drift"] * 1e12 == pytest.approx(50.4, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("errors, drift, message", [
+    # a dead pump: the error stays at the step
+    (np.full(10, model.STEP), 0.0, "error fell by 0.0 ps over the run and ends 0.0 ps below"),
+    # the error grows after the step
+    (model.STEP + 60e-12 * np.arange(10) / 9, 0.0, "error fell by -60.0 ps over the run and ends -60.0 ps below"),
+    # a dead pump with the oscillator 0.07 % fast falls 50.4 ps, all of it the oscillator's own drift
+    (open_loop(-5.6e-12), -5.6e-12, "error ends 0.0 ps below the open-loop oscillator's, 50 ps needed"),
+    # the loop pulls 30 ps against a fast oscillator, so the error falls 80 ps in all
+    (open_loop(-5.6e-12) - 30e-12 * np.arange(10) / 9, -5.6e-12, "error ends 30.0 ps below the open-loop"),
+    # a slow oscillator does not excuse a fall short of a quarter of the step
+    (model.STEP - 40e-12 * np.arange(10) / 9, 5.6e-12, "error fell by 40.0 ps over the run, 50 ps needed"),
+])
+def test_correction_short_of_a_quarter_step_fails(errors, drift, message):
+    with pytest.raises(model.BenchError, match=message):
+        model.correction(errors, open_loop(drift))
+
+
+@pytest.mark.parametrize("errors, path", [(10, 9), (1, 1), (0, 0)])
+def test_correction_with_missing_cycles_fails(errors, path):
+    with pytest.raises(model.BenchError, match="open-loop cycles"):
+        model.correction(np.full(errors, model.STEP), np.full(path, model.STEP))
