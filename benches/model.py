@@ -1,5 +1,6 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parents[1]
@@ -263,9 +264,15 @@ def loop_bench(bench):
     start = loop.prerun(bench.directory, preset, bench.vdd, bench.corner, TRANSISTOR_CYCLES)
     say(f"pre-run: reference buffer delay {start['refbuf_delay'] * 1e12:.1f} ps, step at "
         f"{start['step_feedback'] * 1e9:.4f} ns, {start['cpu_s']:.0f} s")
-    settle = loop.settle_run(bench.directory, preset, bench.vdd, bench.corner, tuning.curve(parameters, preset["band"]),
-                             capacitance, start["refbuf_delay"], cycles)
-    transistors = loop.step_run(bench.directory, preset, bench.vdd, bench.corner, start, TRANSISTOR_CYCLES)
+
+    # the settling run takes its own folder, so that it can run beside the transistor run
+    folder = bench.directory / "settle"
+    folder.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=min(2, max(1, bench.jobs))) as pool:
+        settling = pool.submit(loop.settle_run, folder, preset, bench.vdd, bench.corner,
+                               tuning.curve(parameters, preset["band"]), capacitance, start["refbuf_delay"], cycles)
+        stepping = pool.submit(loop.step_run, bench.directory, preset, bench.vdd, bench.corner, start, TRANSISTOR_CYCLES)
+        settle, transistors = settling.result(), stepping.result()
 
     model = model_step(bench.directory, parameters, preset, loop.SETTLE_STEP_EDGE, cycles, "model_step")
     agreement = model_agreement(settle["errors"], transistors["errors"], model)
