@@ -276,7 +276,7 @@ def loop_bench(bench):
 
     model = model_step(bench.directory, parameters, preset, loop.SETTLE_STEP_EDGE, cycles, "model_step")
     agreement = model_agreement(settle["errors"], transistors["errors"], model)
-    pulled = correction(transistors["errors"], loop.open_loop_errors(start["open_loop"]))
+    pulled = correction(transistors["errors"], loop.open_loop_errors(start["open_loop"], transistors["reference"]))
 
     rows = np.column_stack((np.arange(cycles), settle["errors"] * 1e12, model * 1e12))
     np.savetxt(bench.directory / "phase_error.txt", rows, fmt=("%d", "%.3f", "%.3f"),

@@ -192,13 +192,12 @@ def start_edges(waves, vdd, cycles):
     return reference[0] - source[0], feedback[LEAD_EDGES:LEAD_EDGES + cycles]
 
 
-def open_loop_errors(open_loop):
-    """Phase errors that the step would leave with the loop open: the open-loop feedback edges against
-    an ideal reference STEP ahead of the first."""
-    open_loop = np.asarray(open_loop, dtype=float)
-    if open_loop.size < 2 or np.any(np.diff(open_loop) <= 0):
-        raise LoopError(f"{open_loop.size} open-loop feedback edges, at least 2 increasing ones needed")
-    return STEP + open_loop - open_loop[0] - np.arange(open_loop.size) * REFERENCE_PERIOD
+def open_loop_errors(open_loop, reference):
+    """Phase errors that the step would leave with the loop open: the pre-run's feedback edges from the
+    step on, against the reference edges of the transistor run."""
+    if len(open_loop) != len(reference):
+        raise LoopError(f"{len(open_loop)} open-loop feedback edges for {len(reference)} reference edges")
+    return measure.phase_errors(reference, open_loop)
 
 
 def prerun(directory, preset, vdd, corner, cycles):

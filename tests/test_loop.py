@@ -161,15 +161,28 @@ def test_prerun_count_fails():
 def test_open_loop_path_follows_the_drift(fast, sign):
     # 0.07 % fast is 5.6 ps earlier every cycle
     edges = 36e-9 + 8e-9 / (1 + fast) * np.arange(10)
-    errors = loop.open_loop_errors(edges)
+    reference = 35.8e-9 + 8e-9 * np.arange(10)
+    errors = loop.open_loop_errors(edges, reference)
     assert errors[0] * 1e12 == pytest.approx(200, rel=1e-9, abs=0)
     assert (errors[-1] - errors[0]) * 1e12 == pytest.approx(sign * 9 * 8000 * 7e-4, rel=2e-3, abs=0)
 
 
-@pytest.mark.parametrize("edges", [[36e-9], [36e-9, 44e-9, 44e-9], [44e-9, 36e-9]])
-def test_open_loop_path_garbled_fails(edges):
-    with pytest.raises(loop.LoopError, match="open-loop feedback edges"):
-        loop.open_loop_errors(edges)
+def test_open_loop_path_takes_the_reference_of_the_run():
+    edges = 36e-9 + 8e-9 * np.arange(10)
+    reference = 35.804e-9 + 8e-9 * np.arange(10)
+    assert loop.open_loop_errors(edges, reference) * 1e12 == pytest.approx(np.full(10, 196), rel=1e-9, abs=0)
+
+
+def test_open_loop_path_garbled_fails():
+    reference = 35.8e-9 + 8e-9 * np.arange(10)
+    edges = 36e-9 + 8e-9 * np.arange(10)
+    with pytest.raises(loop.LoopError, match="9 open-loop feedback edges for 10 reference edges"):
+        loop.open_loop_errors(edges[:9], reference)
+    with pytest.raises(measure.MeasureError, match="not increasing"):
+        loop.open_loop_errors(edges[::-1], reference)
+    # an open-loop path a whole period off pairs with the wrong reference edges
+    with pytest.raises(measure.MeasureError):
+        loop.open_loop_errors(edges + 8e-9, reference)
 
 
 def stand_in_edges(tmp_path, vctrl, preset_vctrl, first_edge, stop=100e-9):
