@@ -30,15 +30,15 @@ def test_window_frequency_of_known_sine():
     time, values = sine(4.0123e9, 12e-9)
     edges = blocks.crossings(time, values)
     found = blocks.window_frequencies(edges, 2.5e-9, 2.5e-9, 3)
-    assert found == pytest.approx(np.full(3, 4.0123e9), rel=2e-6)
+    assert found == pytest.approx(np.full(3, 4.0123e9), rel=2e-6, abs=0)
 
 
 def test_window_frequency_tells_half_and_double():
     time, values = sine(2e9, 12e-9)
     edges = blocks.crossings(time, values)
-    assert blocks.window_frequencies(edges, 2.5e-9, 2.5e-9, 3) == pytest.approx(np.full(3, 2e9), rel=2e-6)
+    assert blocks.window_frequencies(edges, 2.5e-9, 2.5e-9, 3) == pytest.approx(np.full(3, 2e9), rel=2e-6, abs=0)
     falling = blocks.crossings(time, values, edge="falling")
-    assert falling[0] > edges[0] - 0.5e-9 and np.all(np.diff(falling) == pytest.approx(0.5e-9, rel=1e-5))
+    assert falling[0] > edges[0] - 0.5e-9 and np.all(np.diff(falling) == pytest.approx(0.5e-9, rel=1e-5, abs=0))
 
 
 def test_window_without_edges_fails():
@@ -59,14 +59,14 @@ def test_window_with_missing_cycle_fails():
 def test_settled_value_of_exponential(amplitude):
     limit = 3.9731e9
     values = limit + amplitude * 0.5 ** np.arange(3)
-    assert blocks.settled_value(values) == pytest.approx(limit, abs=2e3)
+    assert blocks.settled_value(values) == pytest.approx(limit, rel=5e-7, abs=0)
     values = limit + amplitude * 0.3 ** np.arange(5)
-    assert blocks.settled_value(values) == pytest.approx(limit, abs=2e3)
+    assert blocks.settled_value(values) == pytest.approx(limit, rel=5e-7, abs=0)
 
 
 def test_settled_value_within_floor_is_last_window():
     values = 4e9 + np.array([60e3, -20e3, 10e3])
-    assert blocks.settled_value(values) == pytest.approx(4e9 + 10e3)
+    assert blocks.settled_value(values) == pytest.approx(4e9 + 10e3, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("values", [
@@ -95,14 +95,16 @@ def test_settled_value_needs_three_windows():
 # control voltages and the oscillator table
 
 def test_control_voltages_put_in_the_taps():
-    assert blocks.control_voltages(Corner(1.8)) == pytest.approx([0.40, 0.45, 0.65, 0.75, 0.846, 0.95, 1.05, 1.242, 1.30])
+    assert blocks.control_voltages(Corner(1.8)) == pytest.approx([0.40, 0.45, 0.65, 0.75, 0.846, 0.95, 1.05, 1.242, 1.30],
+                                                                 rel=1e-9, abs=0)
 
 
 def test_control_voltages_keep_the_range_ends():
     low = blocks.control_voltages(Corner(1.71))
-    assert low[0] == pytest.approx(0.40) and low[1] == pytest.approx(0.4275) and low[-1] == pytest.approx(1.30)
+    assert low[0] == pytest.approx(0.40, rel=1e-9, abs=0) and low[1] == pytest.approx(0.4275, rel=1e-9, abs=0) \
+        and low[-1] == pytest.approx(1.30, rel=1e-9, abs=0)
     high = blocks.control_voltages(Corner(1.89))
-    assert high[0] == pytest.approx(0.40) and high[-1] == pytest.approx(0.69 * 1.89)
+    assert high[0] == pytest.approx(0.40, rel=1e-9, abs=0) and high[-1] == pytest.approx(0.69 * 1.89, rel=1e-9, abs=0)
     assert 1.30 not in list(high)
 
 
@@ -117,10 +119,11 @@ def test_serpentine_and_split():
 def test_gain_and_trim_count_of_linear_curve():
     voltages = np.array([0.40, 0.45, 0.65, 0.75, 0.846, 0.95, 1.05, 1.242, 1.30])
     frequencies = 4e9 - 120e6 * (voltages - 0.846)
-    assert blocks.local_gain(voltages, frequencies, 0.846) == pytest.approx(-120e6)
+    assert blocks.local_gain(voltages, frequencies, 0.846) == pytest.approx(-120e6, rel=1e-9, abs=0)
     counts = blocks.trim_difference(voltages, frequencies, 0.45, 1.242)
-    assert counts == pytest.approx(120e6 * 0.792 * 1536 * 8e-9 / 16)
-    assert blocks.interpolate(voltages, frequencies, [0.30, 1.40]) == pytest.approx(4e9 - 120e6 * (np.array([0.30, 1.40]) - 0.846))
+    assert counts == pytest.approx(120e6 * 0.792 * 1536 * 8e-9 / 16, rel=1e-9, abs=0)
+    assert blocks.interpolate(voltages, frequencies, [0.30, 1.40]) == \
+        pytest.approx(4e9 - 120e6 * (np.array([0.30, 1.40]) - 0.846), rel=1e-12, abs=0)
 
 
 def test_gain_needs_points_on_both_sides():
@@ -138,9 +141,9 @@ def filter_admittance(r, c1, c2, frequency):
 def test_filter_fit_of_known_parts():
     frequency = 10e3 * 10 ** (np.arange(81) / 20)
     fit = blocks.fit_filter(frequency, filter_admittance(8.66e3, 51e-12, 1.71e-12, frequency))
-    assert fit["r"] == pytest.approx(8.66e3, rel=1e-6)
-    assert fit["c1"] == pytest.approx(51e-12, rel=1e-6)
-    assert fit["c2"] == pytest.approx(1.71e-12, rel=1e-6)
+    assert fit["r"] == pytest.approx(8.66e3, rel=1e-6, abs=0)
+    assert fit["c1"] == pytest.approx(51e-12, rel=1e-6, abs=0)
+    assert fit["c2"] == pytest.approx(1.71e-12, rel=1e-6, abs=0)
     assert fit["error"] < 1e-6
 
 
@@ -163,8 +166,8 @@ def test_filter_fit_ignores_negative_conductance_above_the_fit_band():
     admittance = filter_admittance(8.66e3, 51e-12, 1.71e-12, frequency)
     tail = np.where(frequency > blocks.FIT_STOP, -45e-6, 0.0)
     fit = blocks.fit_filter(frequency, admittance + tail)
-    assert fit["r"] == pytest.approx(8.66e3, rel=1e-6)
-    assert fit["c2"] == pytest.approx(1.71e-12, rel=1e-6)
+    assert fit["r"] == pytest.approx(8.66e3, rel=1e-6, abs=0)
+    assert fit["c2"] == pytest.approx(1.71e-12, rel=1e-6, abs=0)
     assert fit["error"] < 1e-6 < 0.05 < fit["error_full"]
 
 
@@ -175,19 +178,19 @@ def test_filter_parameters_fail_on_poor_fit():
                                                    "vforce": 2j * np.pi * frequency * 0.1e-12,
                                                    "oscillator": 2j * np.pi * frequency * 0.3e-12}}
     fit = blocks.filter_parameters(clean, load, CASES / "blocks_level.spice")
-    assert fit["c2"] == pytest.approx(1.05e-12 + 0.1e-12 + 0.3e-12 + 40e-15 + 6e-15, rel=1e-5)
-    assert fit["level_capacitance"] == pytest.approx(46e-15)
+    assert fit["c2"] == pytest.approx(1.05e-12 + 0.1e-12 + 0.3e-12 + 40e-15 + 6e-15, rel=1e-5, abs=0)
+    assert fit["level_capacitance"] == pytest.approx(46e-15, rel=1e-9, abs=0)
     leaky = dict(clean, admittance={"off": np.full(frequency.size, 20e-6, dtype=complex)})
     with pytest.raises(BlockError):
         blocks.filter_parameters(leaky, load, CASES / "blocks_level.spice")
 
 
 def test_level_capacitance_and_numbers():
-    assert blocks.level_capacitance(CASES / "blocks_level.spice", "vctrl") == pytest.approx(46e-15)
-    assert blocks.level_capacitance(CASES / "blocks_level.spice", "up") == pytest.approx(4e-15)
-    assert blocks.spice_number("1.5meg") == pytest.approx(1.5e6)
-    assert blocks.spice_number("40f") == pytest.approx(40e-15)
-    assert blocks.spice_number("2p") == pytest.approx(2e-12)
+    assert blocks.level_capacitance(CASES / "blocks_level.spice", "vctrl") == pytest.approx(46e-15, rel=1e-9, abs=0)
+    assert blocks.level_capacitance(CASES / "blocks_level.spice", "up") == pytest.approx(4e-15, rel=1e-9, abs=0)
+    assert blocks.spice_number("1.5meg") == pytest.approx(1.5e6, rel=1e-12, abs=0)
+    assert blocks.spice_number("40f") == pytest.approx(40e-15, rel=1e-12, abs=0)
+    assert blocks.spice_number("2p") == pytest.approx(2e-12, rel=1e-12, abs=0)
     with pytest.raises(BlockError):
         blocks.spice_number("forty")
 
@@ -203,8 +206,8 @@ def test_conductance_and_capacitance():
     frequency = 10e3 * 10 ** (np.arange(81) / 20)
     admittance = 3e-6 + 2j * np.pi * frequency * 0.25e-12
     for conductance, capacitance in blocks.conductance_and_capacitance(frequency, admittance, (100e3, 1e6, 10e6)):
-        assert conductance == pytest.approx(3e-6)
-        assert capacitance == pytest.approx(0.25e-12, rel=1e-3)
+        assert conductance == pytest.approx(3e-6, rel=1e-9, abs=0)
+        assert capacitance == pytest.approx(0.25e-12, rel=1e-3, abs=0)
     with pytest.raises(BlockError):
         blocks.conductance_and_capacitance(frequency, admittance, (1e9,))
 
@@ -212,8 +215,9 @@ def test_conductance_and_capacitance():
 # pump
 
 def test_mismatch():
-    assert blocks.mismatch([402.0], [398.0]) == pytest.approx([0.01])
-    assert blocks.mismatch([398.0], [402.0]) == pytest.approx([0.01])
+    assert blocks.mismatch([402.0], [398.0]) == pytest.approx([0.01], rel=1e-12, abs=0)
+    assert blocks.mismatch([398.0], [402.0]) == pytest.approx([0.01], rel=1e-12, abs=0)
+
 
 
 # detector
@@ -238,10 +242,10 @@ def test_detector_widths_and_gain():
     offsets = [0.0, 100 * PS, -100 * PS]
     widths = [(150 * PS, 150 * PS), (250 * PS, 150 * PS), (150 * PS, 250 * PS)]
     found = blocks.pulse_widths(detector_waves(widths), VDD, 2e-9, offsets)
-    assert found[100 * PS][0] == pytest.approx(270 * PS, abs=1 * PS)
+    assert found[100 * PS][0] == pytest.approx(270 * PS, rel=1 / 270, abs=0)
     figures = blocks.detector_figures(found)
-    assert figures["reset"] == pytest.approx(170 * PS, abs=1 * PS)
-    assert figures["gain"] == pytest.approx(1.0, abs=0.01)
+    assert figures["reset"] == pytest.approx(170 * PS, rel=1 / 170, abs=0)
+    assert figures["gain"] == pytest.approx(1.0, rel=0.01, abs=0)
 
 
 def test_detector_with_swapped_outputs_fails():
@@ -290,8 +294,8 @@ def chain_waves(tank_period=250 * PS, delays=(40, 180, 170, 160, 160, 150)):
 
 def test_divider_chain_delay():
     found = blocks.chain_delay(chain_waves(), VDD)
-    assert found["delay"] == pytest.approx(860 * PS, abs=3 * PS)
-    assert found["stages"][0] == pytest.approx(40 * PS, abs=3 * PS)
+    assert found["delay"] == pytest.approx(860 * PS, rel=3 / 860, abs=0)
+    assert found["stages"][0] == pytest.approx(40 * PS, rel=3 / 40, abs=0)
 
 
 def test_divider_chain_ambiguous_tank_edge_fails():
@@ -379,7 +383,7 @@ def test_admittance_table_needs_its_frequencies(tmp_path):
     rows = "\n".join(f"{f:.10e} 1e-9 {2 * np.pi * f * 1e-12:.10e}" for f in frequency)
     path.write_text(" frequency y_re y_im\n" + rows + "\n")
     found, admittance = blocks.read_admittance(path)
-    assert admittance.imag / (2 * np.pi * found) == pytest.approx(np.full(81, 1e-12))
+    assert admittance.imag / (2 * np.pi * found) == pytest.approx(np.full(81, 1e-12), rel=1e-6, abs=0)
     path.write_text(" frequency y_re y_im\n" + "\n".join(rows.splitlines()[::2]) + "\n")
     with pytest.raises(BlockError):
         blocks.read_admittance(path)
@@ -410,7 +414,7 @@ def test_parameter_file_round_trip(tmp_path):
     read = blocks.read_parameters(path)
     assert sorted(read) == sorted(written)
     for key, value in written.items():
-        assert np.atleast_1d(read[key]) == pytest.approx(np.atleast_1d(value), rel=1e-9)
+        assert np.atleast_1d(read[key]) == pytest.approx(np.atleast_1d(value), rel=1e-9, abs=0)
 
 
 def test_parameter_file_without_optional_key(tmp_path):
@@ -423,7 +427,7 @@ def test_parameter_file_without_optional_key(tmp_path):
 
 def test_parameter_file_from_cases():
     read = blocks.read_parameters(CASES / "blocks_parameters.txt")
-    assert read["filter_c1"] == pytest.approx(51e-12)
+    assert read["filter_c1"] == pytest.approx(51e-12, rel=1e-9, abs=0)
     assert read["vco_band7"].size == read["vco_vctrl"].size
 
 
@@ -468,7 +472,7 @@ def test_forced_voltage_resistance_takes_the_largest(resistance):
     fit = {"r": 8.66e3, "c1": 51e-12, "c2": 1.71e-12}
     forced = {"taps": np.array([0.45, 0.846, 1.242]), "resistance": np.array(resistance)}
     found = blocks.parameters_from(Bench, oscillator, pump, fit, forced, {"reset": 150e-12})
-    assert found["vforce_r"] == pytest.approx(1050.0)
+    assert found["vforce_r"] == pytest.approx(1050.0, rel=1e-12, abs=0)
     assert "div_delay" not in found
 
 
@@ -478,24 +482,24 @@ def test_cross_temperature_parameters_replace_the_oscillator_only():
             "bands": {band: parameters[f"vco_band{band}"] + 30e6 for band in range(8)}}
     changed = blocks.cross_temperature_parameters(parameters, cold)
     assert changed["temp"] == -40.0
-    assert changed["vco_band2"] == pytest.approx(parameters["vco_band2"] + 30e6)
-    assert changed["pump_source6"] == pytest.approx(parameters["pump_source6"])
+    assert changed["vco_band2"] == pytest.approx(parameters["vco_band2"] + 30e6, rel=1e-12, abs=0)
+    assert changed["pump_source6"] == pytest.approx(parameters["pump_source6"], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("late", [[0.0540, 0.2550, 0.4330, 0.6150], [0.0510, 0.2580, 0.4330, 0.6100]])
 def test_slice_offset_picks_the_largest_either_way(late):
     settled = [0.0530, 0.2567, 0.4332, 0.6128]
     expected = {0.0540: 0.0022, 0.0510: -0.0028}[late[0]]
-    assert blocks.slice_offset(late, settled) == pytest.approx(expected, abs=1e-9)
-    assert blocks.slice_offset(late[::-1], settled[::-1]) == pytest.approx(expected, abs=1e-9)
+    assert blocks.slice_offset(late, settled) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert blocks.slice_offset(late[::-1], settled[::-1]) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_worst_mismatch_either_order():
     voltages = [0.4, 0.85, 1.3]
     source = {0: np.array([280.0, 280.0, 280.0]), 6: np.array([400.0, 400.0, 404.0])}
     sink = {0: np.array([280.0, 281.0, 280.0]), 6: np.array([400.0, 400.0, 400.0])}
-    assert blocks.worst_mismatch(voltages, source, sink) == pytest.approx((4 / 402, 6, 1.3))
-    assert blocks.worst_mismatch(voltages, sink, source) == pytest.approx((4 / 402, 6, 1.3))
+    assert blocks.worst_mismatch(voltages, source, sink) == pytest.approx((4 / 402, 6, 1.3), rel=1e-12, abs=0)
+    assert blocks.worst_mismatch(voltages, sink, source) == pytest.approx((4 / 402, 6, 1.3), rel=1e-12, abs=0)
     reordered = {6: source[6][::-1], 0: source[0][::-1]}
     assert blocks.worst_mismatch(voltages[::-1], reordered, {6: sink[6][::-1], 0: sink[0][::-1]}) == \
-        pytest.approx((4 / 402, 6, 1.3))
+        pytest.approx((4 / 402, 6, 1.3), rel=1e-12, abs=0)
