@@ -91,6 +91,10 @@ TAP_TOLERANCE = 0.03
 UNIT_CURRENT = 20e-6
 UNITS = 14
 PUMP_TOLERANCE = 0.3
+# ramp and hold of each point of the pump's sweep. After a change of code the current settles over
+# milliseconds: it read 5e-5 off its dc value after 1 ms holds, 2e-6 after 10 ms and 3e-7 after 0.1 s,
+# which is within the 7e-7 by which gmin and source stepping differ.
+PUMP_STEP = 1e-1
 
 # detector edges
 EDGE = 50e-12
@@ -700,8 +704,15 @@ def trim_difference(voltages, frequencies, low_tap, high_tap, cycles=TRIM_CYCLES
 
 # pump
 
-def pump_circuit(bench, title):
+def pump_circuit(bench, title, waves=None):
+    """Pump deck head, its input sources at zero and vctrl at the middle tap, or each source that waves
+    names on its piecewise-linear wave."""
     middle = TAPS[1] * bench.vdd
+    waves = waves or {}
+
+    def source(name, level):
+        return waves.get(name, level)
+
     lines = deck_head(bench, title)
     lines += [
         "vsup vdd 0 {vdd}",
@@ -715,11 +726,13 @@ def pump_circuit(bench, title):
         "",
     ]
     for name in ("up", "upb", "dn", "dnb"):
-        lines += [f"v{name} {name}_source 0 0", f"r{name} {name}_source {name} {LOGIC_SOURCE_RESISTANCE}"]
+        lines += [f"v{name} {name}_source 0 {source(name, '0')}",
+                  f"r{name} {name}_source {name} {LOGIC_SOURCE_RESISTANCE}"]
     for bit in range(4):
-        lines += [f"vcode{bit} code{bit}_source 0 0", f"rcode{bit} code{bit}_source icode{bit} {CONTROL_SOURCE_RESISTANCE}"]
+        lines += [f"vcode{bit} code{bit}_source 0 {source(f'code{bit}', '0')}",
+                  f"rcode{bit} code{bit}_source icode{bit} {CONTROL_SOURCE_RESISTANCE}"]
     lines += [
-        f"vctl vctrl 0 dc {middle:.6g} ac 1",
+        f"vctl vctrl 0 {source('ctl', f'dc {middle:.6g} ac 1')}",
         "xpump up upb dn dnb icode0 icode1 icode2 icode3 iref vctrl vdd 0 pump",
         "",
         ".control",
@@ -761,49 +774,112 @@ def read_admittance(path):
     return table["frequency"], table["y_re"] + 1j * table["y_im"]
 
 
+def pump_levels(vdd, state, code, voltage):
+    """Input source levels of the pump at one point of the sweep."""
+    up, dn = PUMP_STATES[state]
+    levels = {"up": up * vdd, "upb": (1 - up) * vdd, "dn": dn * vdd, "dnb": (1 - dn) * vdd, "ctl": voltage}
+    levels.update({f"code{bit}": ((code >> bit) & 1) * vdd for bit in range(4)})
+    return levels
+
+
+def pump_schedule(vdd, voltages, codes, step=PUMP_STEP):
+    """Waves of the quasi-static sweep and the points read on them.
+
+    Every code is swept up then down, vctrl turning at the ends of its range. Each point is reached by a
+    ramp of one step from the point before and read at the end of a hold of one step. Returns the
+    corners of each source's wave and the points as (state, code, voltage, read time).
+    """
+    points = []
+    for code in codes:
+        for state in ("up", "dn"):
+            ordered = voltages if len(points) % (2 * len(voltages)) == 0 else voltages[::-1]
+            points += [(state, code, float(voltage)) for voltage in ordered]
+    if not points:
+        raise BlockError("no pump points")
+
+    previous = pump_levels(vdd, *points[0])
+    corners = {name: [(0.0, level)] for name, level in previous.items()}
+    for index, point in enumerate(points[1:], start=1):
+        levels = pump_levels(vdd, *point)
+        for name, level in levels.items():
+            if level != previous[name]:
+                corners[name] += [((2 * index - 1) * step, previous[name]), (2 * index * step, level)]
+        previous = levels
+    return corners, [(state, code, voltage, (2 * index + 1) * step) for index, (state, code, voltage) in enumerate(points)]
+
+
+def pwl(corners):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
+
+
+def held_values(path, points):
+    """vctrl's source current at the read time of each point, which the transient must have hit exactly."""
+    table = read_table(path, ("time", "i(vctl)"))
+    values = []
+    for state, code, voltage, time in points:
+        index = np.nonzero(np.abs(table["time"] - time) <= 1e-9 * time)[0]
+        if index.size != 1:
+            raise BlockError(f"{path}: {index.size} time points at {time:.6g} s, the end of the hold of {state} "
+                             f"code {code} at {voltage:g} V")
+        values.append(float(table["i(vctl)"][index[0]]))
+    return values
+
+
+def pump_tables(readings, voltages, codes, vdd):
+    """Source and sink current of each code over voltages, from (point, current of vctl's source) pairs.
+
+    In the up state the pump sources current into vctrl, so into the positive terminal of its source.
+    """
+    found = {}
+    for (state, code, voltage, _), current in readings:
+        key = (state, code, round(voltage, 9))
+        if key in found:
+            raise BlockError(f"pump {state} code {code} at {voltage:g} V read twice")
+        found[key] = current if state == "up" else -current
+    source, sink = {}, {}
+    for code in codes:
+        nominal = UNIT_CURRENT * (UNITS + code) * vdd / 1.8
+        for state, table in (("up", source), ("dn", sink)):
+            missing = [voltage for voltage in voltages if (state, code, round(float(voltage), 9)) not in found]
+            if missing:
+                raise BlockError(f"pump {state} code {code} not read at {missing} V")
+            current = np.array([found[state, code, round(float(voltage), 9)] for voltage in voltages])
+            if np.any(np.abs(current / nominal - 1) > PUMP_TOLERANCE):
+                raise BlockError(f"pump {state} current at code {code} reads {current * 1e6} uA, "
+                                 f"design value {nominal * 1e6:.1f} uA")
+            table[code] = current
+    return source, sink
+
+
 def pump_currents(bench, voltages=PUMP_VOLTAGES, codes=range(CODES), code=PRESET_CODE):
-    """Source and sink current at each code and control voltage (DC sweeps), and the pump's admittance
-    at the middle tap in each state at one code."""
+    """Source and sink current at each code and control voltage, and the pump's admittance at the middle
+    tap in each state at one code."""
     voltages = np.asarray(voltages, dtype=float)
-    step = np.diff(voltages)
-    if voltages.size < 2 or np.any(step <= 0) or not np.allclose(step, step[0]):
-        raise BlockError("pump voltages must be evenly spaced and increasing, for one DC sweep")
+    if voltages.size < 2 or np.any(np.diff(voltages) <= 0):
+        raise BlockError("pump voltages must increase")
     codes = list(codes)
 
-    # the bias cell needs gmin stepping at every DC point, so the sweeps are shared out over the jobs
-    decks = []
+    # in the HSPICE compatibility mode ngspice solves every point of a dc sweep afresh with gmin stepping,
+    # about 1000 Newton iterations a point, so the points are read instead at the ends of the slow ramps
+    # and holds of one transient, which starts each point from the one before
+    decks, schedules = [], []
     groups = split(codes, bench.jobs)
     for group in groups:
-        lines = pump_circuit(bench, "dhole pump currents")
-        for value in group:
-            for state in ("up", "dn"):
-                lines += pump_state_lines(bench, state, value)
-                lines += [
-                    f"dc vctl {voltages[0]:.6g} {voltages[-1]:.6g} {step[0]:.6g}",
-                    f"let current = {'' if state == 'up' else '-'}i(vctl)",
-                    f"wrdata pump_{state}_{value}.txt current",
-                    "destroy all",
-                ]
+        waves, points = pump_schedule(bench.vdd, voltages, group)
+        lines = pump_circuit(bench, "dhole pump currents", {name: pwl(corners) for name, corners in waves.items()})
+        lines += [f"tran {PUMP_STEP:g} {points[-1][3]:.9g} 0 {PUMP_STEP:g}", "wrdata pump_sweep.txt i(vctl)"]
         decks.append("\n".join(lines + ["quit", ".endc", ".end"]) + "\n")
+        schedules.append(points)
     lines = pump_circuit(bench, "dhole pump output admittance")
     for state in PUMP_STATES:
         lines += pump_state_lines(bench, state, code) + ac_lines(f"pump_ac_{state}", "vctl")
     decks.append("\n".join(lines + ["quit", ".endc", ".end"]) + "\n")
     _, folders = simulate(bench, "pump", decks)
 
-    source, sink = {}, {}
-    for group, folder in zip(groups, folders):
-        for value in group:
-            nominal = UNIT_CURRENT * (UNITS + value) * bench.vdd / 1.8
-            for state, table in (("up", source), ("dn", sink)):
-                found = read_table(folder / f"pump_{state}_{value}.txt", ("v-sweep", "current"))
-                if found["v-sweep"].size != voltages.size or not np.allclose(found["v-sweep"], voltages, atol=1e-9):
-                    raise BlockError(f"pump sweep {state} code {value} ran at {found['v-sweep']}, not {voltages}")
-                current = found["current"]
-                if np.any(np.abs(current / nominal - 1) > PUMP_TOLERANCE):
-                    raise BlockError(f"pump {state} current at code {value} reads {current * 1e6} uA, "
-                                     f"design value {nominal * 1e6:.1f} uA")
-                table[value] = current
+    readings = []
+    for points, folder in zip(schedules, folders):
+        readings += zip(points, held_values(folder / "pump_sweep.txt", points))
+    source, sink = pump_tables(readings, voltages, codes, bench.vdd)
     admittance = {}
     for state in PUMP_STATES:
         frequency, admittance[state] = read_admittance(folders[-1] / f"pump_ac_{state}.txt")

@@ -219,6 +219,70 @@ def test_mismatch():
     assert blocks.mismatch([398.0], [402.0]) == pytest.approx([0.01], rel=1e-12, abs=0)
 
 
+def wave_at(corners, time):
+    times, values = zip(*corners)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    return np.interp(time, times, values)
+
+
+def test_pump_schedule_holds_each_point_before_its_reading():
+    waves, points = blocks.pump_schedule(VDD, [0.40, 0.85, 1.30], [2, 5], step=0.1)
+    assert [(state, code, voltage) for state, code, voltage, _ in points] == [
+        ("up", 2, 0.40), ("up", 2, 0.85), ("up", 2, 1.30), ("dn", 2, 1.30), ("dn", 2, 0.85), ("dn", 2, 0.40),
+        ("up", 5, 0.40), ("up", 5, 0.85), ("up", 5, 1.30), ("dn", 5, 1.30), ("dn", 5, 0.85), ("dn", 5, 0.40)]
+    assert [time for *_, time in points] == pytest.approx(0.1 + 0.2 * np.arange(12), rel=1e-12, abs=0)
+    for state, code, voltage, time in points:
+        expected = blocks.pump_levels(VDD, state, code, voltage)
+        for held in (time - 0.05, time):
+            found = {name: wave_at(corners, held) for name, corners in waves.items()}
+            assert found == pytest.approx(expected, rel=1e-12, abs=0)
+    assert blocks.pump_levels(VDD, "dn", 5, 0.4) == pytest.approx(
+        {"up": 0.0, "upb": VDD, "dn": VDD, "dnb": 0.0, "ctl": 0.4, "code0": VDD, "code1": 0.0, "code2": VDD,
+         "code3": 0.0}, rel=1e-12, abs=0)
+
+
+def sweep_points():
+    _, points = blocks.pump_schedule(VDD, [0.40, 0.85, 1.30], [2], step=0.1)
+    return points
+
+
+def test_pump_tables_from_held_values():
+    points = sweep_points()
+    values = blocks.held_values(CASES / "blocks_pump_sweep.txt", points)
+    assert values == pytest.approx([318.4e-6, 320.6e-6, 321.9e-6, -323.1e-6, -321.0e-6, -317.7e-6], rel=1e-12, abs=0)
+    source, sink = blocks.pump_tables(zip(points, values), [0.40, 0.85, 1.30], [2], VDD)
+    assert list(source) == [2] and list(sink) == [2]
+    assert source[2] == pytest.approx([318.4e-6, 320.6e-6, 321.9e-6], rel=1e-12, abs=0)
+    assert sink[2] == pytest.approx([317.7e-6, 321.0e-6, 323.1e-6], rel=1e-12, abs=0)
+
+
+def test_pump_tables_fail_on_a_sign_a_code_or_a_missing_point():
+    points = sweep_points()
+    values = blocks.held_values(CASES / "blocks_pump_sweep.txt", points)
+    voltages = [0.40, 0.85, 1.30]
+    with pytest.raises(BlockError):
+        blocks.pump_tables(zip(points, [abs(value) for value in values]), voltages, [2], VDD)
+    with pytest.raises(BlockError):
+        blocks.pump_tables(zip(points, values), voltages, [12], VDD)
+    with pytest.raises(BlockError):
+        blocks.pump_tables(zip(points[:-1], values[:-1]), voltages, [2], VDD)
+    with pytest.raises(BlockError):
+        blocks.pump_tables(zip(points + points[:1], values + values[:1]), voltages, [2], VDD)
+
+
+def test_held_values_need_the_exact_time_point(tmp_path):
+    points = sweep_points()
+    lines = (CASES / "blocks_pump_sweep.txt").read_text().splitlines()
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith(" 7.0000000000e-01")) + "\n")
+    with pytest.raises(BlockError):
+        blocks.held_values(path, points)
+    path.write_text("\n".join(lines + [" 1.1000000000e+00  -3.1770000000e-04 "]) + "\n")
+    with pytest.raises(BlockError):
+        blocks.held_values(path, points)
+    with pytest.raises(BlockError):
+        blocks.held_values(tmp_path / "absent.txt", points)
+
 
 # detector
 
