@@ -7,9 +7,47 @@
 
 * three-bit gray counter from tstart, one code a tcode, and the msb held over 8-code blocks
 * the msb moves eight steps before a measured block, because its eight units kick the mirror gates
-vcode0 c0 0 pulse(0 {vdd} {tstart+tcode} {edge} {edge} {2*tcode-edge} {4*tcode})
-vcode1 c1 0 pulse(0 {vdd} {tstart+2*tcode} {edge} {edge} {4*tcode-edge} {8*tcode})
-vcode2 c2 0 pulse(0 {vdd} {tstart+4*tcode} {edge} {edge} {8*tcode-edge} {16*tcode})
+* outside the measured blocks the low bits rest, because counting there took half of the run's time
+* steps; they reach a block's first code in two or three one-bit steps, the last of them the counter's own
+vcode0 c0 0 pwl(0 0
++ {tstart+1*tcode} 0 {tstart+1*tcode+edge} {vdd}
++ {tstart+3*tcode} {vdd} {tstart+3*tcode+edge} 0
++ {tstart+5*tcode} 0 {tstart+5*tcode+edge} {vdd}
++ {tstart+7*tcode} {vdd} {tstart+7*tcode+edge} 0
++ {tstart+13*tcode} 0 {tstart+13*tcode+edge} {vdd}
++ {tstart+15*tcode} {vdd} {tstart+15*tcode+edge} 0
++ {tstart+17*tcode} 0 {tstart+17*tcode+edge} {vdd}
++ {tstart+19*tcode} {vdd} {tstart+19*tcode+edge} 0
++ {tstart+21*tcode} 0 {tstart+21*tcode+edge} {vdd}
++ {tstart+23*tcode} {vdd} {tstart+23*tcode+edge} 0
++ {tstart+38*tcode} 0 {tstart+38*tcode+edge} {vdd}
++ {tstart+39*tcode} {vdd} {tstart+39*tcode+edge} 0
++ {tstart+41*tcode} 0 {tstart+41*tcode+edge} {vdd}
++ {tstart+43*tcode} {vdd} {tstart+43*tcode+edge} 0
++ {tstart+45*tcode} 0 {tstart+45*tcode+edge} {vdd}
++ {tstart+47*tcode} {vdd} {tstart+47*tcode+edge} 0
++ {tstart+53*tcode} 0 {tstart+53*tcode+edge} {vdd}
++ {tstart+55*tcode} {vdd} {tstart+55*tcode+edge} 0
++ {tstart+57*tcode} 0 {tstart+57*tcode+edge} {vdd}
++ {tstart+59*tcode} {vdd} {tstart+59*tcode+edge} 0
++ {tstart+61*tcode} 0 {tstart+61*tcode+edge} {vdd}
++ {tstart+63*tcode} {vdd} {tstart+63*tcode+edge} 0)
+vcode1 c1 0 pwl(0 0
++ {tstart+2*tcode} 0 {tstart+2*tcode+edge} {vdd}
++ {tstart+6*tcode} {vdd} {tstart+6*tcode+edge} 0
++ {tstart+18*tcode} 0 {tstart+18*tcode+edge} {vdd}
++ {tstart+22*tcode} {vdd} {tstart+22*tcode+edge} 0
++ {tstart+42*tcode} 0 {tstart+42*tcode+edge} {vdd}
++ {tstart+46*tcode} {vdd} {tstart+46*tcode+edge} 0
++ {tstart+58*tcode} 0 {tstart+58*tcode+edge} {vdd}
++ {tstart+62*tcode} {vdd} {tstart+62*tcode+edge} 0)
+vcode2 c2 0 pwl(0 0
++ {tstart+4*tcode} 0 {tstart+4*tcode+edge} {vdd}
++ {tstart+14*tcode} {vdd} {tstart+14*tcode+edge} 0
++ {tstart+20*tcode} 0 {tstart+20*tcode+edge} {vdd}
++ {tstart+44*tcode} {vdd} {tstart+44*tcode+edge} 0
++ {tstart+54*tcode} 0 {tstart+54*tcode+edge} {vdd}
++ {tstart+60*tcode} {vdd} {tstart+60*tcode+edge} 0)
 vcode3 c3 0 pwl(0 0 {tstart+8*tcode} 0 {tstart+8*tcode+edge} {vdd} {tstart+48*tcode} {vdd} {tstart+48*tcode+edge} 0)
 rcode0 c0 icode0 1k
 rcode1 c1 icode1 1k
