@@ -96,6 +96,10 @@ set worstlevel = 0
 set worstcode = -1
 let guess = 0
 let spacing = 16p
+let levels = 0
+let zeros = vector(3)
+let previous = vector(3)
+let older = 0
 let correction = 0
 let runs = 0
 let offsets = vector(3)
@@ -112,9 +116,22 @@ foreach lv 0.40 0.85 1.30
   if $lv > 1.0
     set lname = "1v30"
   end
+  let slot = 0
   foreach cv 0 6 15
     alterparam level = $lv
     alterparam code = $cv
+
+* from the second level on, a code's zero is its zero at the level before, moved as the first code's
+* moved; the first code's own is extrapolated from the two levels before, once there are two
+    if levels > 0
+      if slot > 0
+        let guess = previous[slot] + zeros[0] - previous[0]
+      else
+        if levels > 1
+          let guess = 2*previous[0] - older
+        end
+      end
+    end
     let center = guess
     let found = 0
     let tries = 0
@@ -208,6 +225,8 @@ foreach lv 0.40 0.85 1.30
       quit 1
     end
     let guess = zero
+    let zeros[slot] = zero
+    let slot = slot + 1
     let spacing = 6p
     let value = zero*1e12
     echo error_$lname$codeword$cv$psword = $&value
@@ -217,6 +236,9 @@ foreach lv 0.40 0.85 1.30
       set worstcode = $cv
     end
   end
+  let older = previous[0]
+  let previous = zeros
+  let levels = levels + 1
 end
 
 echo error_ps = $&worst
