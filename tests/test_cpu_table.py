@@ -78,3 +78,11 @@ def test_table_orders_by_cpu_and_adds_up():
         assert lines[2] == "| pump | pump | 10.0 | 2.0 | 0 |"
         assert lines[3] == "| dhole | vco | 1.0 | 0.5 | 0 |"
         assert lines[4] == "| all | | 11.0 | | |"
+
+
+def test_items_choose_jobs_and_an_unknown_one_fails():
+    jobs = cpu_table.jobs_for(CASES / "cpu_config.toml", 2, "build/cpu")
+    assert [job.item for job in cpu_table.chosen(jobs, "faults,vco")] == ["vco", "faults"]
+    assert cpu_table.chosen(jobs, None) == jobs
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.chosen(jobs, "vco,nobench")

@@ -57,6 +57,16 @@ def jobs_for(path, cores, out):
     return jobs
 
 
+def chosen(jobs, items):
+    if not items:
+        return jobs
+    names = items.split(",")
+    unknown = set(names) - {job.item for job in jobs}
+    if unknown:
+        raise TableError(f"no bench or check named {', '.join(sorted(unknown))}")
+    return [job for job in jobs if job.item in names]
+
+
 def run(jobs, parallel, log_dir):
     """Runs the jobs, at most `parallel` at once, and fills in each one's CPU, wall time and status."""
     waiting = list(jobs)
@@ -102,10 +112,12 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=2, help="signoff sim -j for each bench")
     parser.add_argument("--parallel", type=int, default=3, help="jobs at once")
     parser.add_argument("--out", default="build/cpu")
+    parser.add_argument("--items", help="comma-separated benches or checks to run, all by default")
     arguments = parser.parse_args(argv)
     try:
         jobs = [job for path in arguments.configs for job in jobs_for(path, arguments.cores, arguments.out)]
         jobs.append(Job("make test", "pytest", [sys.executable, "-m", "pytest", "-q", "tests"]))
+        jobs = chosen(jobs, arguments.items)
     except TableError as error:
         print(f"cpu_table: {error}", file=sys.stderr)
         return 1
