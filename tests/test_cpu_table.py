@@ -25,7 +25,7 @@ def test_config_benches_faults_and_layout():
 
 def test_jobs_of_a_drawn_configuration():
     jobs = cpu_table.jobs_for(CASES / "cpu_config.toml", 3, "build/cpu")
-    assert [job.item for job in jobs] == ["vco", "loop", "drc, lvs, pex", "faults"]
+    assert [job.item for job in jobs] == ["vco", "loop", "drc lvs pex", "faults"]
     assert jobs[0].command[:4] == ["signoff", "sim", "-j", "3"]
     assert jobs[1].command[-1] == str(Path("build/cpu/cpu_config/loop"))
     assert jobs[2].command[-2:] == ["--only", "drc,lvs,pex"]

@@ -51,7 +51,7 @@ def jobs_for(path, cores, out):
     jobs = [Job(name, bench, ["signoff", "sim", "-j", str(cores), str(path), bench,
                               "--out", str(Path(out) / name / bench)]) for bench in benches]
     # signoff run empties build/signoff/NAME first, so one configuration's runs take turns
-    checks = ([("drc, lvs, pex", "drc,lvs,pex")] if drawn else []) + ([("faults", "faults")] if faults else [])
+    checks = ([("drc lvs pex", "drc,lvs,pex")] if drawn else []) + ([("faults", "faults")] if faults else [])
     for item, only in checks:
         jobs.append(Job(name, item, ["signoff", "run", str(path), "--only", only], exclusive=name))
     return jobs
