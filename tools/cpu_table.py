@@ -81,7 +81,7 @@ def run(jobs, parallel, log_dir):
             if job.exclusive:
                 busy.add(job.exclusive)
                 ready = [other for other in ready if not other.exclusive or other.exclusive not in busy]
-            log = open(Path(log_dir) / f"{job.config}.{job.item.replace(', ', '_')}.log", "w")
+            log = open(Path(log_dir) / f"{job.config}.{job.item.replace(' ', '_')}.log", "w")
             job.started = time.monotonic()
             process = subprocess.Popen(job.command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
             log.close()
