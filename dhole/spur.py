@@ -92,16 +92,45 @@ def fundamental(time, values, start, period, cycles):
     }
 
 
-def check_settled(found, drift_limit, residual_limit, spread_limit):
-    """The window must show a settled loop: little drift of the mean, cycle means on their line, and the
-    same fundamental in every cycle within spread_limit of the window's."""
+def cycle_charges(time, current, bounds):
+    """Charge of current in each interval between successive bounds, with the current linear between
+    samples and integrated exactly."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape:
+        raise SpurError("time and current differ in shape")
+    if time.size < 2 or bounds.ndim != 1 or bounds.size < 2:
+        raise SpurError("at least two samples and two bounds needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current)) and np.all(np.isfinite(bounds))):
+        raise SpurError("current or bounds not finite")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(bounds) <= 0):
+        raise SpurError("time axis or bounds not strictly increasing")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise SpurError(f"bounds {bounds[0]:.6g} to {bounds[-1]:.6g} s lie outside the waveform "
+                        f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+    step = np.diff(time)
+    total = np.concatenate(([0.0], np.cumsum(step * (current[:-1] + current[1:]) / 2)))
+    index = np.clip(np.searchsorted(time, bounds, side="right") - 1, 0, time.size - 2)
+    into = bounds - time[index]
+    slope = (current[index + 1] - current[index]) / step[index]
+    reached = total[index] + into * (current[index] + slope * into / 2)
+    return np.diff(reached)
+
+
+def check_settled(found, charge, charge_limit, residual_limit, spread_limit):
+    """The window must show a settled loop: little net charge a cycle into the filter, cycle means on
+    their line, and the same fundamental in every cycle within spread_limit of the window's."""
     problems = []
-    if abs(found["drift"]) > drift_limit:
-        problems.append(f"the mean drifts by {found['drift'] * 1e3:+.3f} mV over the window, "
-                        f"more than {drift_limit * 1e3:g} mV")
+    if not math.isfinite(charge):
+        problems.append("the net charge a cycle is not finite")
+    elif abs(charge) > charge_limit:
+        problems.append(f"the net charge into the filter is {charge * 1e15:+.4f} fC a cycle, "
+                        f"more than {charge_limit * 1e15:g} fC")
     if found["residual"] > residual_limit:
-        problems.append(f"a cycle mean lies {found['residual'] * 1e3:.3f} mV off the trend, "
-                        f"more than {residual_limit * 1e3:g} mV")
+        problems.append(f"a cycle mean lies {found['residual'] * 1e6:.2f} uV off the trend, "
+                        f"more than {residual_limit * 1e6:g} uV")
     spread = float(np.max(np.abs(found["cycle_amplitudes"] - found["amplitude"])))
     if spread > spread_limit * found["amplitude"]:
         problems.append(f"the fundamental of one cycle differs from the window's by {spread * 1e6:.1f} uV "
@@ -109,6 +138,16 @@ def check_settled(found, drift_limit, residual_limit, spread_limit):
     if problems:
         raise SpurError("not settled: " + "; ".join(problems))
     return spread
+
+
+def worst_point(values, magnitude=False):
+    """Name of the entry of values with the largest value, or with the largest magnitude."""
+    if not values:
+        raise SpurError("no values to compare")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise SpurError(f"the value at {name} is not finite")
+    return max(values, key=lambda name: abs(values[name]) if magnitude else values[name])
 
 
 def sideband_dbc(kvco, amplitude, reference):
