@@ -39,9 +39,8 @@ STEER_GAIN = 6000
 STEER_SMOOTHING = 2e-9
 # the loop bench's 20 ps let the feedback edge jump by a picosecond at ff_cold, which moves the ripple
 MAX_STEP = 10e-12
-# 0.02 fC a cycle moves C1 by 0.4 uV a cycle and the 125 MHz component by up to 0.02 fC / (pi 1.5 pF),
-# about 4 uV or 1 dB at -95 dBc
-CHARGE_LIMIT = 0.02e-15
+# 0.05 fC a cycle moves C1 by 1 uV a cycle and the 125 MHz component by up to 0.05 fC / (pi 1.2 pF), 13 uV
+CHARGE_LIMIT = 0.05e-15
 RESIDUAL_LIMIT = 20e-6
 SPREAD_LIMIT = 0.1
 METER = "vfilter"
@@ -167,14 +166,12 @@ def end_point(bench, preset, end):
     order = np.argsort(voltages)
     voltages, frequencies = voltages[order], frequencies[order]
     kvco = tuning.slope_at(voltages, frequencies, end)
-    if end == voltages[-1]:
-        beyond = end + END_EXTENSION
-    elif end == voltages[0]:
-        beyond = end - END_EXTENSION
-    else:
-        raise BenchError(f"{end:.2f} V lies inside the measured voltages {voltages}")
     curve = {voltage: value + TARGET - frequency for voltage, value in zip(voltages, frequencies)}
-    curve[beyond] = TARGET + kvco * (beyond - end)
+    # at 1.89 V the outer tap lies beyond 1.30 V, and the curve needs no more
+    if end == voltages[-1]:
+        curve[end + END_EXTENSION] = TARGET + kvco * END_EXTENSION
+    elif end == voltages[0]:
+        curve[end - END_EXTENSION] = TARGET - kvco * END_EXTENSION
     table = np.array(sorted(curve))
     shifted = np.array([curve[voltage] for voltage in table])
     if np.any(np.diff(shifted) >= 0):

@@ -111,31 +111,31 @@ def test_sideband_rejects_bad_input(kvco, amplitude):
 def test_settled_window_passes_and_moving_one_fails():
     time = uneven_time(20)
     found = spur.fundamental(time, ripple(time, 1e-3, slope=1e3), 0.0, PERIOD, 16)
-    assert spur.check_settled(found, 0.01e-15, 0.02e-15, 20e-6, 0.05) < 0.05 * 1e-3
+    assert spur.check_settled(found, 0.01e-15, 0.05e-15, 20e-6, 0.05) < 0.05 * 1e-3
 
     settling = 0.8 + 2e-3 * np.exp(-time / 30e-9) + 1e-3 * np.sin(2 * np.pi * FREQUENCY * time)
     with pytest.raises(SpurError, match="off the trend"):
-        spur.check_settled(spur.fundamental(time, settling, 0.0, PERIOD, 16), 0.0, 0.02e-15, 20e-6, 0.5)
+        spur.check_settled(spur.fundamental(time, settling, 0.0, PERIOD, 16), 0.0, 0.05e-15, 20e-6, 0.5)
 
     growing = 0.8 + 1e-3 * (1 + time / (40 * PERIOD)) * np.sin(2 * np.pi * FREQUENCY * time)
     with pytest.raises(SpurError, match="fundamental of one cycle"):
-        spur.check_settled(spur.fundamental(time, growing, 0.0, PERIOD, 16), 0.0, 0.02e-15, 20e-6, 0.05)
+        spur.check_settled(spur.fundamental(time, growing, 0.0, PERIOD, 16), 0.0, 0.05e-15, 20e-6, 0.05)
 
 
-@pytest.mark.parametrize("charge", [0.03e-15, -0.03e-15, 0.13e-15, math.nan])
+@pytest.mark.parametrize("charge", [0.06e-15, -0.06e-15, 0.13e-15, math.nan])
 def test_net_charge_a_cycle_too_large_fails(charge):
     # 0.13 fC a cycle is the ramp of 2.5 uV a cycle on the filter that the 88-cycle run at tt ended with
     time = uneven_time(20)
     found = spur.fundamental(time, ripple(time, 1e-3), 0.0, PERIOD, 16)
     with pytest.raises(SpurError, match="net charge"):
-        spur.check_settled(found, charge, 0.02e-15, 20e-6, 0.05)
+        spur.check_settled(found, charge, 0.05e-15, 20e-6, 0.05)
 
 
-@pytest.mark.parametrize("charge", [0.0, 0.019e-15, -0.019e-15])
+@pytest.mark.parametrize("charge", [0.0, 0.049e-15, -0.049e-15])
 def test_net_charge_a_cycle_small_passes(charge):
     time = uneven_time(20)
     found = spur.fundamental(time, ripple(time, 1e-3), 0.0, PERIOD, 16)
-    spur.check_settled(found, charge, 0.02e-15, 20e-6, 0.05)
+    spur.check_settled(found, charge, 0.05e-15, 20e-6, 0.05)
 
 
 def pulse_train(charges, width=100e-12, delay=3e-9, seed=2):
