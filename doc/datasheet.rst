@@ -860,28 +860,51 @@ The spur bench (``benches/spur.py``) finds the lock point for 4.0 GHz at its cor
 of the oscillator's schematic, with the bias cell and the CML divider as load: the band whose middle-tap frequency
 lies nearest 4.0 GHz, the pump code that the gain trim sets from the frequencies at the two outer taps,
 and the control voltage at 4.0 GHz, bracketed by two runs 50 mV either side. The oscillator's gain is
-the local slope there, from a parabola through the three measured points nearest the lock point. One
-more oscillator run at the lock point puts a 20 mV sine at 125 MHz on the control pin, and the pin's
-capacitance is read from its current while the tank oscillates.
+the local slope there, from a parabola through the three measured points nearest the lock point.
+
+The same band and code are also run with vctrl at each end of the control range, 0.40 and 1.30 V, where
+the static phase error is largest. One more oscillator run gives the band's frequency at the end, and
+the band's curve is moved in frequency so that it reaches 4.0 GHz there, as after the oscillator has
+drifted since calibration. The gain is the local slope at the end. At each of the three points an
+oscillator run puts a 20 mV sine at 125 MHz on the control pin, and the pin's capacitance is read from
+its current while the tank oscillates.
 
 The locked run holds the reference buffer, detector, pump, filter, forcing cell and bias as transistors
-at that band, code and control voltage. The oscillator and dividers are the phase integrator of the loop
-bench's settling run, fitted to the oscillator runs above, with the measured pin capacitance on vctrl.
-A short run before it gives the reference buffer's delay and the first feedback edge, so the reference
-edge reaches the detector with the feedback edge, and the loop then finds the offset at which the
-pump's net charge a cycle is zero by itself. The first cycle still reads about -4 ps, because the two
-edges arriving together disturb each other at the detector. The run lasts 44 reference cycles with steps of at most
-10 ps. With the 20 ps of the loop bench's settling run the feedback edge jumped by up to 1.4 ps from
-cycle to cycle at ff_cold, and the ripple with it.
+at the point's band, code and control voltage. The oscillator and dividers are the phase integrator of
+the loop bench's settling run, fitted to the oscillator runs above, with the measured pin capacitance on
+vctrl, and a 0 V source in series with the filter meters the filter's current. The run starts close to
+a settled lock in three ways:
 
-The 125 MHz component A1 of vctrl is taken over the last 12 whole reference cycles. The waveform is
-linear between the simulator's time points and is integrated exactly, so a switching spike narrower
-than the step keeps its area. A straight line fitted to the cycle means is removed first, because a
-periodic waveform on a ramp has cycle means that lie exactly on a line. The run fails when that line
-moves more than 2 mV over the window, when a cycle mean lies more than 0.2 mV off it, or when the
-fundamental of any one cycle, cleared of the local slope, differs from the window's by more than 10 %,
-which holds the error of a ripple that is still settling to about 1 dB.
-The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)).
+- The reference buffer's coupling capacitor starts at its running charge, taken from a 400-cycle run of
+  the buffer alone. From rest it settles over about 40 cycles and moves the buffer's delay by 7 ps, and
+  the loop follows that drift with a net charge.
+- A short run before the locked run gives the buffer's delay and the first feedback edge, so the
+  reference edge reaches the detector with the feedback edge.
+- For the first 20 cycles the phase integrator steers the feedback edge by the net charge into the
+  filter, 1.5 ps a fC, so the pump settles at the offset where its net charge a cycle is zero. The
+  pump's charge a cycle at a fixed offset takes 5 to 20 cycles to settle, and from a fixed start the
+  loop's slow pole near the filter zero (R C1) carried that charge through the whole run. After 20
+  cycles the integrator takes the mean vctrl of the last cycle as its 4.0 GHz point, and the loop runs by
+  itself for 14 more cycles.
+
+The run lasts 34 reference cycles with steps of at most 10 ps. With the 20 ps of the loop bench's
+settling run the feedback edge jumped by up to 1.4 ps from cycle to cycle at ff_cold, and the ripple
+with it.
+
+The 125 MHz component A1 of vctrl is taken over the last 12 whole reference cycles before the final one.
+The waveform is linear between the simulator's time points and is integrated exactly, so a switching
+spike narrower than the step keeps its area. A straight line fitted to the cycle means is removed first,
+because a periodic waveform on a ramp has cycle means that lie exactly on a line. The run fails when the
+mean net charge into the filter over the window exceeds 0.05 fC a cycle (1 uV a cycle on C1), when a
+cycle mean lies more than 20 uV off the line, or when the fundamental of any one cycle, cleared of the
+local slope, differs from the window's by more than 10 %. A net charge q a cycle adds up to
+q / (pi Cv) to A1, where Cv is the capacitance on vctrl, at least 1.2 pF, so the charge limit holds A1
+within 13 uV.
+A run that fails these checks fails the bench and is not repeated.
+
+The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)). The row's figure
+(spur.spur_dbc) is the highest of the three points, and the bench also prints the spur at the point with
+the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and worst_vctrl_v).
 
 .. list-table::
    :header-rows: 1
@@ -891,65 +914,85 @@ The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)).
      - tt
      - ss_hot
      - ff_cold
-   * - Reference spur at 4.0 GHz (dBc)
+   * - Reference spur at 4.0 GHz, highest of the three points (dBc)
      - at most -42 (-45 stretch)
-     - -98.2
-     - -99.4
-     - -95.3
-   * - Band, icode, vctrl in lock (V)
+     - -85.6
+     - -81.0
+     - -89.2
+   * - Point of the highest spur (vctrl, V)
+     -
+     - 1.30
+     - 1.30
+     - 1.30
+   * - Spur at the lock point, 0.40 V, 1.30 V (dBc)
+     -
+     - -95.2, -94.8, -85.6
+     - -100.0, -89.9, -81.0
+     - -93.6, -96.0, -89.2
+   * - Static phase error at the lock point, 0.40 V, 1.30 V (ps)
+     -
+     - -3.0, -6.9, 2.9
+     - 6.3, -6.4, 9.8
+     - -3.4, -7.7, -0.3
+   * - Spur at the largest static phase error (dBc)
+     -
+     - -94.8 (0.40 V)
+     - -81.0 (1.30 V)
+     - -96.0 (0.40 V)
+   * - Band, icode, vctrl at the lock point (V)
      -
      - 3, 4, 0.743
      - 2, 4, 0.916
      - 3, 5, 0.812
-   * - Local oscillator gain (MHz/V)
+   * - Local oscillator gain at the lock point, 0.40 V, 1.30 V (MHz/V)
      -
-     - 142.6
-     - 148.5
-     - 132.5
-   * - 125 MHz component of vctrl (mV)
+     - 142.6, 101.2, 102.5
+     - 148.5, 118.7, 97.8
+     - 132.5, 86.7, 95.9
+   * - 125 MHz component of vctrl at the lock point, 0.40 V, 1.30 V (uV)
      -
-     - 0.022
-     - 0.018
-     - 0.032
-   * - vctrl ripple, peak to peak (mV)
+     - 30.4, 44.8, 127.7
+     - 16.8, 67.4, 228.7
+     - 39.7, 45.8, 90.8
+   * - vctrl ripple, peak to peak, at the lock point, 0.40 V, 1.30 V (mV)
      -
-     - 4.9
-     - 5.2
-     - 6.0
-   * - Phase error at the detector over the window (ps)
-     -
-     - -2.7
-     - 6.7
-     - -3.1
+     - 4.9, 4.8, 7.3
+     - 5.1, 4.8, 7.3
+     - 6.0, 5.2, 8.6
+   * - Net charge into the filter over the window, lock point, 0.40 V, 1.30 V (fC a cycle)
+     - at most 0.05 (bench)
+     - -0.004, 0.002, 0.002
+     - -0.005, -0.004, -0.019
+     - 0.002, -0.007, 0.007
    * - Largest difference of one cycle's fundamental from the window's (%)
      - at most 10 (bench)
-     - 0.5
-     - 2.9
-     - 0.2
-   * - Locked run length (reference cycles)
+     - 0.7, 0.4, 0.1
+     - 0.5, 0.5, 0.1
+     - 7.6, 0.4, 0.1
+   * - Oscillator control pin at 125 MHz, lock point, 0.40 V, 1.30 V (fF)
      -
-     - 88
-     - 88
-     - 88
-   * - Oscillator control pin at 125 MHz (fF)
+     - 286, 401, 479
+     - 332, 127, 335
+     - 326, 523, 450
+   * - CPU time: oscillator runs, buffer runs, locked runs (s)
      -
-     - 286
-     - 332
-     - 326
-   * - CPU time: oscillator runs, locked run (s)
-     -
-     - 78, 606
-     - 75, 574
-     - 80, 633
+     - 61, 7, 230
+     - 62, 7, 236
+     - 62, 7, 236
 
-These figures are from ``signoff sim signoff/dhole.toml spur`` at each corner on 2026-12-21, the rerun
-named under Corner tables, with the drawn pump's extraction and the other cells as schematics. The ripple is a spike at the detector's
-reset pulse, so its fundamental is small against its peak-to-peak value and the harmonics up to the
-fifth are of the same size. At every corner the 44-cycle run was still settling (one cycle's
-fundamental differed from the window's by 7.8 uV of 41.2 uV at tt, 5.2 of 22.1 uV at ss_hot and 7.6 of
-36.6 uV at ff_cold), and the bench ran again with 88 cycles, as it does once whenever the first run
-fails its settling checks. The figures were taken after the switch drivers were enlarged, and the
-sharper switch edges give the larger peak-to-peak ripple.
+These figures are from ``signoff sim signoff/dhole.toml spur --corner tt``, ``--corner ss_hot`` and
+``--corner ff_cold``, each run on its own on 2026-12-21, with the drawn pump's extraction and the other
+cells as schematics. The ripple is a spike at the detector's reset pulse, so its fundamental is small
+against its peak-to-peak value and the harmonics up to the fifth are of the same size. At every corner
+the highest spur is at 1.30 V, where the fundamental is 2.3 to 14 times that at the lock point, and the
+largest static phase error is not always the highest spur. At ff_cold one cycle's fundamental at the
+lock point steps from 41.4 to 36.6 uV inside the window, and the charge of single cycles moves by up to
+0.03 fC there, while the window's mean charge is 0.002 fC.
+
+The earlier bench ran the lock point alone for 44 cycles and, with its window still settling, for 88.
+At tt it read -98.2 dBc, with the window still taking about 0.13 fC a cycle (2.5 uV a cycle on the
+cycle means) while the reference buffer settled. The settled lock point reads -95.2 dBc. The whole bench
+took 392 CPU seconds at tt then and takes 307 now, for three points in place of one.
 
 Jitter
 ------
