@@ -567,6 +567,15 @@ Spur run still settling at tt
    which settles (-91.3 dBc). Under a fully loaded CI machine the repeat ran past the bench's 20-minute
    limit, which is now 45 minutes.
 
+Spur window still taking charge
+   The 88-cycle spur run at tt passed its settling checks while its window still took about 0.13 fC a
+   cycle (2.5 uV a cycle on the cycle means) and read -98.2 dBc; the settled lock point reads -95.2 dBc.
+   The reference buffer's coupling capacitor started at rest and settled over about 40 cycles, moving the
+   buffer's delay by 7 ps, and the pump's charge a cycle takes 5 to 20 cycles to settle, which the loop's
+   slow pole then carried through the run. The buffer now starts at its running charge, the feedback edge
+   is steered by the net charge for the first 20 cycles, the window must take at most 0.05 fC a cycle, and
+   the 88-cycle repeat is gone.
+
 Mismatch rows of the analog configuration
    signoff counts a row of the analog configuration only as met on the schematic while its bench holds
    cells with no layout, and the pump bench's bias and detector are not drawn. The analog configuration
