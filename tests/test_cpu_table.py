@@ -86,3 +86,8 @@ def test_items_choose_jobs_and_an_unknown_one_fails():
     assert cpu_table.chosen(jobs, None) == jobs
     with pytest.raises(cpu_table.TableError):
         cpu_table.chosen(jobs, "vco,nobench")
+
+
+def test_models_configuration_has_no_layout_checks():
+    jobs = cpu_table.jobs_for(CASES / "cpu_models.toml", 2, "build/cpu")
+    assert [job.item for job in jobs] == ["loop"]

@@ -31,17 +31,25 @@ class Job:
     started: float = field(default=0.0, repr=False)
 
 
-def read_config(path):
+def load(path):
     try:
         with open(path, "rb") as handle:
-            config = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: {error}") from error
+
+
+def read_config(path):
+    config = load(path)
+    kind = config.get("kind")
+    for included in [config["include"]] if isinstance(config.get("include"), str) else config.get("include", []):
+        kind = kind or load(ROOT / included).get("kind")
     benches = [bench.get("name") for bench in config.get("bench", [])]
     if not benches or not all(isinstance(name, str) and name for name in benches):
         raise TableError(f"{path}: no named [[bench]]")
     faults = [fault.get("name") for fault in config.get("fault", [])]
-    drawn = any("layout" in cell for cell in config.get("cell", []))
+    # only the analog kind signs off its own layout; a models configuration simulates it
+    drawn = kind == "analog" and any("layout" in cell for cell in config.get("cell", []))
     return benches, faults, drawn
 
 

@@ -1,3 +1,5 @@
+include = "tests/cases/cpu_limits.toml"
+
 [[cell]]
 name = "pump"
 layout = "build/layout/pump.gds"
