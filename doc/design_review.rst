@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand, with no circuit simulation,
 and reported only faults that they could show. A second round read the first transistor loop and the
-changed parts of the plan (logic, control range over temperature, loop verification), and a third read
-the finished logic and its flow. The plan was fixed for each fault that held. The tables keep the
+changed parts of the plan (logic, control range over temperature, loop verification), a third read
+the finished logic and its flow, and a fourth reran the jitter, spur and loop benches with deliberate
+errors in their code. The plan was fixed for each fault that held. The tables keep the
 result. A bench named in the last column is one of the benches in ``signoff/dhole.toml``, a logic case
 is one of the cases of the logic bench (``benches/logic.py``), and a planted patch lies in
 ``tests/faults/`` and is applied to a copy by a pytest case.
@@ -256,3 +257,121 @@ behaved. The faults below did not.
      - Corrected from the new run, and the logic's power from the flow's power report is in the power
        table.
      - Datasheet, Logic place and route.
+
+Fourth round: benches that can fail
+-----------------------------------
+
+The jitter, spur and loop benches were rerun, and deliberate errors were put into their code and
+tests (a factor of two, a reversed check, a dropped term). The figures held up, but several checks
+could not fail and several tests passed whatever the figure. Each error below was applied to a
+scratch copy after the fix, and the case named in the last column failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - pytest.approx with its default absolute tolerance of 1e-12 passes any two values in s, s^2,
+       A^2/Hz or F. In the jitter tests a doubled rms jitter, a doubled edge variance, a halved kick
+       charge, a dropped factor of two for tn and a doubled both-on share all passed. In the other
+       test files the worst phase error passed 5 % off, and single-line bad reports of the flow
+       failed on missing keys before the check that they were meant to reach.
+     - serious
+     - Every comparison in ``tests/`` is relative with ``abs=0``, or in ps, fs and dB. Known-answer
+       cases were added where a deliberate error went through, among them the impulse-sensitivity and
+       frozen-noise chain on an LC tank with a tanh negative resistance (cos(phase)/qmax and the
+       Leeson form within 0.2 dB), and the charge of every kick.
+     - pytest: ``test_jitter.py`` (each of the five errors fails a case), ``test_measure.py``,
+       ``test_tuning.py``, ``test_linear.py``, ``test_flow.py`` and the other files, each tried with
+       at least one error per measurement function.
+   * - The loop's tests passed with the correction check reversed, with model_error_pct divided by
+       100 and with the phase integrator's gain doubled.
+     - serious
+     - The model agreement and the correction check are functions of their own with known-answer
+       cases, and the oscillator and divider stand-in is run alone in ngspice against its known
+       feedback period.
+     - pytest: ``test_model_bench.py`` (correction and agreement cases), ``test_loop.py`` (stand-in
+       cases).
+   * - The pump's noise with both switches on was weighted by the duty d (0.028), but its replica
+       loop's part lies far below the reference, where gating gives d^2.
+     - moderate
+     - The both-on noise is gated with the coefficients d sinc(n d). The pump's share fell from 59 %
+       to 23 %.
+     - pytest gated-spectrum cases; jitter bench at tt.
+   * - Noise on the dump node is sampled onto vctrl at every switching event and was left out.
+     - moderate
+     - The bench measures the charge moved onto vctrl per volt of dump offset (0.376 fC/mV at tt)
+       and samples the ``.noise`` of v(dump) - v(vctrl) once a reference period. It takes 21 % of the
+       variance.
+     - pytest sampled-noise cases; jitter bench at tt (dump_fc_per_mv, share_dump_pct).
+   * - The kicks were spaced for 4.000 GHz while the oscillator ran at 4.005 GHz, so 32 kicks covered
+       1.3 cycles, eight phases were hit twice, and tc had not settled between kicks.
+     - moderate
+     - Kicks are placed from the unkicked run's own crossings, 24 cycles apart, with alternating
+       sign, and the sensitivity is a Fourier series through the samples.
+     - pytest kick-timing and LC-tank cases; jitter bench at tt.
+   * - The reference's own phase noise was left out.
+     - minor
+     - A stated crystal oscillator mask (-145, -155 and -160 dBc/Hz at 10 kHz, 100 kHz and 1 MHz and
+       above, at 125 MHz) passes through the reference transfer. It takes 3.1 %.
+     - pytest crystal-mask cases; jitter bench at tt (share_reference_pct).
+   * - The spur's window was not a settled lock. Its figure followed the net charge a cycle, which
+       the 2 mV drift limit left seventy times too loose, so a settling artefact near -63 dBc would
+       pass. The old 88-cycle window still took about 0.13 fC a cycle, because the reference buffer's
+       coupling capacitor started at rest and its delay drifted by 7 ps over 40 cycles.
+     - serious
+     - A 0 V meter in series with the filter gives the net charge of each cycle, and a window is
+       accepted only with at most 0.05 fC a cycle (about 1 uV on C1). The buffer's coupling node starts
+       at its running charge, and the feedback edge is steered to zero net charge for 20 cycles before
+       the loop runs alone. An unsettled run fails, with no repeat.
+     - pytest settled-window cases (0.06 and 0.13 fC fail, 0.049 fC passes); spur bench at every
+       corner (every window at most 0.019 fC a cycle).
+   * - The spur was measured at one lock point (-2.7 ps of phase error), while the spe bench reads up
+       to 14.3 ps at the ends of the control range.
+     - moderate
+     - The bench also runs locked at vctrl 0.40 and 1.30 V. spur_dbc, the row's figure, is the highest
+       of the three points, and spur_worst_dbc is the spur at the largest static phase error.
+     - spur bench at every corner; pytest cases of the worst pick in both orders.
+   * - The ten-cycle transistor run's count check was a frequency tolerance of 0.2 %, while normal
+       pull-in reads 0.18 %.
+     - moderate
+     - Every whole feedback period of the pre-run and the step run must hold exactly 16, 8 and 4
+       rising edges of clk_2g0, clk_1g0 and clk_0g5.
+     - pytest cases of a missing edge, an extra edge and a divider off by one count; loop bench at
+       every corner.
+   * - The correction check did not remove the oscillator's own drift from the preset, so a dead
+       pump with an oscillator 0.07 % fast would pass.
+     - serious
+     - The pre-run holds the loop open over the same ten cycles, and the final phase error must lie
+       50 ps below both its start and the open-loop path. With the pump's output cut in a scratch
+       copy the bench failed, its error 0.2 ps from the open-loop path.
+     - pytest correction cases (a dead pump with a 0.07 % fast oscillator fails); loop bench at every
+       corner.
+   * - The reduced extraction gave drain and source the average of their junction areas, since Magic
+       writes a device's fingers in both orientations. 120 of 175 transistors were more than 5 % off.
+     - moderate
+     - Each finger's areas are added to the nets on which they lie. The pump's mismatch at tt fell
+       from 0.340 to 0.260 % and the static phase error from 10.2 to 9.6 ps.
+     - pytest case of a reversed finger whose drain and source areas differ.
+   * - The area tool read neither mult nor m.
+     - minor
+     - Both are counted. Every cell has multiplier 1, so no area changed.
+     - pytest multiplier case.
+   * - The clean-clone CI took 73 minutes and about 435 CPU minutes on eight cores. The pump's block
+       tables came from dc sweeps that ngspice, in its HSPICE compatibility mode, solves from scratch
+       with gmin stepping at every point, the pump bench's code counter kept switching through the
+       steps that are not read, and the spe bench searched each point from a fixed bracket.
+     - serious
+     - The block tables come from one slow transient (within 3e-7 of the sweeps), the code bits rest
+       outside the measured blocks, and each spe point starts from the zero of the level before. No
+       row, corner or sample was dropped. The CPU time of every bench is measured by ``make cpu``.
+     - README, CPU time; clean-clone CI.
+   * - A point of the spe bench moves by about 0.2 ps for each ps by which its first bracket of
+       offsets is moved, so the bench resolves a point to a few tenths of a ps.
+     - minor
+     - None yet. The worst figure moved by 0.008 ps at tt when the brackets were predicted. The
+       cause is not settled, and the redrawn pump is to be judged with the same bench.
+     - spe bench at tt with three bracket starts.
