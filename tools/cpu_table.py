@@ -124,7 +124,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         jobs = [job for path in arguments.configs for job in jobs_for(path, arguments.cores, arguments.out)]
-        jobs.append(Job("make test", "pytest", [sys.executable, "-m", "pytest", "-q", "tests"]))
+        jobs.append(Job("tests", "pytest", [sys.executable, "-m", "pytest", "-q", "tests"]))
         jobs = chosen(jobs, arguments.items)
     except TableError as error:
         print(f"cpu_table: {error}", file=sys.stderr)
