@@ -82,7 +82,7 @@ crossings: setup netlist
 	  echo "$$bench $$corner: exit $$?"; \
 	done; done
 
-# outside CI: CPU time of every bench, fault run and layout check, one signoff run or sim each
+# outside CI: CPU time of every bench and layout check, one signoff run or sim each
 cpu: setup netlist layout extraction
 	$(PYTHON) tools/cpu_table.py $(CONFIGS)
 

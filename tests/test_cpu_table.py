@@ -16,20 +16,19 @@ def python_job(item, code, exclusive=""):
     return cpu_table.Job("case", item, [sys.executable, "-c", code], exclusive=exclusive)
 
 
-def test_config_benches_faults_and_layout():
-    benches, faults, drawn = cpu_table.read_config(CASES / "cpu_config.toml")
+def test_config_benches_and_layout():
+    benches, drawn = cpu_table.read_config(CASES / "cpu_config.toml")
     assert benches == ["vco", "loop"]
-    assert faults == ["half"]
     assert drawn
 
 
 def test_jobs_of_a_drawn_configuration():
     jobs = cpu_table.jobs_for(CASES / "cpu_config.toml", 3, "build/cpu")
-    assert [job.item for job in jobs] == ["vco", "loop", "drc lvs pex", "faults"]
+    assert [job.item for job in jobs] == ["vco", "loop", "drc lvs pex"]
     assert jobs[0].command[:4] == ["signoff", "sim", "-j", "3"]
     assert jobs[1].command[-1] == str(Path("build/cpu/cpu_config/loop"))
     assert jobs[2].command[-2:] == ["--only", "drc,lvs,pex"]
-    assert [job.exclusive for job in jobs] == ["", "", "cpu_config", "cpu_config"]
+    assert [job.exclusive for job in jobs] == ["", "", "cpu_config"]
 
 
 @pytest.mark.parametrize("name", ["cpu_garbled.toml", "cpu_no_bench.toml", "cpu_missing.toml"])
@@ -82,7 +81,7 @@ def test_table_orders_by_cpu_and_adds_up():
 
 def test_items_choose_jobs_and_an_unknown_one_fails():
     jobs = cpu_table.jobs_for(CASES / "cpu_config.toml", 2, "build/cpu")
-    assert [job.item for job in cpu_table.chosen(jobs, "faults,vco")] == ["vco", "faults"]
+    assert [job.item for job in cpu_table.chosen(jobs, "drc lvs pex,vco")] == ["vco", "drc lvs pex"]
     assert cpu_table.chosen(jobs, None) == jobs
     with pytest.raises(cpu_table.TableError):
         cpu_table.chosen(jobs, "vco,nobench")

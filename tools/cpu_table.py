@@ -1,4 +1,4 @@
-"""CPU time of each bench, fault run and layout check of the signoff configurations.
+"""CPU time of each bench and layout check of the signoff configurations.
 
 The time comes from os.wait4, so it holds every process below a job however many jobs run at once.
 """
@@ -47,21 +47,20 @@ def read_config(path):
     benches = [bench.get("name") for bench in config.get("bench", [])]
     if not benches or not all(isinstance(name, str) and name for name in benches):
         raise TableError(f"{path}: no named [[bench]]")
-    faults = [fault.get("name") for fault in config.get("fault", [])]
     # only the analog kind signs off its own layout; a models configuration simulates it
     drawn = kind == "analog" and any("layout" in cell for cell in config.get("cell", []))
-    return benches, faults, drawn
+    return benches, drawn
 
 
 def jobs_for(path, cores, out):
-    benches, faults, drawn = read_config(path)
+    benches, drawn = read_config(path)
     name = Path(path).stem
     jobs = [Job(name, bench, ["signoff", "sim", "-j", str(cores), str(path), bench,
                               "--out", str(Path(out) / name / bench)]) for bench in benches]
+    # the faults are left out, since signoff run --only faults first runs every row without a fault;
     # signoff run empties build/signoff/NAME first, so one configuration's runs take turns
-    checks = ([("drc lvs pex", "drc,lvs,pex")] if drawn else []) + ([("faults", "faults")] if faults else [])
-    for item, only in checks:
-        jobs.append(Job(name, item, ["signoff", "run", str(path), "--only", only], exclusive=name))
+    if drawn:
+        jobs.append(Job(name, "drc lvs pex", ["signoff", "run", str(path), "--only", "drc,lvs,pex"], exclusive=name))
     return jobs
 
 
@@ -102,6 +101,8 @@ def run(jobs, parallel, log_dir):
         job.status = process.returncode
         job.wall = time.monotonic() - job.started
         job.cpu = usage.ru_utime + usage.ru_stime
+        print(f"cpu_table: {job.config} {job.item}: {job.cpu:.1f} s CPU, {job.wall:.1f} s, exit {job.status}",
+              file=sys.stderr, flush=True)
     return jobs
 
 
