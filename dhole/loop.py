@@ -68,8 +68,10 @@ def environment(name):
 def reference_source(first_edge, vdd, cycles):
     """PWL points of a reference whose falling edges at ref_in are the active ones.
 
-    It rests at VDD/2, so the AC-coupled buffer starts at its average, and steps high half a period
-    ahead of the first active edge. first_edge is the midpoint of the first active edge.
+    It rests at VDD/2 and steps high half a period ahead of the first active edge. The rest does not
+    start the AC-coupled buffer's coupling capacitor at its running charge: it settles over about 40
+    cycles and moves the buffer's delay by several ps meanwhile (Design failures, Spur window still
+    taking charge), which this run's figures include. first_edge is the midpoint of the first active edge.
     """
     start = first_edge - EDGE / 2
     if start - REFERENCE_PERIOD / 2 <= 0:

@@ -372,6 +372,11 @@ scratch copy after the fix, and the case named in the last column failed.
    * - A point of the spe bench moves by about 0.2 ps for each ps by which its first bracket of
        offsets is moved, so the bench resolves a point to a few tenths of a ps.
      - minor
-     - None yet. The worst figure moved by 0.008 ps at tt when the brackets were predicted. The
+     - None yet. The worst figure moved by 0.008 ps at tt when the brackets were predicted. A form
+       that steers the feedback edge by a metered copy of the pump's charge over 16 cycles a point was
+       tried and not kept: at ss_hot its point at 0.40 V and code 6 still took 0.022 fC a cycle after
+       three transients and the bench failed, and at tt its point at 1.30 V and code 0 read -1.91 ps in
+       the bench but -2.67, -2.67 and -2.55 ps from three starts when cut to that point alone, whose
+       first transient already differed (Design failures, Static phase error bench, steered form). The
        cause is not settled, and the redrawn pump is to be judged with the same bench.
-     - spe bench at tt with three bracket starts.
+     - spe bench at tt with three bracket starts; the steered form's runs at tt and ss_hot.

@@ -223,6 +223,17 @@ Static phase error bench convergence
    between transients, with up to six. vctrl was set through 1 GOhm for the operating point only, and the
    pump's few nA of leakage at 125 C moved it. It is held through 1 MOhm, outside the measured current.
 
+Static phase error bench, steered form
+   The spe bench's figure moves by about 0.2 ps for each ps by which a point's first offset is moved,
+   because the pump's charge a cycle settles over 5 to 20 cycles. A form that moved the feedback edge
+   within one 16-cycle transient by the charge that a 1 pF meter on a copy of the pump current had taken,
+   and ran a point again until its last cycles held at most 0.01 fC, read 9.94 ps at tt (against 10.17 ps)
+   in 250 CPU seconds. At ss_hot it failed: the point at 0.40 V and code 6 still took 0.022 fC a cycle
+   after three transients. Cut to its point at 1.30 V and code 0 and run directly in ngspice from three
+   starts 8 ps apart, it read -2.67, -2.67 and -2.55 ps, against -1.91 ps in the bench's run, and the
+   first transient of the cut deck already put the reference buffer's coupling node 4 mV from the
+   bench's. The cause is not found, and the form was not kept (signoff sim of 2026-12-22).
+
 Bias, detector and filter
 -------------------------
 
@@ -565,7 +576,8 @@ Spur run still settling at tt
    With the extracted pump the spur bench's 44-cycle locked run at tt failed its own settling check (the
    125 MHz part fell from 67 to 56 uV over the window). The bench repeats such a run once at 88 cycles,
    which settles (-91.3 dBc). Under a fully loaded CI machine the repeat ran past the bench's 20-minute
-   limit, which is now 45 minutes.
+   limit, which was raised to 45 minutes. That settling check later proved too loose and the repeat was
+   removed (next entry).
 
 Spur window still taking charge
    The 88-cycle spur run at tt passed its settling checks while its window still took about 0.13 fC a
