@@ -378,14 +378,13 @@ to the other end with the codes frozen, and read the control voltage at lock and
 Corner tables
 -------------
 
-The divider figures were made by ``signoff run signoff/dhole.toml`` on 2026-12-21, before the pump
-was drawn, and the divider bench does not hold the pump. The pump figures of the analog configuration
-were made by ``signoff run signoff/pump.toml`` on 2026-12-21, which ended in SIGNOFF PASS. Every other
-figure in these tables was made by one ``signoff sim signoff/dhole.toml vco pump spe spur loop model
-jitter`` of 2026-12-21 at the rows' corners and samples, with the drawn pump's extraction (its switch
-drivers enlarged) and the other cells as schematics. The spur bench was run again on its own the same
-day, after a fault in its deck was mended. Limits are the specification's, and a target is the plan's
-figure for a block that the specification does not bound.
+The figures in these tables were made on 2026-12-22 by ``make cpu`` (``tools/cpu_table.py``), which
+runs one ``signoff sim -j 2`` of each bench of ``signoff/dhole.toml`` and ``signoff/pump.toml`` at the
+rows' corners and samples, three at a time, with the drawn pump's extraction (junction areas dealt to
+drain and source by net) and the other cells as schematics. The oscillator and divider benches hold no
+drawn cell; their rows read the same as in the runs of 2026-12-21 that the oscillator's figures below
+come from. Limits are the specification's, and a target is the plan's figure for a block that the
+specification does not bound.
 
 Oscillator (vco bench, schematic, with the bias cell and the CML divider as load)
 
@@ -465,24 +464,24 @@ and detector)
      - 49.9, 50.0
    * - UP/DN mismatch, every code, 0.40 to 1.30 V, pump alone (%)
      - at most 2
-     - 0.339
-     - 0.348
-     - 0.280
+     - 0.273
+     - 0.314
+     - 0.288
    * - Worst of 20 mismatch samples, pump alone (%)
      - at most 2
-     - 0.666
-     - 0.696
-     - 0.706
+     - 0.645
+     - 0.663
+     - 0.653
    * - UP/DN mismatch, with the bias cell and detector as drivers (%)
      - at most 2
-     - 0.340
-     - 0.358
-     - 0.289
+     - 0.273
+     - 0.317
+     - 0.295
    * - Worst of 20 mismatch samples, with the drivers (%)
      - at most 2
-     - 0.936
-     - 0.903
+     - 0.921
      - 0.897
+     - 0.910
    * - UP current at code 0, 8 and 15, vctrl 0.70 V, pump alone (uA)
      -
      - 271, 426, 560
@@ -491,8 +490,10 @@ and detector)
 
 The pump current follows VDD over the reference resistor, so it is lower at ss_hot (1.71 V, passives
 high) and higher at ff_cold. The samples with the drivers also hold the bias cell's and detector's own
-mismatch, and each testbench draws the pump's devices in its own order. On the schematic pump the
-mismatch was 0.103, 0.265 and 0.124 % and the worst samples 0.708, 0.716 and 0.717 %. The divider sweep
+mismatch, and each testbench draws the pump's devices in its own order. Before the extraction's
+junction areas were dealt by net, the pump alone read 0.339, 0.348 and 0.280 % (signoff run of
+2026-12-21). On the schematic pump the mismatch was 0.103, 0.265 and 0.124 % and the worst samples
+0.708, 0.716 and 0.717 %. The divider sweep
 stops at 5.0 GHz. At ss, 1.71 V and -40 C (the project's row divider_fmax_slow_cold)
 the chain also divides at 5.0 GHz, and its duty cycles are 48.1 to 49.4 %.
 
@@ -510,24 +511,28 @@ pump in lock, the offset found where the net charge a cycle is zero, at codes 0,
      - ff_cold
    * - Worst static phase error (ps)
      - at most 20
-     - 10.2
-     - 14.3
-     - 8.7
+     - 9.6
+     - 14.1
+     - 7.9
    * - Range over vctrl and code, lowest and highest (ps)
      -
-     - -10.2, 9.9
-     - -12.8, 14.3
-     - -7.1, 8.7
+     - -9.6, 9.5
+     - -12.6, 14.1
+     - -7.0, 7.9
    * - Worst of 10 mismatch samples (ps)
      - at most 20
-     - 19.5
+     - 19.3
      -
      -
 
 The error rises with vctrl and with the code at every corner. At tt the worst point is 0.40 V at
 code 0, and at ss_hot and ff_cold it is 1.30 V at code 15. The worst of the 10 samples at tt reads
--19.5 ps at 0.40 V and code 0, which meets the row by 0.5 ps. The figures are from ``signoff sim`` of
-2026-12-21 with the extracted pump. On the schematic, with the earlier driver sizes, the worst figures
+-19.3 ps at 0.40 V and code 0, which meets the row by 0.7 ps. The figures are from the ``signoff sim``
+of 2026-12-22 named above. A point's figure moves by about 0.2 ps for each ps by which its first
+bracket of offsets is moved (Design failures, Static phase error bench, steered form), so the bench
+resolves a point to a few tenths of a ps. Before the extraction's junction areas were dealt by net the
+figures were 10.2, 14.3 and 8.7 ps and 19.5 ps over the samples (2026-12-21). On the schematic, with the
+earlier driver sizes, the worst figures
 were 5.2, 12.0 and 6.8 ps and 14.0 ps over the samples. The drawn wiring on the switch gates slows
 their edges, and near the ends of the control range a switch pair then breaks before it makes and
 leaves the unit current on ps or ns. The switch drivers are sized to keep that gap short (Design
@@ -624,14 +629,19 @@ Closed loop (loop bench, schematic cells with the extracted pump, two-run form a
      - 105
    * - Largest phase error, last 8 cycles of the settling run (ps)
      - at most 100
-     - 8.3
-     - 3.6
-     - 8.1
+     - 8.5
+     - 2.8
+     - 9.0
    * - Largest difference from the real-number model, share of the step (%)
      - at most 20
      - 5.5
-     - 8.1
-     - 4.6
+     - 7.6
+     - 4.4
+   * - Transistor run: phase error's fall over the ten cycles, its move in the open-loop pre-run (ps)
+     - fall at least 50 more than the move (bench)
+     - 120.7, 5.0
+     - 114.2, 10.1
+     - 125.8, -5.1
    * - Supply power in lock, transistor run (mW)
      - at most 35 at tt
      - 17.6
@@ -644,16 +654,20 @@ Closed loop (loop bench, schematic cells with the extracted pump, two-run form a
      - 48.4, 50.0
    * - CPU time: blocks, settling run, transistor run (s)
      -
-     - 569, 347, 424
-     - 464, 350, 340
-     - 495, 273, 418
+     - 201, 189, 268
+     - 194, 198, 252
+     - 190, 139, 278
 
 The preset comes from fixed-vctrl oscillator runs near the lock point of the band and code that
 calibration would choose. The settling run lasts until the real-number model from the same start is
-within 5 ps of its final value, plus the 8 cycles that the lock rows read. The ten-cycle transistor run
-keeps the count of 32 and corrects the step in the right direction at every corner. The figures of
-this table and the next are from the loop bench of the ``signoff sim`` named above. CPU times depend on
-the load of the machine, and were twice as long under a full CI run.
+within 5 ps of its final value, plus the 8 cycles that the lock rows read. Before the ten-cycle
+transistor run, a pre-run of the same cells from the same preset holds the loop open for ten cycles. In
+both runs every whole feedback period must hold exactly 16, 8 and 4 rising edges of clk_2g0, clk_1g0
+and clk_0g5. The closed loop's final phase error must lie at least 50 ps below both its start and the
+open-loop path at the same time, so that the oscillator's own drift from the preset cannot pass for a
+correction. The figures of this table and the next are from the loop bench of the ``make cpu`` run
+named above. CPU times depend on the load of the machine, and were about twice as long under a full CI
+run.
 
 Outputs and power (loop bench, the ten-cycle transistor run of every cell, the pump extracted, each
 output loaded by 100 fF)
@@ -683,7 +697,7 @@ output loaded by 100 fF)
      - 500.9, 49.9 to 50.0
    * - all three
      - Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate)
-     - 0.235
+     - 0.233
      -
      -
 
@@ -916,9 +930,9 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - ff_cold
    * - Reference spur at 4.0 GHz, highest of the three points (dBc)
      - at most -42 (-45 stretch)
-     - -85.6
-     - -81.0
-     - -89.2
+     - -85.4
+     - -80.8
+     - -88.9
    * - Point of the highest spur (vctrl, V)
      -
      - 1.30
@@ -926,19 +940,19 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - 1.30
    * - Spur at the lock point, 0.40 V, 1.30 V (dBc)
      -
-     - -95.2, -94.8, -85.6
-     - -100.0, -89.9, -81.0
-     - -93.6, -96.0, -89.2
+     - -94.5, -94.8, -85.4
+     - -98.1, -90.0, -80.8
+     - -93.0, -95.8, -88.9
    * - Static phase error at the lock point, 0.40 V, 1.30 V (ps)
      -
-     - -3.0, -6.9, 2.9
-     - 6.3, -6.4, 9.8
-     - -3.4, -7.7, -0.3
+     - -3.3, -6.9, 2.1
+     - 5.6, -6.4, 8.7
+     - -3.5, -7.7, -0.9
    * - Spur at the largest static phase error (dBc)
      -
      - -94.8 (0.40 V)
-     - -81.0 (1.30 V)
-     - -96.0 (0.40 V)
+     - -80.8 (1.30 V)
+     - -95.8 (0.40 V)
    * - Band, icode, vctrl at the lock point (V)
      -
      - 3, 4, 0.743
@@ -951,24 +965,24 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - 132.5, 86.7, 95.9
    * - 125 MHz component of vctrl at the lock point, 0.40 V, 1.30 V (uV)
      -
-     - 30.4, 44.8, 127.7
-     - 16.8, 67.4, 228.7
-     - 39.7, 45.8, 90.8
+     - 32.9, 45.0, 130.7
+     - 21.0, 66.9, 232.7
+     - 42.1, 46.9, 93.2
    * - vctrl ripple, peak to peak, at the lock point, 0.40 V, 1.30 V (mV)
      -
-     - 4.9, 4.8, 7.3
-     - 5.1, 4.8, 7.3
-     - 6.0, 5.2, 8.6
+     - 4.9, 4.7, 7.3
+     - 5.2, 4.8, 7.2
+     - 6.0, 5.1, 8.7
    * - Net charge into the filter over the window, lock point, 0.40 V, 1.30 V (fC a cycle)
      - at most 0.05 (bench)
-     - -0.004, 0.002, 0.002
-     - -0.005, -0.004, -0.019
-     - 0.002, -0.007, 0.007
+     - -0.004, 0.002, 0.001
+     - -0.004, -0.004, -0.015
+     - 0.007, -0.007, 0.007
    * - Largest difference of one cycle's fundamental from the window's (%)
      - at most 10 (bench)
-     - 0.7, 0.4, 0.1
-     - 0.5, 0.5, 0.1
-     - 7.6, 0.4, 0.1
+     - 0.6, 0.4, 0.1
+     - 0.3, 0.5, 0.1
+     - 4.5, 0.4, 0.1
    * - Oscillator control pin at 125 MHz, lock point, 0.40 V, 1.30 V (fF)
      -
      - 286, 401, 479
@@ -976,23 +990,21 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - 326, 523, 450
    * - CPU time: oscillator runs, buffer runs, locked runs (s)
      -
-     - 61, 7, 230
-     - 62, 7, 236
-     - 62, 7, 236
+     - 71, 9, 258
+     - 66, 8, 253
+     - 76, 10, 265
 
-These figures are from ``signoff sim signoff/dhole.toml spur --corner tt``, ``--corner ss_hot`` and
-``--corner ff_cold``, each run on its own on 2026-12-21, with the drawn pump's extraction and the other
-cells as schematics. The ripple is a spike at the detector's reset pulse, so its fundamental is small
+These figures are from the spur bench of the ``make cpu`` run of 2026-12-22 (Corner tables), with the
+drawn pump's extraction and the other cells as schematics. The ripple is a spike at the detector's reset pulse, so its fundamental is small
 against its peak-to-peak value and the harmonics up to the fifth are of the same size. At every corner
-the highest spur is at 1.30 V, where the fundamental is 2.3 to 14 times that at the lock point, and the
+the highest spur is at 1.30 V, where the fundamental is 2.2 to 11 times that at the lock point, and the
 largest static phase error is not always the highest spur. At ff_cold one cycle's fundamental at the
-lock point steps from 41.4 to 36.6 uV inside the window, and the charge of single cycles moves by up to
-0.03 fC there, while the window's mean charge is 0.002 fC.
+lock point differs from the window's by up to 4.5 %, while the window's mean charge is 0.007 fC a cycle.
 
 The earlier bench ran the lock point alone for 44 cycles and, with its window still settling, for 88.
 At tt it read -98.2 dBc, with the window still taking about 0.13 fC a cycle (2.5 uV a cycle on the
-cycle means) while the reference buffer settled. The settled lock point reads -95.2 dBc. The whole bench
-took 392 CPU seconds at tt then and takes 307 now, for three points in place of one.
+cycle means) while the reference buffer settled. The settled lock point reads -94.5 dBc. The bench's
+ngspice runs took 392 CPU seconds at tt then and take 337 now, for three points in place of one.
 
 Jitter
 ------
@@ -1041,7 +1053,7 @@ lies well below the reference, with d^2.
 
 The dump node holds each source and sink node while its switch is off, and at every turn-on the charge
 between the two moves onto vctrl. With the dump held 10 mV above vctrl, a turn-on of both switches
-moves 3.76 fC more onto vctrl than with the two equal, so k = 0.376 fC/mV. The noise of v(dump) -
+moves 3.57 fC more onto vctrl than with the two equal, so k = 0.357 fC/mV. The noise of v(dump) -
 v(vctrl), from ``.noise`` with the pump off, is sampled once a period and enters as a current on vctrl
 of density (k fref)^2 sum S_v(abs(f - n fref)), summed over every band up to 30 GHz. The bench fails if
 the top tenth of those bands holds more than 5 % of the sum.
@@ -1070,31 +1082,31 @@ reference-side sources pass N G / (1 + G) in the model.
    * - Pump (drawn, extraction)
      - pump current into vctrl
      - 0.112
-     - 22.7
-   * - Dump node, sampled at each turn-on
-     - pump current into vctrl
-     - 0.108
-     - 21.1
+     - 23.1
    * - Divider chain
      - reference side
      - 0.105
-     - 19.9
+     - 20.3
+   * - Dump node, sampled at each turn-on
+     - pump current into vctrl
+     - 0.103
+     - 19.6
    * - Varactor bias
      - oscillator
      - 0.091
-     - 15.0
+     - 15.2
    * - Filter
      - pump current into vctrl
      - 0.059
-     - 6.4
+     - 6.5
    * - Oscillator tank and tail
      - oscillator
      - 0.052
-     - 5.0
+     - 5.1
    * - Detector
      - reference side
      - 0.049
-     - 4.4
+     - 4.5
    * - Crystal reference (stated mask)
      - reference
      - 0.041
@@ -1102,7 +1114,7 @@ reference-side sources pass N G / (1 + G) in the model.
    * - Bias into the tail
      - oscillator
      - 0.033
-     - 1.9
+     - 2.0
    * - Reference buffer
      - reference side
      - 0.019
@@ -1113,7 +1125,7 @@ reference-side sources pass N G / (1 + G) in the model.
      - 0.0
    * - Total
      - at most 1.5 (1.0 stretch)
-     - 0.235
+     - 0.233
      - 100
 
 .. list-table::
@@ -1132,7 +1144,7 @@ reference-side sources pass N G / (1 + G) in the model.
    * - Both switches on, share of the period (%)
      - 2.84
    * - Charge onto vctrl per dump offset (fC/mV)
-     - 0.376
+     - 0.357
    * - Oscillator frequency in the kick runs (GHz)
      - 4.0052
    * - Free-running L at 1 MHz: every oscillator source, tank and tail, varactor bias (dBc/Hz)
@@ -1146,11 +1158,13 @@ reference-side sources pass N G / (1 + G) in the model.
    * - Edge jitter, white: reference buffer, detector, divider chain (fs rms)
      - 59, 175, 394
    * - CPU time of the bench: ngspice runs, whole ``signoff sim`` (min)
-     - 4.4, 4.5
+     - 5.0, 5.2
 
-These figures are from ``signoff sim -j 2 signoff/dhole.toml jitter --corner tt`` of 2026-12-21,
-with the drawn pump's extraction (its switch drivers enlarged) and the other cells as schematics. The
-same command before the method was mended read 0.260 ps, with the pump at 59 % of the variance. That
+These figures are from the jitter bench of the ``make cpu`` run of 2026-12-22 (Corner tables), with
+the drawn pump's extraction and the other cells as schematics. On the extraction before its junction
+areas were dealt by net, ``signoff sim -j 2 signoff/dhole.toml jitter --corner tt`` of 2026-12-21 read
+0.235 ps and 0.376 fC/mV. The same command before the method was mended read 0.260 ps, with the pump
+at 59 % of the variance. That
 run timed the kicks for 4.000 GHz while the oscillator ran at 4.005 GHz, so its 32 kicks covered 1.3
 cycles, read each kick 8 cycles later, weighted the pump's whole noise with both switches on by d,
 and had neither the dump node nor the reference. Its whole ``signoff sim`` took 4.8 CPU minutes. The
@@ -1172,7 +1186,7 @@ response. In a hand run of the bench's deck on 2026-12-21 with a single kick fol
 the phase after a tp kick went on moving by about 0.6 fs a cycle, a quarter of the kick's step over 75
 cycles, and after a tc kick by about 0.5 fs a cycle, two fifths of its step by the 80th cycle.
 
-The plot is made by ``tools/plots.py --jitter build/jitter_tt`` from the run above.
+The plot is made by ``tools/plots.py --jitter build/cpu/dhole/jitter`` from the run above.
 
 .. image:: plots/phase_noise.png
 
@@ -1333,12 +1347,13 @@ area in this total.
 Plots
 -----
 
-The plots are made by ``tools/plots.py build/final`` from the ``signoff sim`` named under Corner tables
-(``--out build/final``). The lock plot overlays the settling run of the loop bench, the real-number
-model from the same start and the ten-cycle transistor run.
+The plots are made by ``tools/plots.py RUN`` from the vco and loop benches of the ``make cpu`` run named
+under Corner tables, where RUN is a folder whose ``spec/vco`` and ``spec/loop`` are those of
+``build/cpu/dhole/vco/spec`` and ``build/cpu/dhole/loop/spec``. The lock plot overlays the settling run
+of the loop bench, the real-number model from the same start and the ten-cycle transistor run.
 
 .. image:: plots/tuning_tt.png
 .. image:: plots/lock.png
 
-The phase-noise plot under Jitter is made by ``tools/plots.py --jitter build/final`` from the jitter
-bench of the same run.
+The phase-noise plot under Jitter is made by ``tools/plots.py --jitter build/cpu/dhole/jitter`` from the
+jitter bench of the same run.

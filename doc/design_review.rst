@@ -303,9 +303,9 @@ scratch copy after the fix, and the case named in the last column failed.
      - pytest gated-spectrum cases; jitter bench at tt.
    * - Noise on the dump node is sampled onto vctrl at every switching event and was left out.
      - moderate
-     - The bench measures the charge moved onto vctrl per volt of dump offset (0.376 fC/mV at tt)
-       and samples the ``.noise`` of v(dump) - v(vctrl) once a reference period. It takes 21 % of the
-       variance.
+     - The bench measures the charge moved onto vctrl per volt of dump offset (0.357 fC/mV at tt)
+       and samples the ``.noise`` of v(dump) - v(vctrl) once a reference period. It takes 20 % of the
+       variance (``make cpu`` run of 2026-12-22).
      - pytest sampled-noise cases; jitter bench at tt (dump_fc_per_mv, share_dump_pct).
    * - The kicks were spaced for 4.000 GHz while the oscillator ran at 4.005 GHz, so 32 kicks covered
        1.3 cycles, eight phases were hit twice, and tc had not settled between kicks.
@@ -353,8 +353,9 @@ scratch copy after the fix, and the case named in the last column failed.
    * - The reduced extraction gave drain and source the average of their junction areas, since Magic
        writes a device's fingers in both orientations. 120 of 175 transistors were more than 5 % off.
      - moderate
-     - Each finger's areas are added to the nets on which they lie. The pump's mismatch at tt fell
-       from 0.340 to 0.260 % and the static phase error from 10.2 to 9.6 ps.
+     - Each finger's areas are added to the nets on which they lie. The pump's mismatch at tt with the
+       drivers fell from 0.340 to 0.260 % in the first run after the change (0.273 % in the ``make cpu``
+       run of 2026-12-22), and the static phase error from 10.2 to 9.6 ps.
      - pytest case of a reversed finger whose drain and source areas differ.
    * - The area tool read neither mult nor m.
      - minor
@@ -367,7 +368,8 @@ scratch copy after the fix, and the case named in the last column failed.
      - serious
      - The block tables come from one slow transient (within 3e-7 of the sweeps), the code bits rest
        outside the measured blocks, and each spe point starts from the zero of the level before. No
-       row, corner or sample was dropped. The CPU time of every bench is measured by ``make cpu``.
+       row, corner or sample was dropped. The CPU time of every bench is measured by ``make cpu``. The
+       clean-clone CI of 2026-12-22 took 26.3 minutes and 159 CPU minutes on eight cores.
      - README, CPU time; clean-clone CI.
    * - A point of the spe bench moves by about 0.2 ps for each ps by which its first bracket of
        offsets is moved, so the bench resolves a point to a few tenths of a ps.

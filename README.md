@@ -31,16 +31,14 @@ simulations that the model bench runs at each corner. The pump is drawn in Magic
 
 ## Results
 
-The divider figures below are from `signoff run signoff/dhole.toml` on 2026-12-21, before the pump was
-drawn; that bench does not hold the pump. The pump rows of the analog configuration are from `signoff
-run signoff/pump.toml` on 2026-12-21 (SIGNOFF PASS), which simulates the extracted pump alone with bench
-sources as its drivers. Every other figure is from one `signoff sim signoff/dhole.toml vco pump spe spur
-loop model jitter` on 2026-12-21 at the rows' corners and samples, with the drawn pump's extraction and
-the other cells as schematics (the spur bench run again on its own the same day), and from `signoff
-sim signoff/dhole.toml flow`. The last column but one says which parts were extracted. The corners are
+The figures below are from `make cpu` on 2026-12-22, which runs one `signoff sim -j 2` of each bench
+of `signoff/dhole.toml` and `signoff/pump.toml` at the rows' corners and samples, with the drawn pump's
+extraction (junction areas dealt to drain and source by net) and the other cells as schematics. The
+pump rows of the analog configuration simulate the extracted pump alone with bench sources as its
+drivers. The last column but one says which parts were extracted. The corners are
 tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, passives high) and ff_cold (ff, 1.89 V, -40 °C, passives
 low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic and matches its schematic
-(185 devices, 12 ports) in `signoff run signoff/pump.toml`.
+(185 devices, 12 ports) in `signoff run signoff/pump.toml --only drc,lvs,pex` of the same run.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -50,11 +48,11 @@ low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic an
 | Lowest band edge at ff, 125 °C, 1.71 V, passives low (vco, project row) | at most 3.90 GHz | | | 3.829 | schematic | met |
 | Divider chain fmax, divide by 32 (div) | at least 4.5 GHz | ≥ 5.0 | ≥ 5.0 | ≥ 5.0 | schematic | met (the sweep stops at 5.0 GHz) |
 | The same at ss, 1.71 V, -40 °C (div, project row) | at least 4.5 GHz | | ≥ 5.0 | | schematic | met |
-| UP/DN mismatch, every code, 0.40 to 1.30 V (pump, pump alone) | at most 2 % | 0.339 | 0.348 | 0.280 | extracted pump | met |
-| The same with the bias cell and detector as drivers (pump, `dhole.toml`) | at most 2 % | 0.340 | 0.358 | 0.289 | extracted pump | met |
-| The same, worst of 20 mismatch samples a corner, pump alone and with the drivers | at most 2 % | 0.666, 0.936 | 0.696, 0.903 | 0.706, 0.897 | extracted pump | met |
-| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 10.2 | 14.3 | 8.7 | schematic with the extracted pump | met; at ff_cold also the project row static_phase_error_fast_cold |
-| The same, worst of 10 mismatch samples | at most 20 ps | 19.5 | | | schematic with the extracted pump | met |
+| UP/DN mismatch, every code, 0.40 to 1.30 V (pump, pump alone) | at most 2 % | 0.273 | 0.314 | 0.288 | extracted pump | met |
+| The same with the bias cell and detector as drivers (pump, `dhole.toml`) | at most 2 % | 0.273 | 0.317 | 0.295 | extracted pump | met |
+| The same, worst of 20 mismatch samples a corner, pump alone and with the drivers | at most 2 % | 0.645, 0.921 | 0.663, 0.897 | 0.653, 0.910 | extracted pump | met |
+| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 9.6 | 14.1 | 7.9 | schematic with the extracted pump | met; at ff_cold also the project row static_phase_error_fast_cold |
+| The same, worst of 10 mismatch samples | at most 20 ps | 19.3 | | | schematic with the extracted pump | met |
 | Lowest loop bandwidth, every band and lock point (model; at tt also the project row loop_bandwidth_low_typical) | at least 1.5 MHz | 1.91 | 1.86 | 1.99 | model of the schematic and the extracted pump | met |
 | Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.25 | 2.32 | the same | met |
 | Lowest phase margin (model) | at least 55° | 67.0 | 66.0 | 66.4 | the same | met |
@@ -63,11 +61,12 @@ low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic an
 | Highest vctrl after the temperature move (model) | at most 1.30 V | 1.019 | 1.014 | 1.059 | the same | met |
 | Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.89 | the same | met |
 | Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.40 | 2.78 | 2.35 | the same | missed at ss_hot (stretch, pending) |
-| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 8.3 | 3.6 | 8.1 | schematic with the extracted pump, settling run | met (lock_typical and lock) |
-| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 5.5 | 8.1 | 4.6 | the same and the model | met |
+| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 8.5 | 2.8 | 9.0 | schematic with the extracted pump, settling run | met (lock_typical and lock) |
+| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 5.5 | 7.6 | 4.4 | the same and the model | met |
 | Supply power in lock (loop) | at most 35 mW at tt | 17.6 | 15.1 | 21.5 | the same, transistor run | met |
 | Output duty cycle, lowest and highest of the three outputs (loop) | 45 to 55 % | 49.1, 50.0 | 50.3, 51.2 | 48.4, 50.0 | the same, transistor run | met |
-| Integrated jitter, 10 kHz to 62.5 MHz (jitter; stretch 1.0 ps) | at most 1.5 ps | 0.260 | | | estimate from `.noise` and the ISF of the schematic with the extracted pump | met |
+| Reference spur at 4.0 GHz, highest of the lock point, 0.40 and 1.30 V (spur; stretch -45 dBc) | at most -42 dBc | -85.4 | -80.8 | -88.9 | schematic with the extracted pump, oscillator as a fitted phase integrator | met |
+| Integrated jitter, 10 kHz to 62.5 MHz (jitter; stretch 1.0 ps) | at most 1.5 ps | 0.233 | | | estimate from `.noise` and the ISF of the schematic with the extracted pump | met |
 | Failed cases of the logic bench (logic) | 0 | 0 | | | Icarus on the model | met |
 | Unknown outputs after reset (logic) | 0 | 0 | | | Icarus | met |
 | cal_fail for an unreachable reference (logic) | 1 | 1 | | | Icarus on the model | met |
@@ -81,15 +80,19 @@ filter, bias and forcing cells as transistors and stands in for the oscillator a
 phase integrator fitted to fixed-vctrl oscillator runs at the corner. It lasts until the real-number
 model has settled, and it gives the lock rows. Ten reference cycles with every cell as transistors,
 started at the lock frequency with the same step, give the count, the correction, power and duty.
-model_error_pct is the larger of the two runs' largest per-cycle difference from the real-number model,
-as a share of the 200 ps step.
+Every whole feedback period must hold exactly 16, 8 and 4 edges of the three outputs, and the final
+phase error must lie 50 ps below both its start and the path of an open-loop pre-run of the same ten
+cycles, so that the oscillator's own drift cannot pass for a correction. model_error_pct is the larger
+of the two runs' largest per-cycle difference from the real-number model, as a share of the 200 ps
+step.
 
-The spur bench reads a reference spur of -98.2 dBc at tt, -99.4 dBc at ss_hot and -95.3 dBc at ff_cold
-against -42 dBc (locked run of the schematic cells with the extracted pump, the oscillator's gain
-measured at the corner, `signoff sim` of 2026-12-21). The jitter bench estimates 0.260 ps rms at tt
-from the oscillator's impulse sensitivity and `.noise` of every block at its bias points, shaped by the
-linear model (`signoff sim` of 2026-12-21); it is an estimate, not a noise simulation. The flow rows
-come from `signoff sim signoff/dhole.toml flow` on 2026-12-21, which places and routes pll_ctrl and
+The spur bench runs the loop locked at three points of each corner: the lock point for 4.0 GHz and
+vctrl at 0.40 and 1.30 V, where the static phase error is largest. Each run starts near a settled lock
+and its 12-cycle window must take at most 0.05 fC a cycle into the filter. The row takes the highest
+spur, at 1.30 V at every corner; at the lock point it reads -94.5, -98.1 and -93.0 dBc. The jitter bench
+estimates 0.233 ps rms at tt from the oscillator's impulse sensitivity and `.noise` of every block at
+its bias points, with the sampled noise of the pump's dump node and a stated crystal reference mask,
+shaped by the linear model; it is an estimate, not a noise simulation. The flow bench places and routes pll_ctrl and
 times it one corner at a time, the slow library with the maximum RC extraction and the fast one with
 the minimum. The datasheet gives each corner's figures and the logic's estimated power.
 
@@ -97,11 +100,51 @@ the minimum. The datasheet gives each corner's figures and the logic's estimated
 
 The rows and parts that are not met or not built yet are listed in `signoff/pending`, each with its
 reason and, where measured, its best figure. CI prints that list. In short, every row of the
-specification is met. The whole sign-off took 29 minutes and 170 CPU minutes on eight cores in its
-last clean-clone run, just inside CI's aim and with no room for a slower machine with two cores. The
+specification is met. The whole sign-off took 26 minutes and 159 CPU minutes on eight cores in its
+clean-clone run of 2026-12-22 (CPU time, below), where both configurations ended in SIGNOFF PASS. That
+is inside CI's aim of 30 minutes and 200 CPU minutes, but a machine 2.5 times slower with two cores would
+still need more than CI's 120 minutes. The
 oscillator misses the plan's targets for gain range, gain linearity and drift over temperature after
 three recorded attempts, although the rows that depend on them are met, and the stretch row for the
 bandwidth after a temperature move misses at ss_hot.
+
+## CPU time
+
+`make cpu` (`tools/cpu_table.py`) runs each bench as its own `signoff sim -j 2` and the pump's layout
+checks as `signoff run signoff/pump.toml --only drc,lvs,pex`, three jobs at a time, and takes each
+job's CPU time (user and system, every process below it) from the operating system. The table is its
+run of 2026-12-22 on this eight-core machine, with the spe bench and pytest run by the same tool on
+their own the same day. Other simulations shared the machine meanwhile, so the wall times are those of
+a loaded machine.
+
+| Configuration | Bench or check | CPU (min) | Wall (min) |
+|---|---|---:|---:|
+| dhole | loop | 32.8 | 15.8 |
+| dhole | model | 19.2 | 8.1 |
+| dhole | pump | 18.4 | 10.6 |
+| dhole | spur | 17.3 | 11.6 |
+| dhole | spe | 16.6 | 8.9 |
+| pump | pump | 11.2 | 5.6 |
+| dhole | flow | 8.9 | 5.3 |
+| dhole | jitter | 5.2 | 3.9 |
+| dhole | vco | 3.8 | 2.0 |
+| dhole | div | 2.2 | 1.2 |
+| dhole | logic | 1.9 | 1.0 |
+| tests | pytest | 0.9 | 0.9 |
+| pump | drc lvs pex | 0.4 | 0.2 |
+| all benches and checks | | 138.8 | |
+
+The planted faults are not in the table, because `signoff run --only faults` first runs every row
+without a fault. In the clean-clone run named under Status, signoff's report gives the faults check
+5.0 minutes of wall time in `dhole` and 0.2 in `pump` (report.json holds wall
+time only). The rest of that run's CPU time is the package installs, the netlists, the layout and its
+extraction. The loop bench measures every block at its corner before its two loop runs (about 200 CPU
+seconds of blocks, 140 to 200 of settling run and 250 to 280 of transistor run at each corner), and
+the model bench measures the same blocks for the model; no measurement is shared between benches.
+Before this table the clean-clone CI took 73 minutes and about 435 CPU minutes. The block tables now
+come from one slow transient in place of dc sweeps, the pump bench's code bits rest outside the
+measured blocks, the spe bench starts each point from the zero of the level before, and the spur
+bench runs three 34-cycle points with no 88-cycle repeat.
 
 ## Tools
 
@@ -122,6 +165,7 @@ make          # installs numpy and pytest if missing, netlists the cells and run
 make layout   # draws the pump in Magic into build/layout/pump.gds
 make flow     # places and routes pll_ctrl with OpenROAD-flow-scripts in build/flow/run and prints its slack
 make test     # what CI runs: pytest, then signoff run on every configuration in signoff/, side by side
+make cpu      # outside CI: CPU time of every bench and layout check, one signoff sim each (CPU time)
 ```
 
 Each stops with a message that names a missing tool. `.ci/run` installs the packages that the run needs
@@ -143,5 +187,5 @@ specification's ranges outside CI, and the datasheet records their results.
 | `dhole/` | block measurements, model fitting, linear model, jitter budget, loop runs and waveform measurement |
 | `tests/` | pytest cases with their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | signoff configurations (`dhole.toml` for the whole PLL, `pump.toml` for the drawn pump), the locked limits and the pending list |
-| `tools/` | device areas (`device_area.py`), the datasheet plots (`plots.py`, needs matplotlib), the layout plot (`layout_png.py`) and the merge of the extraction's fingers (`reduce_extraction.py`) |
+| `tools/` | device areas (`device_area.py`), the datasheet plots (`plots.py`, needs matplotlib), the layout plot (`layout_png.py`) the merge of the extraction's fingers (`reduce_extraction.py`) and the CPU table (`cpu_table.py`) |
 | `doc/` | datasheet, design review, design failures |
