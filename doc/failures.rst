@@ -225,14 +225,14 @@ Static phase error bench convergence
 
 Static phase error bench, steered form
    The spe bench's figure moves by about 0.2 ps for each ps by which a point's first offset is moved,
-   because the pump's charge a cycle settles over 5 to 20 cycles. A form that moved the feedback edge
-   within one 16-cycle transient by the charge that a 1 pF meter on a copy of the pump current had taken,
-   and ran a point again until its last cycles held at most 0.01 fC, read 9.94 ps at tt (against 10.17 ps)
-   in 250 CPU seconds. At ss_hot it failed: the point at 0.40 V and code 6 still took 0.022 fC a cycle
-   after three transients. Cut to its point at 1.30 V and code 0 and run directly in ngspice from three
-   starts 8 ps apart, it read -2.67, -2.67 and -2.55 ps, against -1.91 ps in the bench's run, and the
-   first transient of the cut deck already put the reference buffer's coupling node 4 mV from the
-   bench's. The cause is not found, and the form was not kept (signoff sim of 2026-12-22).
+   likely because the pump's charge a cycle settles over 5 to 20 cycles. A form that moved the feedback
+   edge within one 16-cycle transient by the charge that a 1 pF meter on a copy of the pump current had
+   taken, and ran a point again until its last cycles held at most 0.01 fC, read 9.94 ps at tt (9.65 ps
+   for the kept form) in 250 CPU seconds. At ss_hot it failed: the point at 0.40 V and code 6 still took
+   0.022 fC a cycle after three transients. Cut to its point at 1.30 V and code 0 and run directly in
+   ngspice from three starts 8 ps apart, it read -2.67, -2.67 and -2.55 ps, against -1.91 ps in the
+   bench's run, and the first transient of the cut deck already put the reference buffer's coupling node
+   4 mV from the bench's. The cause is not found, and the form was not kept (signoff sim of 2026-12-22).
 
 Bias, detector and filter
 -------------------------
