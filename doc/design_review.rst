@@ -369,8 +369,8 @@ scratch copy after the fix, and the case named in the last column failed.
      - The block tables come from one slow transient (within 3e-7 of the sweeps), the code bits rest
        outside the measured blocks, and each spe point starts from the zero of the level before. No
        row, corner or sample was dropped. The CPU time of every bench is measured by ``make cpu``. The
-       clean-clone CI took 26.3 and 27.5 minutes and 159 and 169 CPU minutes on eight cores in two runs
-       of 2026-12-22.
+       clean-clone CI took 26.3, 27.5 and 30.5 minutes and 159, 169 and 179 CPU minutes on eight cores
+       in three runs of 2026-12-22 whose sources differed only in documents.
      - README, CPU time; clean-clone CI.
    * - A point of the spe bench moves by about 0.2 ps for each ps by which its first bracket of
        offsets is moved, so the bench resolves a point to a few tenths of a ps.

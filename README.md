@@ -100,14 +100,14 @@ the minimum. The datasheet gives each corner's figures and the logic's estimated
 
 The rows and parts that are not met or not built yet are listed in `signoff/pending`, each with its
 reason and, where measured, its best figure. CI prints that list. In short, every row of the
-specification is met. The whole sign-off took 26.3 and 27.5 minutes and 159 and 169 CPU minutes on
-eight cores in two clean-clone runs of 2026-12-22 (CPU time, below), where both configurations ended in
-SIGNOFF PASS. That
-is inside CI's aim of 30 minutes and 200 CPU minutes, but a machine 2.5 times slower with two cores would
-still need more than CI's 120 minutes. The
-oscillator misses the plan's targets for gain range, gain linearity and drift over temperature after
-three recorded attempts, although the rows that depend on them are met, and the stretch row for the
-bandwidth after a temperature move misses at ss_hot.
+specification is met. The whole sign-off took 26.3, 27.5 and 30.5 minutes and 159, 169 and 179 CPU
+minutes on eight cores in three clean-clone runs of 2026-12-22 whose sources differed only in documents
+(CPU time, below), where both configurations ended in SIGNOFF PASS each time. That is inside the 200 CPU
+minutes and, but for the third run's half minute, the 30 minutes that CI aims at, and a machine 2.5
+times slower with two cores would still need more than CI's 120 minutes. The oscillator misses the
+plan's targets for gain range, gain linearity and drift over temperature after three recorded attempts,
+although the rows that depend on them are met, and the stretch row for the bandwidth after a temperature
+move misses at ss_hot.
 
 ## CPU time
 
@@ -136,16 +136,16 @@ a loaded machine.
 | all benches and checks | | 138.8 | |
 
 The planted faults are not in the table, because `signoff run --only faults` first runs every row
-without a fault. In the two clean-clone runs named under Status, signoff's report gives the faults
-check 5.0 and 4.6 minutes of wall time in `dhole` and 0.2 and 0.3 in `pump` (report.json holds wall
-time only). Beyond the table, a run's CPU time also holds the faults, the package installs, the
-netlists, the layout and its extraction. The loop bench measures every block at its corner before its two loop runs (about 200 CPU
-seconds of blocks, 140 to 200 of settling run and 250 to 280 of transistor run at each corner), and
-the model bench measures the same blocks for the model; no measurement is shared between benches.
-Before this table the clean-clone CI took 73 minutes and about 435 CPU minutes. The block tables now
-come from one slow transient in place of dc sweeps, the pump bench's code bits rest outside the
-measured blocks, the spe bench starts each point from the zero of the level before, and the spur
-bench runs three 34-cycle points with no 88-cycle repeat.
+without a fault. In the first two clean-clone runs named under Status, signoff's report gives the faults
+check 5.0 and 4.6 minutes of wall time in `dhole` and 0.2 and 0.3 in `pump`, and its log 5.3 and 0.3 in
+the third (report.json holds wall time only). Beyond the table, a run's CPU time also holds the faults,
+the package installs, the netlists, the layout and its extraction. The loop bench measures every block
+at its corner before its two loop runs (about 200 CPU seconds of blocks, 140 to 200 of settling run and
+250 to 280 of transistor run at each corner), and the model bench measures the same blocks for the
+model; no measurement is shared between benches. Before this table the clean-clone CI took 73 minutes
+and about 435 CPU minutes. The block tables now come from one slow transient in place of dc sweeps, the
+pump bench's code bits rest outside the measured blocks, the spe bench starts each point from the zero
+of the level before, and the spur bench runs three 34-cycle points with no 88-cycle repeat.
 
 ## Tools
 
