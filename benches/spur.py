@@ -280,35 +280,28 @@ def level_file(bench, name, point, capacitance, close=None):
     cycle before as its 4.0 GHz point."""
     directory = bench.directory / name
     directory.mkdir(parents=True, exist_ok=True)
-    lines = loop.settle_level(point["voltages"], point["frequencies"], capacitance, loop.SETTLE_STEP_EDGE,
-                              point["vctrl"]).splitlines()
-    filter_line = "xlpf vctrl vss lpf"
-    if lines.count(filter_line) != 1:
-        raise BenchError(f"the settling level has no single line {filter_line!r}")
-    lines[lines.index(filter_line)] = f"{METER} vctrl filter_in 0\nxlpf filter_in vss lpf"
+    integrator = None
     if close is not None:
-        head, tail = "Bdeviation vss deviation I = time > 0 ? 1e-3*pwl(v(vctrl,vss), ", ") : 0"
-        found = [index for index, line in enumerate(lines) if line.startswith(head) and line.endswith(tail)]
-        if len(found) != 1:
-            raise BenchError("the settling level has no single stand-in integrator")
-        table = lines[found[0]][len(head):-len(tail)]
-        lines[found[0]:found[0] + 1] = [
-            # the steering current is smoothed over 2 ns: unsmoothed, its pulses moved the feedback edge
-            # within each cycle, and the charge a cycle jumped by 0.04 fC when the steering stopped
-            f"Bsteer vss steer I = i({METER})",
-            f"Csteer steer vss {STEER_SMOOTHING / 1e3:g}",
-            "Rsteer steer vss 1e3",
-            f"Bdeviation vss deviation I = time < {close:.10e} ? {-STEER_GAIN:g}*v(steer,vss)/1e3 : "
-            f"1e-3*(pwl(v(vctrl,vss), {table}) - pwl(v(centre,vss) + {point['vctrl']:.9g}, {table}))",
-            # the mean is integrated as its difference from the preset, so a time step across either end of
-            # the window errs by microvolts, not millivolts
-            f"Bcentre vss centre I = time > {close - PERIOD:.10e} && time < {close:.10e} ? "
-            f"v(vctrl,vss) - {point['vctrl']:.9g} : 0",
-            f"Ccentre centre vss {PERIOD:g}",
-            "Rcentre centre vss 1e15",
-        ]
+        def integrator(table):
+            return [
+                # the steering current is smoothed over 2 ns: unsmoothed, its pulses moved the feedback edge
+                # within each cycle, and the charge a cycle jumped by 0.04 fC when the steering stopped
+                f"Bsteer vss steer I = i({METER})",
+                f"Csteer steer vss {STEER_SMOOTHING / 1e3:g}",
+                "Rsteer steer vss 1e3",
+                f"Bdeviation vss deviation I = time < {close:.10e} ? {-STEER_GAIN:g}*v(steer,vss)/1e3 : "
+                f"1e-3*(pwl(v(vctrl,vss), {table}) - pwl(v(centre,vss) + {point['vctrl']:.9g}, {table}))",
+                # the mean is integrated as its difference from the preset, so a time step across either end of
+                # the window errs by microvolts, not millivolts
+                f"Bcentre vss centre I = time > {close - PERIOD:.10e} && time < {close:.10e} ? "
+                f"v(vctrl,vss) - {point['vctrl']:.9g} : 0",
+                f"Ccentre centre vss {PERIOD:g}",
+                "Rcentre centre vss 1e15",
+            ]
+    text = loop.settle_level(point["voltages"], point["frequencies"], capacitance, loop.SETTLE_STEP_EDGE,
+                             point["vctrl"], filter_meter=METER, integrator=integrator)
     level = directory / "pll_settle.spice"
-    level.write_text("\n".join(lines) + "\n")
+    level.write_text(text)
     return directory, level
 
 

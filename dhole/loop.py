@@ -350,20 +350,25 @@ BIAS_LOADS = (
 )
 
 
-def stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl):
+def stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl, integrator=None):
     """Oscillator and divider stand-in between vctrl and fb.
 
     It carries only the phase deviation from 32 fref, in oscillator cycles on a 1 nF capacitor, so the
     phase keeps its precision over the run. The feedback rises when the divided phase crosses a whole
-    cycle.
+    cycle. integrator, if given, takes the frequency table's pwl text and returns the lines that drive
+    the deviation node in place of the free-running integrator.
     """
     table = ", ".join(f"{volts:.6g}, {(frequency - NOMINAL) * 1e-6:.6g}" for volts, frequency in zip(voltages, frequencies))
     preset = float(np.interp(preset_vctrl, voltages, frequencies))
     # first rising feedback edge at first_edge while vctrl rests at its preset
     offset = -math.fmod(preset * first_edge / 32, 1.0)
+    if integrator is None:
+        deviation = [f"Bdeviation vss deviation I = time > 0 ? 1e-3*pwl(v(vctrl,vss), {table}) : 0"]
+    else:
+        deviation = integrator(table)
     return [
         f"Cvco vctrl vss {vctrl_capacitance:.6g}",
-        f"Bdeviation vss deviation I = time > 0 ? 1e-3*pwl(v(vctrl,vss), {table}) : 0",
+        *deviation,
         "Cdeviation deviation vss 1n",
         "Rdeviation deviation vss 1e15",
         f"Bfeedback fbi vss V = v(vdd,vss)*(0.5 + 0.5*tanh({FEEDBACK_SHARPNESS}"
@@ -374,9 +379,11 @@ def stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl)
     ]
 
 
-def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl):
+def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl, filter_meter=None,
+                 integrator=None):
     """Level above for the settling run: the transistor cells of spice/pll.spice that the stand-in
-    does not replace, with their wire loads, and the stand-in itself."""
+    does not replace, with their wire loads, and the stand-in itself. filter_meter, if given, names a
+    0 V source put between vctrl and the filter; integrator is passed to stand_in."""
     _, header, inside = pll_level()
     body = [header[0].replace(" pll ", " pll_settle ", 1)] + header[1:]
     loads = []
@@ -398,10 +405,19 @@ def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vc
             reached.update(fields[1:-1])
     body += [line for line in loads if line.split()[1] in reached]
 
+    if filter_meter is not None:
+        found = [index for index, line in enumerate(body) if line.split()[:1] and line.split()[0][0] in "xX"
+                 and line.split()[-1] == "lpf"]
+        if len(found) != 1 or body[found[0]].split()[1] != "vctrl":
+            raise LoopError("the settling level has no single filter instance on vctrl")
+        fields = body[found[0]].split()
+        body[found[0]:found[0] + 1] = [f"{filter_meter} vctrl filter_in 0",
+                                       " ".join([fields[0], "filter_in", *fields[2:]])]
+
     body += [
         "* oscillator and divider stand-in",
         *BIAS_LOADS,
-        *stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl),
+        *stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl, integrator),
         ".ends pll_settle",
     ]
     return "\n".join(body) + "\n"

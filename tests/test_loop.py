@@ -260,3 +260,20 @@ def test_deck_names_its_level(monkeypatch, settling, subckt, metered):
     assert ".include level.spice" in text
     assert ("i(v.xpll.vmeter_pump)" in text) == metered
     assert ("Cload_clk_2g0" in text) == (not settling)
+
+
+def test_settle_level_meters_the_filter_and_takes_an_integrator():
+    text = loop.settle_level([0.4, 1.2], [4.1e9, 3.9e9], 1e-12, 12e-9, 0.8, filter_meter="vfilter",
+                             integrator=lambda table: [f"Bdeviation vss deviation I = 0*pwl(v(vctrl,vss), {table})"])
+    lines = text.splitlines()
+    assert "vfilter vctrl filter_in 0" in lines
+    assert [line for line in lines if line.split()[-1:] == ["lpf"]] == ["xlpf filter_in vss lpf"]
+    assert [line for line in lines if line.startswith("Bdeviation")] == [
+        "Bdeviation vss deviation I = 0*pwl(v(vctrl,vss), 0.4, 100, 1.2, -100)"]
+
+
+def test_settle_level_without_options_keeps_the_filter_on_vctrl():
+    lines = loop.settle_level([0.4, 1.2], [4.1e9, 3.9e9], 1e-12, 12e-9, 0.8).splitlines()
+    assert [line for line in lines if line.split()[-1:] == ["lpf"]] == ["xlpf vctrl vss lpf"]
+    assert [line for line in lines if line.startswith("Bdeviation")] == [
+        "Bdeviation vss deviation I = time > 0 ? 1e-3*pwl(v(vctrl,vss), 0.4, 100, 1.2, -100) : 0"]
