@@ -383,3 +383,61 @@ scratch copy after the fix, and the case named in the last column failed.
        first transient already differed (Design failures, Static phase error bench, steered form). The
        cause is not settled, and the redrawn pump is to be judged with the same bench.
      - spe bench at tt with three bracket starts; the steered form's runs at tt and ss_hot.
+
+Fifth round: the drawn pump
+---------------------------
+
+A layout review of the first drawing of the pump found what a design review sends back. The pump
+was redrawn by a new script, and the runs in the last column were made on the new layout on
+2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Four unit rows had lost their right-end dummy: a row's closing dummy had the name of the next
+       row's opening one, and the generator moves an existing instance instead of adding one. LVS and
+       the reducer both drop dummies, so nothing caught it.
+     - serious
+     - Every dummy and spare has a name of its own, and the script stops unless the cell holds as many
+       instances as it placed (228).
+     - ``make layout``; LVS of ``signoff run signoff/pump.toml``.
+   * - The up and down switches were about 90 um apart, their gate nets differed (92 against 74 fF,
+       the dump gates 62 against 84 fF), and the drivers were sized unevenly to make up for it.
+     - serious
+     - The switches and their dump twins face each other across one vctrl and dump channel, with
+       each driver's output device beside its switch. The drivers are alike again. The gate nets read
+       34.7 and 34.4 fF (up and up dump) and 25.3 and 25.4 fF (down and down dump).
+     - ``tools/net_wiring.py`` on the extraction; spe bench at tt with its 10 samples.
+   * - The guard ring was p-tap and local interconnect only, tied to vss by one contact, and left out
+       the amplifier's folding sources and mirrors.
+     - moderate
+     - The ring is strapped in metal1 all round and encloses the folding sources, the tail, both
+       pairs, the cascodes and the sink mirror. It is tied to the vss bus on the left, to the column's
+       taps on the right and above, and to the sink array's top tap below.
+     - DRC and LVS of ``signoff run signoff/pump.toml`` (LVS fails a tap tied only through the
+       substrate, as two tap lines of the new drawing did before they were joined).
+   * - The script was a router: it typed the netlist a second time, parsed Magic's files and held a
+       general channel router.
+     - serious
+     - Devices are placed by coordinates, each row's tracks and each net's risers are written for this
+       block, and the generator's geometry is computed from its rules and checked against each placed
+       instance's bounding box. No file of Magic is read back.
+     - ``make layout``.
+   * - The area was 146,140 um2, eleven times the device area, mostly routing channels.
+     - serious
+     - Tracks run over the devices instead of in channels, the unit rows are up to 17 slots wide, and
+       the MIM capacitors sit over devices. The area is 31,497 um2, 2.4 times the device area.
+     - pump.area_um2 of ``signoff run signoff/pump.toml``.
+   * - The switch sources' wiring (ps 259 fF, ns 133 fF) set the static phase error's spread over
+       vctrl, and its worst mismatch sample read 19.5 ps against 20 ps.
+     - serious
+     - ps now carries 142 fF, ns 77 fF and dump 112 fF. The target of half the previous wiring is met
+       on dump and missed on ps (129.5 fF) and ns (66.5 fF): about 67 fF of ps is the coupling of the
+       source units' own drain strips, which no routing changes. The static phase error at tt reads
+       6.5 ps and 14.0 ps in its worst sample.
+     - spe bench at tt with its 10 samples (``signoff sim signoff/dhole.toml spe --corner tt``).

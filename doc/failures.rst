@@ -594,6 +594,38 @@ Mismatch rows of the analog configuration
    now has a testbench of the pump alone, whose bench sources take the detector's output resistance and
    edges and the bias cell's current and output impedance, so both rows count on the extraction.
 
+Shorts that pass DRC
+   The first extraction of the redrawn pump held vdd, vss, nb and vbnc in one net, and DRC was clean:
+   shapes of two nets on one layer merge, so DRC sees no spacing to check. A quad's vdd track ran
+   under the drops from the up switches to the channel, the amplifier's vdd track passed a via of
+   the ring's vss tie, a bias link crossed a tap's via, and two risers 0.35 um apart overlapped. The
+   script now stops if two tracks, a gate stub and a track, or two risers of different nets come
+   closer than the spacing rules.
+
+Taps tied through the substrate
+   LVS reported devices that reached their net only through the substrate: the follower's p-tap line
+   and the amplifier's inner tap line had no metal to vss, and the amplifier's tap ended 0.17 um short
+   of the ring. Both are joined in metal1.
+
+Strips taken past a gate contact
+   The amplifier's nmos dummies and its cascode bias diode took their strips down in metal1 to the
+   tap, past the bottom gate contacts, which lie 0.05 um from the strips. Those devices are drawn
+   without bottom contacts.
+
+Wiring near the MIM capacitors
+   Bottom plates joined on metal3 and a via 0.6 um from a capacitor failed the rule that keeps other
+   metal3 1.34 um from a MIM top plate, and the Miller capacitor's squares stood 1.0 um apart. The
+   bottom plates are now wired through the generator's metal4 strips, the vias stand clear, and the
+   squares are 1.4 um apart.
+
+Switch source wiring after the redraw
+   The first clean extraction carried 151 fF on ps and 103 fF on ns, against half of the previous
+   drawing's 259 and 133 fF. Grouping the ps and ns units in the middle of their rows and narrowing
+   the tracks to 0.2 um gave 143 and 77 fF, and moving the ps and ns tracks to the edge of their rows'
+   track bands, with the tracks at 0.26 um, 142 and 77 fF. A Magic extraction of
+   one source unit alone gives 4.8 fF on its two drain strips, so about 67 fF of ps is the units' own
+   coupling to their gates and well. Dump, which had no such share, fell from 256 to 112 fF.
+
 Models
 ------
 

@@ -140,8 +140,8 @@ proc tapline {kind x1 x2 y {xm ""}} {
 }
 
 # rows: each device's strips go to metal2 tracks over the row, at offsets from the row's centre
-# written for that row, and its gate bar goes up to a track above the row; tracks are drawn at
-# the end over the span of their vias and of the risers that land on them
+# written for that row, and its gate bar goes to a track above or below the row; tracks are drawn
+# at the end over the span of their vias and of the risers that land on them
 set span [dict create]
 proc reach {row net x} {
   global span
@@ -159,7 +159,9 @@ proc ty {row net} {
   return [expr {[dict get $r y] + [dict get $r tracks $net]}]
 }
 
-# devices: {name model w l nf x source drain gate}; a gate of "tie" makes a dummy
+# devices: {name model w l nf x source drain gate ?bottom?}; a gate of "tie" makes a dummy, "-"
+# leaves a strip to its own wiring, a leading minus takes the gate from the bottom end, and
+# bottom 0 leaves out the bottom gate contacts
 proc row {row y tracks devices {rail left}} {
   global rows
   dict set rows $row [dict create y $y tracks $tracks]
@@ -364,7 +366,6 @@ via 1 3 [bx vss] 32.5
 # switch column: the up and down switches and their dump twins face each other across one channel
 # that carries vctrl and dump on metal3; their drivers stand beside them, the up drivers' nmos
 # halves above and the down drivers' pmos halves below, and the dac bits lie to their left
-set xs 130.0
 set chan_vctrl 83.4
 set chan_dump 82.6
 

@@ -48,25 +48,25 @@ low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic an
 | Lowest band edge at ff, 125 °C, 1.71 V, passives low (vco, project row) | at most 3.90 GHz | | | 3.829 | schematic | met |
 | Divider chain fmax, divide by 32 (div) | at least 4.5 GHz | ≥ 5.0 | ≥ 5.0 | ≥ 5.0 | schematic | met (the sweep stops at 5.0 GHz) |
 | The same at ss, 1.71 V, -40 °C (div, project row) | at least 4.5 GHz | | ≥ 5.0 | | schematic | met |
-| UP/DN mismatch, every code, 0.40 to 1.30 V (pump, pump alone) | at most 2 % | 0.273 | 0.314 | 0.288 | extracted pump | met |
-| The same with the bias cell and detector as drivers (pump, `dhole.toml`) | at most 2 % | 0.273 | 0.317 | 0.295 | extracted pump | met |
-| The same, worst of 20 mismatch samples a corner, pump alone and with the drivers | at most 2 % | 0.645, 0.921 | 0.663, 0.897 | 0.653, 0.910 | extracted pump | met |
-| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 9.6 | 14.1 | 7.9 | schematic with the extracted pump | met; at ff_cold also the project row static_phase_error_fast_cold |
-| The same, worst of 10 mismatch samples | at most 20 ps | 19.3 | | | schematic with the extracted pump | met |
+| UP/DN mismatch, every code, 0.40 to 1.30 V (pump, pump alone) | at most 2 % | 0.377 | 0.510 | 0.359 | extracted pump | met |
+| The same with the bias cell and detector as drivers (pump, `dhole.toml`) | at most 2 % | 0.377 | 0.521 | 0.359 | extracted pump | met |
+| The same, worst of 20 mismatch samples a corner, pump alone and with the drivers | at most 2 % | 0.747, 0.960 | 0.845, 1.058 | 0.724, 0.966 | extracted pump | met |
+| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 6.5 | 11.2 | 7.1 | schematic with the extracted pump | met; at ff_cold also the project row static_phase_error_fast_cold |
+| The same, worst of 10 mismatch samples | at most 20 ps | 14.0 | | | schematic with the extracted pump | met |
 | Lowest loop bandwidth, every band and lock point (model; at tt also the project row loop_bandwidth_low_typical) | at least 1.5 MHz | 1.91 | 1.86 | 1.99 | model of the schematic and the extracted pump | met |
-| Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.25 | 2.32 | the same | met |
-| Lowest phase margin (model) | at least 55° | 67.0 | 66.0 | 66.4 | the same | met |
+| Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.26 | 2.33 | the same | met |
+| Lowest phase margin (model) | at least 55° | 67.5 | 66.6 | 66.8 | the same | met |
 | Lock time from enable, 3.90 to 4.10 GHz (model) | at most 50 µs | 46.3 | 46.3 | 46.3 | the same | met |
 | Lowest vctrl after the temperature move, codes frozen (model) | at least 0.40 V | 0.687 | 0.624 | 0.711 | the same | met |
 | Highest vctrl after the temperature move (model) | at most 1.30 V | 1.019 | 1.014 | 1.059 | the same | met |
-| Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.89 | the same | met |
-| Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.40 | 2.78 | 2.35 | the same | missed at ss_hot (stretch, pending) |
-| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 8.5 | 2.8 | 9.0 | schematic with the extracted pump, settling run | met (lock_typical and lock) |
-| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 5.5 | 7.6 | 4.4 | the same and the model | met |
-| Supply power in lock (loop) | at most 35 mW at tt | 17.6 | 15.1 | 21.5 | the same, transistor run | met |
+| Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.90 | the same | met |
+| Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.41 | 2.79 | 2.36 | the same | missed at ss_hot (stretch, pending) |
+| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 6.2 | 3.5 | 5.9 | schematic with the extracted pump, settling run | met (lock_typical and lock) |
+| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 5.3 | 6.3 | 4.9 | the same and the model | met |
+| Supply power in lock (loop) | at most 35 mW at tt | 17.5 | 14.9 | 21.3 | the same, transistor run | met |
 | Output duty cycle, lowest and highest of the three outputs (loop) | 45 to 55 % | 49.1, 50.0 | 50.3, 51.2 | 48.4, 50.0 | the same, transistor run | met |
-| Reference spur at 4.0 GHz, highest of the lock point, 0.40 and 1.30 V (spur; stretch -45 dBc) | at most -42 dBc | -85.4 | -80.8 | -88.9 | schematic with the extracted pump, oscillator as a fitted phase integrator | met |
-| Integrated jitter, 10 kHz to 62.5 MHz (jitter; stretch 1.0 ps) | at most 1.5 ps | 0.233 | | | estimate from `.noise` and the ISF of the schematic with the extracted pump | met |
+| Reference spur at 4.0 GHz, highest of the lock point, 0.40 and 1.30 V (spur; stretch -45 dBc) | at most -42 dBc | -78.6 | -75.6 | -80.6 | schematic with the extracted pump, oscillator as a fitted phase integrator | met |
+| Integrated jitter, 10 kHz to 62.5 MHz (jitter; stretch 1.0 ps) | at most 1.5 ps | 0.230 | | | estimate from `.noise` and the ISF of the schematic with the extracted pump | met |
 | Failed cases of the logic bench (logic) | 0 | 0 | | | Icarus on the model | met |
 | Unknown outputs after reset (logic) | 0 | 0 | | | Icarus | met |
 | cal_fail for an unreachable reference (logic) | 1 | 1 | | | Icarus on the model | met |
@@ -89,8 +89,8 @@ step.
 The spur bench runs the loop locked at three points of each corner: the lock point for 4.0 GHz and
 vctrl at 0.40 and 1.30 V, where the static phase error is largest. Each run starts near a settled lock
 and its 12-cycle window must take at most 0.05 fC a cycle into the filter. The row takes the highest
-spur, at 1.30 V at every corner; at the lock point it reads -94.5, -98.1 and -93.0 dBc. The jitter bench
-estimates 0.233 ps rms at tt from the oscillator's impulse sensitivity and `.noise` of every block at
+spur, at 1.30 V at every corner; at the lock point it reads -80.8, -80.8 and -80.6 dBc. The jitter bench
+estimates 0.230 ps rms at tt from the oscillator's impulse sensitivity and `.noise` of every block at
 its bias points, with the sampled noise of the pump's dump node and a stated crystal reference mask,
 shaped by the linear model; it is an estimate, not a noise simulation. The flow bench places and routes pll_ctrl and
 times it one corner at a time, the slow library with the maximum RC extraction and the fast one with
@@ -114,26 +114,25 @@ move misses at ss_hot.
 `make cpu` (`tools/cpu_table.py`) runs each bench as its own `signoff sim -j 2` and the pump's layout
 checks as `signoff run signoff/pump.toml --only drc,lvs,pex`, three jobs at a time, and takes each
 job's CPU time (user and system, every process below it) from the operating system. The table is its
-run of 2026-12-22 on this eight-core machine, with the spe bench and pytest run by the same tool on
-their own the same day. Other simulations shared the machine meanwhile, so the wall times are those of
-a loaded machine.
+run of 2026-12-22 on this eight-core machine on the redrawn pump. Other simulations shared the machine
+meanwhile, so the wall times are those of a loaded machine.
 
 | Configuration | Bench or check | CPU (min) | Wall (min) |
 |---|---|---:|---:|
-| dhole | loop | 32.8 | 15.8 |
-| dhole | model | 19.2 | 8.1 |
-| dhole | pump | 18.4 | 10.6 |
-| dhole | spur | 17.3 | 11.6 |
-| dhole | spe | 16.6 | 8.9 |
-| pump | pump | 11.2 | 5.6 |
-| dhole | flow | 8.9 | 5.3 |
-| dhole | jitter | 5.2 | 3.9 |
-| dhole | vco | 3.8 | 2.0 |
-| dhole | div | 2.2 | 1.2 |
-| dhole | logic | 1.9 | 1.0 |
-| tests | pytest | 0.9 | 0.9 |
+| dhole | loop | 36.6 | 16.6 |
+| dhole | pump | 20.8 | 11.0 |
+| dhole | model | 19.7 | 7.2 |
+| dhole | spe | 18.1 | 10.2 |
+| dhole | spur | 17.8 | 12.2 |
+| pump | pump | 11.0 | 5.6 |
+| dhole | flow | 9.3 | 5.5 |
+| dhole | jitter | 5.0 | 3.6 |
+| dhole | vco | 4.5 | 2.3 |
+| dhole | div | 2.7 | 1.4 |
+| dhole | logic | 2.2 | 1.2 |
+| tests | pytest | 0.8 | 0.9 |
 | pump | drc lvs pex | 0.4 | 0.2 |
-| all benches and checks | | 138.8 | |
+| all benches and checks | | 148.8 | |
 
 The planted faults are not in the table, because `signoff run --only faults` first runs every row
 without a fault. In the first two clean-clone runs named under Status, signoff's report gives the faults
@@ -188,5 +187,5 @@ specification's ranges outside CI, and the datasheet records their results.
 | `dhole/` | block measurements, model fitting, linear model, jitter budget, loop runs and waveform measurement |
 | `tests/` | pytest cases with their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | signoff configurations (`dhole.toml` for the whole PLL, `pump.toml` for the drawn pump), the locked limits and the pending list |
-| `tools/` | device areas (`device_area.py`), the datasheet plots (`plots.py`, needs matplotlib), the layout plot (`layout_png.py`) the merge of the extraction's fingers (`reduce_extraction.py`) and the CPU table (`cpu_table.py`) |
+| `tools/` | device areas (`device_area.py`), the datasheet plots (`plots.py`, needs matplotlib), the layout plot (`layout_png.py`), the merge of the extraction's fingers (`reduce_extraction.py`), the wiring capacitance of named nets (`net_wiring.py`) and the CPU table (`cpu_table.py`) |
 | `doc/` | datasheet, design review, design failures |
