@@ -286,26 +286,51 @@ end. It is not a drawn block.
 Pump layout
 -----------
 
-The pump is the drawn block. ``layout/pump.tcl`` draws it in Magic with the kit's device generators,
-places every device by coordinates in rows and wires it on explicit paths, and ``make layout`` writes
-``build/layout/pump.gds``. Each device takes its source and drain strips up on metal1 to the channel
-above its row and its gate down to the channel below, where every net has a metal2 track. Ports
-and capacitor plates run on vertical metal3 trunks left of the rows (each port labelled on metal3 at
-its trunk's upper end), and the MIM capacitors stand in a column further left, wired on metal4. Every
-other net joins its tracks with a metal3 jumper among its own pins, placed 2 um from any jumper that
-shares its span, because the switch drivers' edges must stay off the bias and replica nets.
+The pump is the drawn block. ``layout/pump.tcl`` draws it in Magic, and ``make layout`` writes
+``build/layout/pump.gds``. Every device comes from the kit's generator and is placed by the centre of
+its diffusion. Its source and drain strips drop by via onto metal2 tracks that run along its row at
+offsets written for that row (a few small devices instead run a strip on metal1 to a tap), and its
+gate bar goes to a track above or below the row. Metal3 risers, each written for one net, join the
+tracks of different rows. Gate contacts of minimum-length
+devices alternate between the two ends, so those devices carry a bar at each end joined by a rail
+at one side. The script stops if two tracks of different nets, a gate stub and another net's track,
+or two risers of different nets come closer than the spacing rules allow, and if the cell holds fewer
+instances than it placed.
 
-The 53 pmos and 48 nmos mirror units are one size each (W/L 40/3 and 16/4). The output, replica and DAC
-units of each polarity fill three rows of 13 in common centroid: half of the units are interleaved in
-proportion to their counts, the single bit-0 unit takes the centre and the other half is the first
-turned about it, so every branch shares one centroid. The amplifier's and follower's sources fill a
-fourth row with their pairs in ABBA order. Each row ends in a dummy unit at both sides, with all its
-terminals on the rail. The input pairs of the error amplifier and of the follower are split in halves
-in ABBA order, and a p-tap guard ring surrounds the error amplifier. The up and down switches sit
-above one another, each beside its dump twin, with their drivers between them and the detector's
-trunks. The DAC bit switches and the replica's switches have rows of their own. Minimum-length
-devices are drawn finger by finger, since the generator puts every other gate contact of a short
-multi-finger device on top, where the strips run.
+The block is 189 um by 167 um. The source array fills the top and the sink array the bottom, and
+between them stand the error amplifier on the left, the switch column in the middle and the dump
+follower below the column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - Source units (W/L 40/3, 48 and 2 spares)
+     - five rows of ten, a dummy at each end of every row; every unit has its twin turned about the
+       array's centre, and the 14 ps units sit together in the middle of the rows beside the middle one
+   * - Sink units (W/L 16/4, 43 and 2 spares)
+     - three rows of 15 in the same way, with the bit-0 unit at the centre
+   * - Error amplifier
+     - folding sources and tail (two rows of pmos units), the pmos pair in ABBA order with lvt
+       dummies, the nmos pair in ABBA order with dummies, its cascodes and the sink mirror (one row of
+       nmos units), all inside a p-tap ring strapped in metal1 and tied to vss on each side
+   * - Switch column
+     - the up switch and its dump twin face the down switch and its dump twin across one channel that
+       holds vctrl and dump on metal3; each driver's output device stands beside its switch, the up
+       drivers' nmos halves in the row above and the down drivers' pmos halves in the row below; the
+       DAC bit slices (icb inverter, bit switch, dump switch) and the replica switches lie to the left
+   * - Dump follower
+     - pmos pair and class AB stage, nmos pair and sinks, bias and output devices in three rows
+   * - MIM capacitors
+     - the Miller capacitor (four 16 um squares) over the amplifier's pmos pair and folding sources,
+       the follower's two 27 um capacitors over the sink array's right half, and the dump decoupling
+       beside the column; each bottom plate is wired through the generator's metal4 strip
+   * - Ports
+     - up, upb, dn, dnb and icode0 to icode3 on metal4 and vdd, vss and iref on metal3 at the top
+       edge, vctrl on metal4 at the right edge
+
+The four switch drivers are alike again: each dump driver has the size of the driver of its switch.
 
 ``signoff run signoff/pump.toml`` checks the layout against the kit's DRC decks, matches it to the
 schematic (185 devices and 12 ports) and simulates the pump bench on the extraction, capacitance only,
@@ -336,14 +361,47 @@ and 0.8 % more and 0.3 % less than the bench source, because the source follows 
 and the resistor corner as the bias cell does. The bias cell's own mismatch is not in the samples of
 this testbench.
 
-The drawn pump is 292 um by 501 um (pump.area_um2 = 146,139 um2) and carries 5.75 pF of extracted
-wiring capacitance (``signoff run signoff/pump.toml --only drc,lvs,pex`` on 2026-12-21). Of that, ps
-holds 259 fF, dump 256 fF, ns 133 fF and vctrl 167 fF, the four switch gates 62 to 93 fF each and
-the drivers' first-stage outputs 47 to 66 fF each.
-Magic extracts every finger as a transistor (509 in all), and ``tools/reduce_extraction.py`` deals the
-fingers back to the schematic's 185 transistors with their shares of the extracted junction areas,
-keeping every capacitor. That netlist is what the benches simulate (``extracted`` in both
-configurations), and it runs the pump bench about 2.5 times faster than the finger-by-finger one.
+The figures below are from ``signoff run signoff/pump.toml`` of 2026-12-22 (area) and
+``python3 tools/net_wiring.py build/extracted/pump.spice`` on the extraction of the same layout
+(wiring capacitance, every capacitor that Magic extracts on the net, couplings included). The
+previous drawing's area is from ``signoff run signoff/pump.toml`` of 2026-12-21, and its wiring from
+the same tool on its extraction, run on 2026-12-22 before the redraw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous drawing
+     - This drawing
+   * - Area (pump.area_um2)
+     - 146,139 um2
+     - 31,497 um2
+   * - Wiring capacitance, all nets
+     - 5.75 pF
+     - 4.70 pF
+   * - ps
+     - 259 fF
+     - 142 fF
+   * - ns
+     - 133 fF
+     - 77 fF
+   * - dump
+     - 256 fF
+     - 112 fF
+   * - vctrl
+     - 167 fF
+     - 84 fF
+   * - up and down switch gates
+     - 62 to 93 fF
+     - 25 to 35 fF
+
+The area is 2.4 times the device area (10,172 um2 of MOS gate, 2,707 um2 of MIM and 4 um2 of
+resistor, ``tools/device_area.py``), with the MIM capacitors over devices. Of the wiring on ps, about
+67 fF is the coupling of the 14 source units' own drain strips to their gates and well (a Magic
+extraction of one unit gives 4.8 fF a unit), and the same holds for ns.
+Magic extracts every finger as a transistor, and ``tools/reduce_extraction.py`` deals the fingers
+back to the schematic's 185 transistors with their shares of the extracted junction areas, keeping
+every capacitor. That netlist is what the benches simulate (``extracted`` in both configurations).
 
 .. image:: plots/pump_layout.png
 
@@ -464,38 +522,38 @@ and detector)
      - 49.9, 50.0
    * - UP/DN mismatch, every code, 0.40 to 1.30 V, pump alone (%)
      - at most 2
-     - 0.273
-     - 0.314
-     - 0.288
+     - 0.377
+     - 0.510
+     - 0.359
    * - Worst of 20 mismatch samples, pump alone (%)
      - at most 2
-     - 0.645
-     - 0.663
-     - 0.653
+     - 0.747
+     - 0.845
+     - 0.724
    * - UP/DN mismatch, with the bias cell and detector as drivers (%)
      - at most 2
-     - 0.273
-     - 0.317
-     - 0.295
+     - 0.377
+     - 0.521
+     - 0.359
    * - Worst of 20 mismatch samples, with the drivers (%)
      - at most 2
-     - 0.921
-     - 0.897
-     - 0.910
+     - 0.960
+     - 1.058
+     - 0.966
    * - UP current at code 0, 8 and 15, vctrl 0.70 V, pump alone (uA)
      -
-     - 271, 426, 560
-     - 215, 338, 444
-     - 341, 536, 705
+     - 271, 427, 559
+     - 215, 339, 444
+     - 341, 537, 704
 
 The pump current follows VDD over the reference resistor, so it is lower at ss_hot (1.71 V, passives
 high) and higher at ff_cold. The samples with the drivers also hold the bias cell's and detector's own
-mismatch, and each testbench draws the pump's devices in its own order. Before the extraction's
-junction areas were dealt by net, the pump alone read 0.339, 0.348 and 0.280 % (signoff run of
-2026-12-21). On the schematic pump the mismatch was 0.103, 0.265 and 0.124 % and the worst samples
-0.708, 0.716 and 0.717 %. The divider sweep
-stops at 5.0 GHz. At ss, 1.71 V and -40 C (the project's row divider_fmax_slow_cold)
-the chain also divides at 5.0 GHz, and its duty cycles are 48.1 to 49.4 %.
+mismatch, and each testbench draws the pump's devices in its own order. On the previous drawing of the
+pump, before its extraction's junction areas were dealt by net, the pump alone read 0.339, 0.348 and
+0.280 % (signoff run of 2026-12-21). On the schematic pump the mismatch was 0.103, 0.265 and 0.124 % and
+the worst samples 0.708, 0.716 and 0.717 %. The divider sweep stops at 5.0 GHz. At ss, 1.71 V and -40 C
+(the project's row divider_fmax_slow_cold) the chain also divides at 5.0 GHz, and its duty cycles are
+48.1 to 49.4 %.
 
 Static phase error (spe bench: schematic reference buffer, detector, filter and bias with the extracted
 pump in lock, the offset found where the net charge a cycle is zero, at codes 0, 6 and 15 and at 0.40,
@@ -511,30 +569,31 @@ pump in lock, the offset found where the net charge a cycle is zero, at codes 0,
      - ff_cold
    * - Worst static phase error (ps)
      - at most 20
-     - 9.6
-     - 14.1
-     - 7.9
+     - 6.5
+     - 11.2
+     - 7.1
    * - Range over vctrl and code, lowest and highest (ps)
      -
-     - -9.6, 9.5
-     - -12.6, 14.1
-     - -7.0, 7.9
+     - -3.2, 6.5
+     - -6.7, 11.2
+     - 0.8, 7.1
    * - Worst of 10 mismatch samples (ps)
      - at most 20
-     - 19.3
+     - 14.0
      -
      -
 
-The error rises with vctrl and with the code at every corner. At tt the worst point is 0.40 V at
-code 0, and at ss_hot and ff_cold it is 1.30 V at code 15. The worst of the 10 samples at tt reads
--19.3 ps at 0.40 V and code 0, which meets the row by 0.7 ps. The figures are from the ``signoff sim``
-of 2026-12-22 named above. A point's figure moves by about 0.2 ps for each ps by which its first
-bracket of offsets is moved (Design failures, Static phase error bench, steered form), so the bench
-resolves a point to a few tenths of a ps. Before the extraction's junction areas were dealt by net the
-figures were 10.2, 14.3 and 8.7 ps and 19.5 ps over the samples (2026-12-21). On the schematic, with the
-earlier driver sizes, the worst figures
-were 5.2, 12.0 and 6.8 ps and 14.0 ps over the samples. The drawn wiring on the switch gates slows
-their edges, and near the ends of the control range a switch pair then breaks before it makes and
+The error rises with vctrl and with the code at every corner, except that it falls by a few tenths of a
+ps from 0.40 to 0.85 V at code 0 at tt and ff_cold, and from code 6 to code 15 at 1.30 V at ss_hot. At
+tt and ff_cold the worst point is 1.30 V at code 15, and at ss_hot it is 1.30 V at code 6. The worst of
+the 10 samples at tt reads -14.0 ps at 0.40 V and code 0, which meets the row by 6.0 ps. The figures are
+from the ``signoff sim`` of 2026-12-22 named above. A point's figure moves by about 0.2 ps for each ps
+by which its first bracket of offsets is moved (Design failures, Static phase error bench, steered
+form), so the bench resolves a point to a few tenths of a ps. On the previous drawing of the pump,
+before its extraction's junction areas were dealt by net, the figures were 10.2, 14.3 and 8.7 ps and
+19.5 ps over the samples (2026-12-21). On the schematic, with the earlier driver sizes, the worst
+figures were 5.2, 12.0 and 6.8 ps and 14.0 ps over the samples. The drawn wiring on the switch gates
+slows their edges, and near the ends of the control range a switch pair then breaks before it makes and
 leaves the unit current on ps or ns. The switch drivers are sized to keep that gap short (Design
 failures, Switch gate edges under the drawn wiring).
 
@@ -557,13 +616,13 @@ cells and the extracted pump, then the linear model and the real-number model)
    * - Highest loop bandwidth (MHz)
      - at most 2.5
      - 2.23
-     - 2.25
-     - 2.32
+     - 2.26
+     - 2.33
    * - Lowest phase margin (degrees)
      - at least 55
-     - 67.0
-     - 66.0
-     - 66.4
+     - 67.5
+     - 66.6
+     - 66.8
    * - Lock time from enable, worst of 3.90, 4.00 and 4.10 GHz (us)
      - at most 50
      - 46.3
@@ -583,12 +642,12 @@ cells and the extracted pump, then the linear model and the real-number model)
      - at least 1.5 (stretch)
      - 1.78
      - 1.71
-     - 1.89
+     - 1.90
    * - Loop bandwidth after the move, highest (MHz)
      - at most 2.5 (stretch)
-     - 2.40
-     - 2.78 (missed)
-     - 2.35
+     - 2.41
+     - 2.79 (missed)
+     - 2.36
    * - Oscillator drift at fixed codes, -40 to 125 C, 0.40 to 1.30 V (MHz)
      - 7 (target)
      - 5.1
@@ -598,14 +657,15 @@ cells and the extracted pump, then the linear model and the real-number model)
 Lock takes 44.1 us at 4.10 GHz, 45.2 us at 4.00 GHz and 46.3 us at 3.90 GHz at every corner. The
 pump's output admittance is measured with the switches off, UP held, DN held and both on. The bandwidth
 and phase-margin figures put the off and both-on admittances in parallel with the filter, weighted by
-the share of the cycle that each lasts in lock (the reset pulse for both on, about 4 % of the reference
-period). With the weighted admittance the phase margin is at least 66.0 degrees, so the error amplifier
+the share of the cycle that each lasts in lock (the reset pulse for both on, about 3 % of the reference
+period). With the weighted admittance the phase margin is at least 66.6 degrees, so the error amplifier
 has no compensation beyond its own.
 
 On the schematic the pump looked like 0.38 pF at 1 MHz with the switches off. The extracted pump looks
-like 0.49 pF, and its conductance turns negative above a few MHz (-6 uS at 10 MHz and -43 uS at
-30 MHz at tt), because its amplifier and follower tails are coupled to vctrl. The filter fit stops at
-30 MHz for that reason, and the fitted C2 is about 2.1 pF against the filter's 1.71 pF design value.
+like 0.41 pF, and its conductance is negative and grows large above a few MHz (-6 uS at 10 MHz and
+-35 uS at 30 MHz at tt), because its amplifier and follower tails are coupled to vctrl. The filter fit
+stops at 30 MHz for that reason, and the fitted C2 is about 2.0 pF against the filter's 1.71 pF design
+value.
 
 Closed loop (loop bench, schematic cells with the extracted pump, two-run form after a 200 ps step)
 
@@ -629,24 +689,24 @@ Closed loop (loop bench, schematic cells with the extracted pump, two-run form a
      - 105
    * - Largest phase error, last 8 cycles of the settling run (ps)
      - at most 100
-     - 8.5
-     - 2.8
-     - 9.0
+     - 6.2
+     - 3.5
+     - 5.9
    * - Largest difference from the real-number model, share of the step (%)
      - at most 20
-     - 5.5
-     - 7.6
-     - 4.4
+     - 5.3
+     - 6.3
+     - 4.9
    * - Transistor run: phase error's fall over the ten cycles, its move in the open-loop pre-run (ps)
      - fall at least 50 more than the move (bench)
-     - 120.7, 5.0
-     - 114.2, 10.1
-     - 125.8, -5.1
+     - 118.9, 4.6
+     - 111.2, 10.0
+     - 124.3, -5.7
    * - Supply power in lock, transistor run (mW)
      - at most 35 at tt
-     - 17.6
-     - 15.1
-     - 21.5
+     - 17.5
+     - 14.9
+     - 21.3
    * - Duty of the three outputs, lowest and highest, transistor run (%)
      - 45 to 55
      - 49.1, 50.0
@@ -654,9 +714,9 @@ Closed loop (loop bench, schematic cells with the extracted pump, two-run form a
      - 48.4, 50.0
    * - CPU time: blocks, settling run, transistor run (s)
      -
-     - 201, 189, 268
-     - 194, 198, 252
-     - 190, 139, 278
+     - 230, 193, 298
+     - 217, 217, 296
+     - 207, 139, 281
 
 The preset comes from fixed-vctrl oscillator runs near the lock point of the band and code that
 calibration would choose. The settling run lasts until the real-number model from the same start is
@@ -697,7 +757,7 @@ output loaded by 100 fF)
      - 500.9, 49.9 to 50.0
    * - all three
      - Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate)
-     - 0.233
+     - 0.230
      -
      -
 
@@ -732,14 +792,14 @@ it through their dividers; the edge noise of their own dividers and buffers is n
      - 2.70
    * - Pump
      - pump (extracted)
-     - 2.67
-     - 2.15
-     - 3.38
+     - 2.54
+     - 2.03
+     - 3.24
    * - Reference and detector
      - refbuf, pfd
-     - 0.46
-     - 0.42
-     - 0.50
+     - 0.44
+     - 0.40
+     - 0.48
    * - Bias
      - bias, vforce
      - 0.13
@@ -747,9 +807,9 @@ it through their dividers; the edge noise of their own dividers and buffers is n
      - 0.15
    * - Total of the transistor run
      -
-     - 17.64
-     - 15.05
-     - 21.47
+     - 17.49
+     - 14.92
+     - 21.30
    * - Control logic, estimated, not in the total above
      - pll_ctrl (routed layout, flow's power report)
      - 1.31
@@ -757,7 +817,7 @@ it through their dividers; the edge noise of their own dividers and buffers is n
      - not run
    * - Total with the control logic's estimate
      -
-     - 18.95
+     - 18.80
      - not run
      - not run
 
@@ -930,9 +990,9 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - ff_cold
    * - Reference spur at 4.0 GHz, highest of the three points (dBc)
      - at most -42 (-45 stretch)
-     - -85.4
-     - -80.8
-     - -88.9
+     - -78.6
+     - -75.6
+     - -80.6
    * - Point of the highest spur (vctrl, V)
      -
      - 1.30
@@ -940,19 +1000,19 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - 1.30
    * - Spur at the lock point, 0.40 V, 1.30 V (dBc)
      -
-     - -94.5, -94.8, -85.4
-     - -98.1, -90.0, -80.8
-     - -93.0, -95.8, -88.9
+     - -80.8, -89.0, -78.6
+     - -80.8, -87.6, -75.6
+     - -80.6, -89.6, -80.6
    * - Static phase error at the lock point, 0.40 V, 1.30 V (ps)
      -
-     - -3.3, -6.9, 2.1
-     - 5.6, -6.4, 8.7
-     - -3.5, -7.7, -0.9
+     - -2.4, -4.2, 4.3
+     - 0.7, -3.3, 13.0
+     - -1.3, -2.7, 2.4
    * - Spur at the largest static phase error (dBc)
      -
-     - -94.8 (0.40 V)
-     - -80.8 (1.30 V)
-     - -95.8 (0.40 V)
+     - -78.6 (1.30 V)
+     - -75.6 (1.30 V)
+     - -89.6 (0.40 V)
    * - Band, icode, vctrl at the lock point (V)
      -
      - 3, 4, 0.743
@@ -965,24 +1025,24 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - 132.5, 86.7, 95.9
    * - 125 MHz component of vctrl at the lock point, 0.40 V, 1.30 V (uV)
      -
-     - 32.9, 45.0, 130.7
-     - 21.0, 66.9, 232.7
-     - 42.1, 46.9, 93.2
+     - 160.2, 87.2, 287.6
+     - 154.1, 87.4, 422.2
+     - 176.5, 95.8, 244.7
    * - vctrl ripple, peak to peak, at the lock point, 0.40 V, 1.30 V (mV)
      -
-     - 4.9, 4.7, 7.3
-     - 5.2, 4.8, 7.2
-     - 6.0, 5.1, 8.7
+     - 3.6, 3.1, 8.3
+     - 4.4, 2.3, 9.4
+     - 4.7, 4.3, 8.4
    * - Net charge into the filter over the window, lock point, 0.40 V, 1.30 V (fC a cycle)
      - at most 0.05 (bench)
-     - -0.004, 0.002, 0.001
-     - -0.004, -0.004, -0.015
-     - 0.007, -0.007, 0.007
+     - 0.004, 0.017, 0.027
+     - 0.005, 0.004, -0.007
+     - 0.016, 0.008, 0.042
    * - Largest difference of one cycle's fundamental from the window's (%)
      - at most 10 (bench)
-     - 0.6, 0.4, 0.1
-     - 0.3, 0.5, 0.1
-     - 4.5, 0.4, 0.1
+     - 0.1, 0.1, 0.1
+     - 0.1, 0.1, 0.1
+     - 0.1, 0.2, 0.1
    * - Oscillator control pin at 125 MHz, lock point, 0.40 V, 1.30 V (fF)
      -
      - 286, 401, 479
@@ -990,21 +1050,23 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - 326, 523, 450
    * - CPU time: oscillator runs, buffer runs, locked runs (s)
      -
-     - 71, 9, 258
-     - 66, 8, 253
-     - 76, 10, 265
+     - 71, 8, 243
+     - 71, 8, 246
+     - 87, 10, 295
 
 These figures are from the spur bench of the ``make cpu`` run of 2026-12-22 (Corner tables), with the
-drawn pump's extraction and the other cells as schematics. The ripple is a spike at the detector's reset pulse, so its fundamental is small
-against its peak-to-peak value and the harmonics up to the fifth are of the same size. At every corner
-the highest spur is at 1.30 V, where the fundamental is 2.2 to 11 times that at the lock point, and the
-largest static phase error is not always the highest spur. At ff_cold one cycle's fundamental at the
-lock point differs from the window's by up to 4.5 %, while the window's mean charge is 0.007 fC a cycle.
+drawn pump's extraction and the other cells as schematics. The ripple is a spike at the detector's reset
+pulse, so its fundamental is small against its peak-to-peak value and the harmonics up to the fifth are
+of the same size. At every corner the highest spur is at 1.30 V, where the fundamental is 1.4 to 2.7
+times that at the lock point, and the largest static phase error is not always the highest spur. One
+cycle's fundamental differs from the window's by at most 0.2 % (ff_cold, 0.40 V), and the window's mean
+charge is at most 0.042 fC a cycle (ff_cold, 1.30 V).
 
 The earlier bench ran the lock point alone for 44 cycles and, with its window still settling, for 88.
 At tt it read -98.2 dBc, with the window still taking about 0.13 fC a cycle (2.5 uV a cycle on the
-cycle means) while the reference buffer settled. The settled lock point reads -94.5 dBc. The bench's
-ngspice runs took 392 CPU seconds at tt then and take 337 now, for three points in place of one.
+cycle means) while the reference buffer settled. The settled lock point read -94.5 dBc on the previous
+drawing of the pump and reads -80.8 dBc on the present one. The bench's ngspice runs took 392 CPU
+seconds at tt then and take 322 now, for three points in place of one.
 
 Jitter
 ------
@@ -1053,7 +1115,7 @@ lies well below the reference, with d^2.
 
 The dump node holds each source and sink node while its switch is off, and at every turn-on the charge
 between the two moves onto vctrl. With the dump held 10 mV above vctrl, a turn-on of both switches
-moves 3.57 fC more onto vctrl than with the two equal, so k = 0.357 fC/mV. The noise of v(dump) -
+moves 3.14 fC more onto vctrl than with the two equal, so k = 0.314 fC/mV. The noise of v(dump) -
 v(vctrl), from ``.noise`` with the pump off, is sampled once a period and enters as a current on vctrl
 of density (k fref)^2 sum S_v(abs(f - n fref)), summed over every band up to 30 GHz. The bench fails if
 the top tenth of those bands holds more than 5 % of the sum.
@@ -1081,24 +1143,24 @@ reference-side sources pass N G / (1 + G) in the model.
      - Share of the variance (%)
    * - Pump (drawn, extraction)
      - pump current into vctrl
-     - 0.112
-     - 23.1
+     - 0.114
+     - 24.5
    * - Divider chain
      - reference side
      - 0.105
-     - 20.3
+     - 20.8
    * - Dump node, sampled at each turn-on
      - pump current into vctrl
-     - 0.103
-     - 19.6
+     - 0.095
+     - 17.1
    * - Varactor bias
      - oscillator
-     - 0.091
-     - 15.2
+     - 0.090
+     - 15.5
    * - Filter
      - pump current into vctrl
      - 0.059
-     - 6.5
+     - 6.6
    * - Oscillator tank and tail
      - oscillator
      - 0.052
@@ -1110,10 +1172,10 @@ reference-side sources pass N G / (1 + G) in the model.
    * - Crystal reference (stated mask)
      - reference
      - 0.041
-     - 3.1
+     - 3.2
    * - Bias into the tail
      - oscillator
-     - 0.033
+     - 0.032
      - 2.0
    * - Reference buffer
      - reference side
@@ -1125,7 +1187,7 @@ reference-side sources pass N G / (1 + G) in the model.
      - 0.0
    * - Total
      - at most 1.5 (1.0 stretch)
-     - 0.233
+     - 0.230
      - 100
 
 .. list-table::
@@ -1140,11 +1202,11 @@ reference-side sources pass N G / (1 + G) in the model.
    * - Pump current (uA)
      - 349.1
    * - Loop bandwidth (MHz), phase margin (degrees)
-     - 2.06, 67.1
+     - 2.07, 67.6
    * - Both switches on, share of the period (%)
-     - 2.84
+     - 2.88
    * - Charge onto vctrl per dump offset (fC/mV)
-     - 0.357
+     - 0.314
    * - Oscillator frequency in the kick runs (GHz)
      - 4.0052
    * - Free-running L at 1 MHz: every oscillator source, tank and tail, varactor bias (dBc/Hz)
@@ -1158,19 +1220,18 @@ reference-side sources pass N G / (1 + G) in the model.
    * - Edge jitter, white: reference buffer, detector, divider chain (fs rms)
      - 59, 175, 394
    * - CPU time of the bench: ngspice runs, whole ``signoff sim`` (min)
-     - 5.0, 5.2
+     - 4.8, 5.0
 
-These figures are from the jitter bench of the ``make cpu`` run of 2026-12-22 (Corner tables), with
-the drawn pump's extraction and the other cells as schematics. On the extraction before its junction
-areas were dealt by net, ``signoff sim -j 2 signoff/dhole.toml jitter --corner tt`` of 2026-12-21 read
-0.235 ps and 0.376 fC/mV. The same command before the method was mended read 0.260 ps, with the pump
-at 59 % of the variance. That
-run timed the kicks for 4.000 GHz while the oscillator ran at 4.005 GHz, so its 32 kicks covered 1.3
-cycles, read each kick 8 cycles later, weighted the pump's whole noise with both switches on by d,
-and had neither the dump node nor the reference. Its whole ``signoff sim`` took 4.8 CPU minutes. The
-tc ISF now repeats every half cycle, as a tail node's should, and the tp ISF's dc of 4 % of its rms
-(against -0.3 % before) raises the bias source, whose flicker enters through c0, from 0.011 to
-0.033 ps.
+These figures are from the jitter bench of the ``make cpu`` run of 2026-12-22 (Corner tables), with the
+drawn pump's extraction and the other cells as schematics. On the extraction of the previous drawing of
+the pump, before its junction areas were dealt by net, ``signoff sim -j 2 signoff/dhole.toml
+jitter --corner tt`` of 2026-12-21 read 0.235 ps and 0.376 fC/mV. The same command before the method was mended
+read 0.260 ps, with the pump at 59 % of the variance. That run timed the kicks for 4.000 GHz while the
+oscillator ran at 4.005 GHz, so its 32 kicks covered 1.3 cycles, read each kick 8 cycles later, weighted
+the pump's whole noise with both switches on by d, and had neither the dump node nor the reference. Its
+whole ``signoff sim`` took 4.8 CPU minutes. The tc ISF now repeats every half cycle, as a tail node's
+should, and the tp ISF's dc of 4 % of its rms (against -0.3 % before) raises the bias source, whose
+flicker enters through c0, from 0.011 to 0.032 ps.
 
 The reference buffer's white edge jitter of 59 fs meets the 100 fs that the jitter budget gives it.
 The varactor banks' bias (followers and bias resistors) sets the free-running phase noise near 1 MHz,
@@ -1199,8 +1260,9 @@ from the schematic. No row missed. These corners are outside CI, apart from the 
 edge at ff, 125 C and 1.71 V with low passives, which is the project's row vco_low_edge_fast_hot at
 ff_cold, and the divider at ss, 1.71 V and -40 C, which is the project's row divider_fmax_slow_cold at
 ss_hot. The pump and spe figures below were run again on the drawn pump's extraction, with its enlarged
-switch drivers, by ``signoff sim benches/crossings.toml`` on 2026-12-21. The other figures are from the
-schematic runs.
+switch drivers, by ``signoff sim benches/crossings.toml`` on 2026-12-21. These crossing figures were
+taken on the previous drawing of the pump, before its redraw on 2026-12-22, and were not rerun on the
+new drawing. The other figures are from the schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -1278,12 +1340,12 @@ crossing figure. On the schematic pump the same crossings read 6.2, 16.5, 12.1 a
 Area
 ----
 
-The drawn pump takes 146,140 um2 (292 um by 501 um, pump.area_um2 from ``signoff run
-signoff/pump.toml`` on 2026-12-21). The other cells are not drawn. The control logic's routed core is
+The drawn pump takes 31,497 um2 (189 um by 167 um, pump.area_um2 from ``signoff run
+signoff/pump.toml`` on 2026-12-22). The other cells are not drawn. The control logic's routed core is
 56,604 um2 (flow bench, see Logic place and route). The sum of the device areas in the
 schematic netlists (gate W L, MIM W L and resistor body, from ``tools/device_area.py
 build/xschem/*.spice``) is given below for every cell. Spacing, wells, guard rings, wiring and the coil
-are not in it, so the pump's drawn area is about 11 times its device area.
+are not in it, and the pump's drawn area is about 2.4 times its device area.
 
 .. list-table::
    :header-rows: 1
@@ -1317,7 +1379,7 @@ are not in it, so the pump's drawn area is about 11 times its device area.
      - 0
      - 0
    * - pump
-     - 10111
+     - 10172
      - 2707
      - 4
    * - refbuf

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it by hand, with no circuit simulation,
 and reported only faults that they could show. A second round read the first transistor loop and the
 changed parts of the plan (logic, control range over temperature, loop verification), a third read
-the finished logic and its flow, and a fourth reran the jitter, spur and loop benches with deliberate
-errors in their code. The plan was fixed for each fault that held. The tables keep the
+the finished logic and its flow, a fourth reran the jitter, spur and loop benches with deliberate
+errors in their code, and a fifth reviewed the first drawing of the pump. The plan was fixed for each fault that held. The tables keep the
 result. A bench named in the last column is one of the benches in ``signoff/dhole.toml``, a logic case
 is one of the cases of the logic bench (``benches/logic.py``), and a planted patch lies in
 ``tests/faults/`` and is applied to a copy by a pytest case.
