@@ -100,11 +100,13 @@ the minimum. The datasheet gives each corner's figures and the logic's estimated
 
 The rows and parts that are not met or not built yet are listed in `signoff/pending`, each with its
 reason and, where measured, its best figure. CI prints that list. In short, every row of the
-specification is met. The whole sign-off took 26.3, 27.5 and 30.5 minutes and 159, 169 and 179 CPU
-minutes on eight cores in three clean-clone runs of 2026-12-22 whose sources differed only in documents
-(CPU time, below), where both configurations ended in SIGNOFF PASS each time. That is inside the 200 CPU
-minutes and, but for the third run's half minute, the 30 minutes that CI aims at, and a machine 2.5
-times slower with two cores would still need more than CI's 120 minutes. The oscillator misses the
+specification is met. The whole sign-off took 29.7 minutes and 168 CPU
+minutes on eight cores in a clean-clone run of 2026-12-22 on the redrawn pump (user and system time,
+installs and builds included), where both configurations ended in SIGNOFF PASS. An earlier clean-clone
+run of the same code but for a stale fault patch took 28.8 minutes and 163 CPU minutes. That is inside
+the 200 CPU minutes and just inside the 30 minutes that CI aims at, and a machine 2.5 times slower with
+two cores would still need more than CI's 120 minutes. The oscillator misses the
+plan's targetsThe oscillator misses the
 plan's targets for gain range, gain linearity and drift over temperature after three recorded attempts,
 although the rows that depend on them are met, and the stretch row for the bandwidth after a temperature
 move misses at ss_hot.
