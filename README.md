@@ -106,7 +106,6 @@ installs and builds included), where both configurations ended in SIGNOFF PASS. 
 run of the same code but for a stale fault patch took 28.8 minutes and 163 CPU minutes. That is inside
 the 200 CPU minutes and just inside the 30 minutes that CI aims at, and a machine 2.5 times slower with
 two cores would still need more than CI's 120 minutes. The oscillator misses the
-plan's targetsThe oscillator misses the
 plan's targets for gain range, gain linearity and drift over temperature after three recorded attempts,
 although the rows that depend on them are met, and the stretch row for the bandwidth after a temperature
 move misses at ss_hot.
