@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 import re
@@ -45,6 +46,9 @@ CASES = [
     *[(f"mode_write_{phase}", "mode_write", "plant_nominal.txt", 4.00e9)
       for phase in ("bias", "search", "trim", "hold", "acquire", "lock")],
     ("mode_clear", "mode_clear", "plant_nominal.txt", 4.00e9),
+    ("outputs", "outputs", "plant_nominal.txt", 4.00e9),
+    ("bypass", "bypass", "plant_nominal.txt", 4.00e9),
+    ("power_down", "power_down", "plant_nominal.txt", 4.00e9),
 ]
 
 # the flag row is taken from the references that no band reaches
@@ -53,12 +57,17 @@ FLAG_CASES = ("unreachable_high", "unreachable_low")
 # trims before the failure: none past band 0 or 7, none for a plant with no gain, two across a gap
 TRIMS = {"unreachable_high": 1, "unreachable_low": 1, "no_gain": 1, "band_gap": 2}
 
+# the cases that run the model's output clocks, which cost simulation time; the figure passed_offset_pct
+# is taken over them
+OUTPUT_CASES = ("outputs", "bypass", "power_down", "drift_recalibrate")
+
 # oscillator past the range (Hz) and windows watched for the slip cases, and the phase of each mode write
 OPTIONS = {
     "slip_4mhz": ["+past=4e6", "+watch=64"],
     "slip_0m5": ["+past=0.5e6", "+watch=160"],
     "slip_recalibrate": ["+past=4e6", "+watch=32"],
     **{f"mode_write_{phase}": [f"+phase={phase}"] for phase in ("bias", "search", "trim", "hold", "acquire", "lock")},
+    **{name: ["+clock_outputs"] for name in OUTPUT_CASES},
 }
 
 
@@ -70,6 +79,28 @@ def figure(text, name):
     if not re.fullmatch(r"\d+", values[0]):
         raise BenchError(f"'{name} = {values[0]}' is not a count")
     return int(values[0])
+
+
+def real_figure(text, name):
+    """The one finite number printed as 'name = X' in text."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"expected one '{name} = X' line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"'{name} = {values[0]}' is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise BenchError(f"'{name} = {values[0]}' is not a finite offset")
+    return value
+
+
+def passed_offset(results):
+    """Largest offset (%) over (periods, offset) pairs of the output cases; fails when none measured a period."""
+    measured = [offset for periods, offset in results if periods > 0]
+    if not measured:
+        raise BenchError("no output period was measured outside bypass")
+    return max(measured)
 
 
 def run(command, log):
@@ -121,6 +152,7 @@ def main():
 
         failures = 0
         flags = []
+        outputs = []
         for (name, kind, plant, target), text in zip(cases, texts):
             count = figure(text, "failures")
             failures += count
@@ -128,6 +160,10 @@ def main():
             print(f"{name}: {count} failed checks" + (f", lock {lock.group(1)} us" if lock else ""))
             if name in FLAG_CASES:
                 flags.append(figure(text, "cal_fail_flag"))
+            if name in OUTPUT_CASES:
+                outputs.append((figure(text, "passed_periods"), real_figure(text, "passed_offset_pct")))
+                print(f"{name}: {outputs[-1][0]} output periods, largest offset {outputs[-1][1]:.4f} %")
+        offset = passed_offset(outputs) if outputs else None
 
         text = run(["vvp", "-n", str(reset)], work / "reset.log")
         unknown = figure(text, "unknown_outputs")
@@ -142,6 +178,8 @@ def main():
     print(f"unknown_outputs = {unknown}")
     if flags:
         print(f"cal_fail_flag = {int(all(flag == 1 for flag in flags))}")
+    if offset is not None:
+        print(f"passed_offset_pct = {offset:.4f}")
     return 0
 
 

@@ -29,7 +29,7 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
-set controls [get_ports {bias_en vco_en band[*] icode[*] pfd_en force_sel[*] lock cal_fail}]
+set controls [get_ports {bias_en vco_en band[*] icode[*] pfd_en force_sel[*] out_gate[*] bypass lock cal_fail}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [get_ports {clk_ref clk_cnt}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $apb_inputs

@@ -9,8 +9,13 @@ module dhole_model (
   input  logic       pfd_en,
   input  logic [1:0] force_sel,
   input  logic       lock,
+  input  logic [2:0] out_gate,
+  input  logic       bypass,
   output logic       clk_cnt,
   output logic       fb,
+  output logic       clk_2g0,
+  output logic       clk_1g0,
+  output logic       clk_0g5,
   output real        vctrl
 );
   localparam real VCTRL_LOW = 0.40;
@@ -49,6 +54,9 @@ module dhole_model (
   real        drive [0:1];
   logic       phase;
   logic       vco_on;
+  logic [2:0] divided;
+  logic [2:0] gate_clk;
+  logic [2:0] gate_pass;
 
   assign vco_on = vco_en === 1'b1 && bias_en === 1'b1;
 
@@ -77,8 +85,16 @@ module dhole_model (
   );
 
   divider_model divider (
-    .phase(phase), .clk_cnt(clk_cnt), .fb(fb)
+    .phase(phase), .clk_cnt(clk_cnt), .fb(fb), .divided(divided)
   );
+
+  // VCO/2, VCO/4 and VCO/8 each through its gate, and the NAND input of its buffer
+  outgate_model gate [2:0] (
+    .pll(divided), .ref_clk(ref_clk), .bypass(bypass), .en(out_gate), .vco_en(vco_en),
+    .clk(gate_clk), .pass(gate_pass)
+  );
+
+  assign {clk_0g5, clk_1g0, clk_2g0} = gate_clk & gate_pass;
 
   // parameter file
 
@@ -309,6 +325,10 @@ module dhole_model (
     lpf.configure(value(FILTER_R), value(FILTER_C1), value(FILTER_C2));
     pump.update();
     vco.restart();
+  endtask
+
+  task automatic enable_outputs();
+    divider.enable_outputs();
   endtask
 
   task automatic shift_frequency(input real hz);

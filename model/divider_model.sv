@@ -1,20 +1,27 @@
 `timescale 1ps/1fs
 
 module divider_model (
-  input  logic phase,
-  output logic clk_cnt,
-  output logic fb
+  input  logic       phase,
+  output logic       clk_cnt,
+  output logic       fb,
+  output logic [2:0] divided
 );
+  // a longer segment means that the oscillator stopped in it
+  localparam real LONGEST_SEGMENT = 16e-9;
+
   real delay = 0.0;
   real spread = 100e-12;
   int unsigned seed;
   real last_phase_edge = -1.0;
   real half_period = 2e-9;
   real last_rise = 0.0;
+  bit outputs_on = 1'b0;
+  real last_segment = -1.0;
 
   initial begin
     clk_cnt = 1'b0;
     fb = 1'b0;
+    divided = 3'b000;
     if (!$value$plusargs("seed=%d", seed))
       seed = 1;
     // the first draws of a small seed are small, so they are dropped
@@ -47,6 +54,27 @@ module divider_model (
     clk_cnt <= #((rise - now) * 1e12) 1'b1;
     clk_cnt <= #((delay + half_period) * 1e12) 1'b0;
   end
+
+  // VCO/2, VCO/4 and VCO/8, off unless a bench asks for them, because they cost 28 events a segment.
+  // The next phase edge is not known yet, so each segment's cycles are spread over the length of
+  // the last one; the outputs rise together at every phase edge and end low before the next.
+  always @(phase) if (outputs_on) begin
+    real now, cycle;
+    now = $realtime * 1e-12;
+    if (last_segment >= 0.0 && now - last_segment < LONGEST_SEGMENT) begin
+      cycle = (now - last_segment) / 16.0;
+      for (int j = 0; j < 16; j++) begin
+        divided[0] <= #((delay + j * cycle) * 1e12) j % 2 == 0;
+        if (j % 2 == 0) divided[1] <= #((delay + j * cycle) * 1e12) j % 4 == 0;
+        if (j % 4 == 0) divided[2] <= #((delay + j * cycle) * 1e12) j % 8 == 0;
+      end
+    end
+    last_segment = now;
+  end
+
+  task enable_outputs();
+    outputs_on = 1'b1;
+  endtask
 
   task configure(input real divider_delay);
     delay = divider_delay;

@@ -14,7 +14,7 @@ module step_tb;
 
   dhole_model dut (
     .ref_clk(ref_clk), .bias_en(1'b1), .vco_en(1'b1), .band(band), .icode(icode),
-    .pfd_en(pfd_en), .force_sel(2'b00), .lock(lock),
+    .pfd_en(pfd_en), .force_sel(2'b00), .lock(lock), .out_gate(3'b000), .bypass(1'b0),
     .clk_cnt(clk_cnt), .fb(fb), .vctrl(vctrl)
   );
 

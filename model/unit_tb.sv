@@ -54,7 +54,8 @@ module unit_tb;
   real        open_vctrl;
   dhole_model open_dut (
     .ref_clk(1'b0), .bias_en(1'b1), .vco_en(open_vco_en), .band(open_band), .icode(4'd6),
-    .pfd_en(1'b0), .force_sel(2'b00), .lock(1'b0), .clk_cnt(open_cnt), .fb(open_fb), .vctrl(open_vctrl)
+    .pfd_en(1'b0), .force_sel(2'b00), .lock(1'b0), .out_gate(3'b000), .bypass(1'b0), .clk_cnt(open_cnt), .fb(open_fb),
+    .vctrl(open_vctrl)
   );
 
   real open_fb_edges [$];
@@ -70,8 +71,8 @@ module unit_tb;
   real        loop_vctrl;
   dhole_model loop_dut (
     .ref_clk(loop_ref), .bias_en(1'b1), .vco_en(loop_vco_en), .band(3'd3), .icode(4'd6),
-    .pfd_en(loop_pfd_en), .force_sel(loop_force), .lock(1'b0), .clk_cnt(loop_cnt), .fb(loop_fb),
-    .vctrl(loop_vctrl)
+    .pfd_en(loop_pfd_en), .force_sel(loop_force), .lock(1'b0), .out_gate(3'b000), .bypass(1'b0),
+    .clk_cnt(loop_cnt), .fb(loop_fb), .vctrl(loop_vctrl)
   );
 
   real loop_fb_edges [$];
@@ -88,8 +89,8 @@ module unit_tb;
   real        check_vctrl;
   dhole_model check_dut (
     .ref_clk(1'b0), .bias_en(1'b1), .vco_en(check_vco_en), .band(check_band), .icode(check_icode),
-    .pfd_en(check_pfd_en), .force_sel(2'b00), .lock(check_lock), .clk_cnt(check_cnt), .fb(check_fb),
-    .vctrl(check_vctrl)
+    .pfd_en(check_pfd_en), .force_sel(2'b00), .lock(check_lock), .out_gate(3'b000), .bypass(1'b0),
+    .clk_cnt(check_cnt), .fb(check_fb), .vctrl(check_vctrl)
   );
 
   logic       kink_vco_en = 1'b0;
@@ -98,11 +99,32 @@ module unit_tb;
   real        kink_vctrl;
   dhole_model kink_dut (
     .ref_clk(1'b0), .bias_en(1'b1), .vco_en(kink_vco_en), .band(3'd2), .icode(4'd6),
-    .pfd_en(1'b0), .force_sel(kink_force), .lock(1'b0), .clk_cnt(kink_cnt), .fb(kink_fb), .vctrl(kink_vctrl)
+    .pfd_en(1'b0), .force_sel(kink_force), .lock(1'b0), .out_gate(3'b000), .bypass(1'b0), .clk_cnt(kink_cnt),
+    .fb(kink_fb), .vctrl(kink_vctrl)
   );
 
   real kink_fb_edges [$];
   always @(posedge kink_fb) kink_fb_edges.push_back(now());
+
+  logic       gate_ref = 1'b0;
+  logic       gate_vco_en = 1'b0;
+  logic [2:0] gate_en = 3'b000;
+  logic       gate_bypass = 1'b0;
+  logic [2:0] gate_out;
+  logic       gate_cnt, gate_fb;
+  real        gate_vctrl;
+  dhole_model gate_dut (
+    .ref_clk(gate_ref), .bias_en(1'b1), .vco_en(gate_vco_en), .band(3'd3), .icode(4'd6),
+    .pfd_en(1'b0), .force_sel(2'b00), .lock(1'b0), .out_gate(gate_en), .bypass(gate_bypass), .clk_cnt(gate_cnt),
+    .fb(gate_fb), .clk_2g0(gate_out[0]), .clk_1g0(gate_out[1]), .clk_0g5(gate_out[2]), .vctrl(gate_vctrl)
+  );
+
+  // every output edge, as its time and the output's index and new level
+  real gate_times [$];
+  int  gate_edges [$];
+  always @(gate_out[0]) begin gate_times.push_back(now()); gate_edges.push_back(gate_out[0]); end
+  always @(gate_out[1]) begin gate_times.push_back(now()); gate_edges.push_back(2 + gate_out[1]); end
+  always @(gate_out[2]) begin gate_times.push_back(now()); gate_edges.push_back(4 + gate_out[2]); end
 
   // filter and detector alone
 
@@ -721,6 +743,105 @@ module unit_tb;
           $sformatf("%.12f cycles, Simpson %.12f cycles over %0d crossings", model, reference, crossings.size()));
   endtask
 
+  // high and low times of one output from begin_time to end_time, between its first and last edge there
+  task automatic gate_pulses(input int index, input real begin_time, input real end_time, output int rises,
+                             output real shortest, output real longest, output real first, output real last);
+    real previous;
+    rises = 0;
+    shortest = 1.0;
+    longest = 0.0;
+    first = -1.0;
+    last = -1.0;
+    previous = -1.0;
+    foreach (gate_times[k])
+      if (gate_edges[k] / 2 == index && gate_times[k] >= begin_time && gate_times[k] <= end_time) begin
+        if (gate_edges[k] % 2 == 1)
+          rises++;
+        if (previous >= 0.0) begin
+          if (gate_times[k] - previous < shortest)
+            shortest = gate_times[k] - previous;
+          if (gate_times[k] - previous > longest)
+            longest = gate_times[k] - previous;
+        end else begin
+          first = gate_edges[k] % 2 == 1 ? gate_times[k] : -gate_times[k];
+        end
+        previous = gate_times[k];
+        last = gate_edges[k] % 2 == 1 ? gate_times[k] : -gate_times[k];
+      end
+  endtask
+
+  // the three outputs at 4.0 GHz through their gates, then the reference in bypass, and the gates
+  // cleared with the oscillator off; an edge time is negative for a fall
+  task automatic output_case();
+    real start, opened, closed, half, shortest, longest, first, last;
+    int  rises;
+    bit  divided, whole, bypassed, cleared;
+    fork
+      forever #(REFERENCE_PERIOD / 2 / PS) gate_ref = ~gate_ref;
+    join_none
+    gate_dut.load(params);
+    gate_dut.enable_outputs();
+    gate_vco_en = 1'b1;
+    start = now();
+    gate_dut.preset(1.0375, 1.0375, start + 5 * NS);
+
+    wait_until(start + 50.123 * NS);
+    opened = now();
+    gate_en = 3'b111;
+    wait_until(start + 150.377 * NS);
+    closed = now();
+    gate_en = 3'b000;
+    wait_until(start + 200 * NS);
+
+    divided = 1'b1;
+    whole = 1'b1;
+    for (int i = 0; i < 3; i++) begin
+      half = 250 * PS * (1 << i);
+      gate_pulses(i, start, opened, rises, shortest, longest, first, last);
+      divided &= rises == 0 && first < 0.0;
+      gate_pulses(i, opened, closed, rises, shortest, longest, first, last);
+      divided &= magnitude(shortest - half) < 0.01 * PS && magnitude(longest - half) < 0.01 * PS
+                 && rises >= $rtoi((closed - opened) / (2 * half)) - 2;
+      $display("output %0d: %0d rises, high and low %.4f to %.4f ps, first rise %.1f ps after the gate opened",
+               i, rises, shortest / PS, longest / PS, (first - opened) / PS);
+      gate_pulses(i, opened, start + 200 * NS, rises, shortest, longest, first, last);
+      whole &= first > opened && first < opened + 4 * half + 0.5 * NS && last < 0.0 && -last > closed
+               && -last < closed + 4 * half + 0.5 * NS && magnitude(shortest - half) < 0.01 * PS;
+    end
+    check("outputs_divided", divided, "VCO/2, VCO/4 and VCO/8 with the gates open, high and low half a period each");
+    check("outputs_whole_pulses", whole, "first and last pulses whole, within two periods of the gate");
+
+    gate_bypass = 1'b1;
+    wait_until(start + 250 * NS);
+    opened = now();
+    gate_en = 3'b111;
+    wait_until(start + 260 * NS);
+    gate_vco_en = 1'b0;
+    wait_until(start + 350 * NS);
+    closed = now();
+    gate_en = 3'b000;
+    bypassed = 1'b1;
+    for (int i = 0; i < 3; i++) begin
+      gate_pulses(i, start + 200 * NS, closed, rises, shortest, longest, first, last);
+      bypassed &= rises >= 10 && magnitude(shortest - REFERENCE_PERIOD / 2) < 0.01 * PS
+                  && magnitude(longest - REFERENCE_PERIOD / 2) < 0.01 * PS && first > opened;
+    end
+    check("outputs_bypass", bypassed, "the reference on every output in bypass, the oscillator stopped after 10 ns");
+
+    wait_until(start + 380 * NS);
+    gate_bypass = 1'b0;
+    wait_until(start + 400 * NS);
+    gate_en = 3'b111;
+    wait_until(start + 450 * NS);
+    cleared = 1'b1;
+    for (int i = 0; i < 3; i++) begin
+      gate_pulses(i, closed + REFERENCE_PERIOD * 1.5, start + 450 * NS, rises, shortest, longest, first, last);
+      cleared &= first == -1.0 && gate_dut.gate_pass[i] === 1'b0;
+    end
+    check("outputs_cleared", cleared, "outputs low with the gate open, the oscillator off and bypass clear");
+    disable fork;
+  endtask
+
   function automatic bit selected(input string name);
     return only == "" || only == name;
   endfunction
@@ -765,6 +886,8 @@ module unit_tb;
     end
     if (selected("kinked_curve"))
       kinked_curve_case();
+    if (selected("outputs"))
+      output_case();
 
     $display("failures = %0d", failures);
     if (failures != 0)

@@ -131,8 +131,11 @@ module calibration (
       done <= 1'b0;
       fail <= 1'b0;
 
+      // the middle tap while idle, so that a calibration cut short by power-down never starts the next
+      // one at the tap it left
       if (!active) begin
-        state <= IDLE;
+        state     <= IDLE;
+        force_sel <= FORCE_MID;
       end else case (state)
         IDLE:
           if (start) begin

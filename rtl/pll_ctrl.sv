@@ -15,6 +15,8 @@ module pll_ctrl (
   output logic [3:0] icode,
   output logic       pfd_en,
   output logic [1:0] force_sel,
+  output logic [2:0] out_gate,
+  output logic       bypass,
   output logic       lock,
   output logic       cal_fail
 );
@@ -49,6 +51,10 @@ module pll_ctrl (
   logic        lock_enable;
   logic        cal_done;
   logic        mode_manual;
+  logic [2:0]  out_en;
+  logic        bypass_request;
+  logic        released;
+  logic        run;
 
   clock_reset clocks (
     .clk_ref,
@@ -72,6 +78,8 @@ module pll_ctrl (
     .manual,
     .manual_band,
     .manual_icode,
+    .out_en,
+    .bypass_request,
     .band,
     .icode,
     .lock,
@@ -91,6 +99,7 @@ module pll_ctrl (
     .cal_ok,
     .cal_error,
     .loss,
+    .released,
     .bias_en(seq_bias_en),
     .vco_en(seq_vco_en),
     .pfd_en(seq_pfd_en),
@@ -98,6 +107,7 @@ module pll_ctrl (
     .cal_start,
     .cal_active,
     .lock_enable,
+    .run,
     .cal_done,
     .cal_fail,
     .mode_manual
@@ -127,6 +137,17 @@ module pll_ctrl (
     .done(cal_ok),
     .fail(cal_error),
     .saturated(trim_saturated)
+  );
+
+  output_gate gates (
+    .clk(pclk),
+    .rst_n(rst_pclk_n),
+    .out_en,
+    .bypass_request,
+    .loop_ready(run && lock),
+    .out_gate,
+    .bypass,
+    .released
   );
 
   lock_detector detector (

@@ -12,6 +12,8 @@ module registers (
   output logic        manual,
   output logic [2:0]  manual_band,
   output logic [3:0]  manual_icode,
+  output logic [2:0]  out_en,
+  output logic        bypass_request,
   input  logic [2:0]  band,
   input  logic [3:0]  icode,
   input  logic        lock,
@@ -28,6 +30,7 @@ module registers (
   localparam logic [3:0] STATUS     = 4'h3;
   localparam logic [3:0] COUNT_LOW  = 4'h4;
   localparam logic [3:0] COUNT_HIGH = 4'h5;
+  localparam logic [3:0] OUTPUTS    = 4'h6;
 
   logic       loss_of_lock;
   logic [5:0] count_high;
@@ -41,19 +44,22 @@ module registers (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      enable       <= 1'b0;
-      auto_recal   <= 1'b0;
-      manual       <= 1'b0;
-      manual_band  <= 3'd4;
-      manual_icode <= 4'd6;
-      loss_of_lock <= 1'b0;
-      count_high   <= '0;
+      enable         <= 1'b0;
+      auto_recal     <= 1'b0;
+      manual         <= 1'b0;
+      manual_band    <= 3'd4;
+      manual_icode   <= 4'd6;
+      loss_of_lock   <= 1'b0;
+      count_high     <= '0;
+      out_en         <= 3'b111;
+      bypass_request <= 1'b0;
     end else begin
       if (write) begin
         case (paddr)
-          CTRL:  {manual, auto_recal, enable} <= pwdata[2:0];
-          BAND:  manual_band  <= pwdata[2:0];
-          ICODE: manual_icode <= pwdata[3:0];
+          CTRL:    {manual, auto_recal, enable} <= pwdata[2:0];
+          BAND:    manual_band  <= pwdata[2:0];
+          ICODE:   manual_icode <= pwdata[3:0];
+          OUTPUTS: {bypass_request, out_en} <= pwdata[3:0];
           default: ;
         endcase
       end
@@ -79,6 +85,7 @@ module registers (
         STATUS:     prdata = {3'b0, trim_saturated, cal_fail, cal_done, loss_of_lock, lock};
         COUNT_LOW:  prdata = count_low;
         COUNT_HIGH: prdata = {2'b0, count_high};
+        OUTPUTS:    prdata = {4'b0, bypass_request, out_en};
         default:    prdata = '0;
       endcase
   end

@@ -7,6 +7,7 @@ module sequencer (
   input  logic cal_ok,
   input  logic cal_error,
   input  logic loss,
+  input  logic released,
   output logic bias_en,
   output logic vco_en,
   output logic pfd_en,
@@ -14,6 +15,7 @@ module sequencer (
   output logic cal_start,
   output logic cal_active,
   output logic lock_enable,
+  output logic run,
   output logic cal_done,
   output logic cal_fail,
   output logic mode_manual
@@ -23,10 +25,11 @@ module sequencer (
   localparam int BIAS_CYCLES   = 64;
   localparam int SETTLE_CYCLES = 160;
 
-  typedef enum logic [2:0] {OFF, BIAS, SETTLE, CALIBRATE, RUN, FAILED} state_t;
+  typedef enum logic [2:0] {OFF, BIAS, SETTLE, CALIBRATE, RUN, CLOSE, FAILED} state_t;
 
   state_t     state;
   logic [7:0] timer;
+  logic       stopping;
 
   // the mode is taken once, as the sequence starts, so a write to CTRL.manual during calibration
   // waits for the next enable
@@ -38,17 +41,25 @@ module sequencer (
     if (!rst_n) begin
       state     <= OFF;
       timer     <= '0;
+      stopping  <= 1'b0;
       cal_start <= 1'b0;
       cal_done  <= 1'b0;
       cal_fail  <= 1'b0;
     end else begin
       cal_start <= 1'b0;
 
-      if (!enable) begin
-        state    <= OFF;
-        timer    <= '0;
-        cal_done <= 1'b0;
-        cal_fail <= 1'b0;
+      // on power-down the state holds, analog enables included, until the gates have been closed
+      // for 4 cycles. An enable written back meanwhile still restarts from OFF.
+      if (!enable || stopping) begin
+        if (released) begin
+          state    <= OFF;
+          timer    <= '0;
+          stopping <= 1'b0;
+          cal_done <= 1'b0;
+          cal_fail <= 1'b0;
+        end else begin
+          stopping <= 1'b1;
+        end
       end else case (state)
         OFF:
           state <= BIAS;
@@ -81,9 +92,15 @@ module sequencer (
 
         RUN:
           if (loss && auto_recal && !mode_manual) begin
+            state    <= CLOSE;
+            cal_done <= 1'b0;
+          end
+
+        // the loop stays closed until the gates have been shut for 4 cycles
+        CLOSE:
+          if (released) begin
             state     <= CALIBRATE;
             cal_start <= 1'b1;
-            cal_done  <= 1'b0;
           end
 
         default: ;
@@ -92,9 +109,10 @@ module sequencer (
 
   assign bias_en     = state != OFF;
   assign vco_en      = state != OFF && state != BIAS;
-  assign pfd_en      = state == RUN;
+  assign pfd_en      = state == RUN || state == CLOSE;
   assign hold_middle = state == BIAS || state == SETTLE || state == FAILED;
   assign cal_active  = state == CALIBRATE;
   assign lock_enable = state == RUN;
+  assign run         = state == RUN && enable && !stopping;
 
 endmodule

@@ -29,7 +29,7 @@ module lock_tb;
 
   dhole_model plant (
     .ref_clk(clk_ref), .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .lock,
-    .clk_cnt, .fb, .vctrl
+    .out_gate(3'b000), .bypass(1'b0), .clk_cnt, .fb, .vctrl
   );
 
   string params;

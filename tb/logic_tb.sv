@@ -7,10 +7,13 @@ module logic_tb;
   localparam logic [3:0] STATUS     = 4'h3;
   localparam logic [3:0] COUNT_LOW  = 4'h4;
   localparam logic [3:0] COUNT_HIGH = 4'h5;
+  localparam logic [3:0] OUTPUTS    = 4'h6;
 
   localparam logic [7:0] ENABLE     = 8'h01;
   localparam logic [7:0] AUTO_RECAL = 8'h02;
   localparam logic [7:0] MANUAL     = 8'h04;
+  localparam logic [7:0] BYPASS     = 8'h08;
+  localparam logic [7:0] ALL_OUTPUTS = 8'h07;
 
   localparam logic [1:0] FORCE_OFF  = 2'b00;
   localparam logic [1:0] FORCE_LOW  = 2'b01;
@@ -33,6 +36,9 @@ module logic_tb;
   logic [2:0] band;
   logic [3:0] icode;
   logic [1:0] force_sel;
+  logic [2:0] out_gate;
+  logic       bypass;
+  logic       clk_2g0, clk_1g0, clk_0g5;
   logic       plant_clk_cnt;
   logic       clk_cnt = 1'b0;
   logic       fb;
@@ -41,12 +47,12 @@ module logic_tb;
   pll_ctrl dut (
     .clk_ref, .clk_cnt, .rst_n, .pclk,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-    .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .lock, .cal_fail
+    .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .out_gate, .bypass, .lock, .cal_fail
   );
 
   dhole_model plant (
-    .ref_clk(clk_ref), .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .lock,
-    .clk_cnt(plant_clk_cnt), .fb, .vctrl
+    .ref_clk(clk_ref), .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .lock, .out_gate, .bypass,
+    .clk_cnt(plant_clk_cnt), .fb, .clk_2g0, .clk_1g0, .clk_0g5, .vctrl
   );
 
   // case setup
@@ -269,6 +275,181 @@ module logic_tb;
     if (error > worst_phase) worst_phase = error;
   end
 
+  // order of the gates against the loop, from the outputs of pll_ctrl. Outside bypass the gates must
+  // have been closed for 4 pclk cycles before an analog enable falls or the forcing moves, and bypass
+  // moves only behind gates closed for 4 cycles that stay closed 4 cycles after it.
+  localparam real QUIET_CYCLES = 4.0;
+
+  bit      order_armed = 0;
+  realtime gates_closed_time = 0.0;
+  realtime bypass_time = -1e12;
+  real     least_closing = 1e9;
+  real     least_switch = 1e9;
+  real     least_reopen = 1e9;
+  int      order_failures = 0;
+
+  function automatic real pclk_cycles(input realtime since);
+    return ($realtime - since) / (2.0 * ref_period);
+  endfunction
+
+  function automatic real closed_cycles();
+    return out_gate == 3'b000 ? pclk_cycles(gates_closed_time) : -1.0;
+  endfunction
+
+  task automatic order_failed(input string message);
+    order_failures++;
+    if (order_failures <= 5) check(0, message);
+    else failures++;
+  endtask
+
+  int gate_moves = 0;
+
+  always @(out_gate) if (order_armed) begin
+    real cycles;
+    gate_moves++;
+    if (out_gate == 3'b000) gates_closed_time = $realtime;
+    if (|out_gate && !bypass && !lock) order_failed("output gate opened without lock");
+    cycles = pclk_cycles(bypass_time);
+    if (|out_gate && cycles < least_reopen) least_reopen = cycles;
+    if (|out_gate && cycles < QUIET_CYCLES - 0.01)
+      order_failed($sformatf("output gate opened %0.1f pclk cycles after bypass switched", cycles));
+  end
+
+  always @(bypass) if (order_armed) begin
+    real cycles;
+    cycles = closed_cycles();
+    if (cycles < least_switch) least_switch = cycles;
+    if (cycles < QUIET_CYCLES - 0.01)
+      order_failed($sformatf("bypass switched with the gates closed for %0.1f pclk cycles", cycles));
+    bypass_time = $realtime;
+  end
+
+  task automatic check_closed(input string what);
+    real cycles;
+    if (!order_armed || bypass) return;
+    cycles = closed_cycles();
+    if (cycles < least_closing) least_closing = cycles;
+    if (cycles < QUIET_CYCLES - 0.01) order_failed($sformatf("%s with the gates closed for %0.1f pclk cycles", what, cycles));
+  endtask
+
+  task automatic report_order();
+    if (least_closing < 1e6)
+      $display("%s: gates closed at least %0.1f pclk cycles before an analog enable fell or the forcing moved", case_name, least_closing);
+    if (least_switch < 1e6)
+      $display("%s: bypass switched at least %0.1f pclk cycles after the gates closed", case_name, least_switch);
+    if (least_reopen < 1e6)
+      $display("%s: gates opened at least %0.1f pclk cycles after bypass switched", case_name, least_reopen);
+  endtask
+
+  always @(negedge bias_en) check_closed("bias_en fell");
+  always @(negedge vco_en)  check_closed("vco_en fell");
+  always @(negedge pfd_en)  check_closed("pfd_en fell");
+  always @(force_sel)       check_closed("force_sel moved");
+
+  // the gates follow lock with one pclk cycle of delay
+  logic lock_before = 1'b0;
+  always @(posedge pclk) if (order_armed) begin
+    if (|out_gate && !bypass && !(lock_before && pfd_en && force_sel == FORCE_OFF))
+      order_failed("output gate open without lock in the run state");
+    lock_before <= lock;
+  end
+
+  // the outputs, when the model gives them: every pulse at least half its period high and low, a
+  // closed output low from one period after its gate closed, and every whole period with its gate
+  // open measured outside bypass
+  bit       outputs_on = 0;
+  real      passed_offset = 0.0;
+  int       passed_periods = 0;
+  real      shortest_share = 10.0;
+  int       output_rises [3];
+  int       unlocked_rises = 0;
+  int       pulse_failures = 0;
+  localparam real PULSE_SHARE = 0.98;
+
+  function automatic real output_period(input int index);
+    return bypass ? ref_period : ref_period / 32.0 * (2 << index);
+  endfunction
+
+  task automatic pulse_failed(input string message);
+    pulse_failures++;
+    if (pulse_failures <= 5) check(0, message);
+    else failures++;
+  endtask
+
+  logic [2:0] clock_out;
+  assign clock_out = {clk_0g5, clk_1g0, clk_2g0};
+
+  for (genvar i = 0; i < 3; i++) begin : watch
+    realtime last_rise = -1.0;
+    realtime last_fall = -1.0;
+    realtime gate_fall = 0.0;
+    bit      broken = 1;
+
+    always @(negedge out_gate[i]) gate_fall = $realtime;
+    always @(negedge plant.gate_pass[i] or bypass) broken = 1;
+
+    always @(clock_out[i]) if (outputs_on) begin
+      real half, width, period, offset;
+      half = output_period(i) / 2.0;
+      width = $realtime - (clock_out[i] ? last_fall : last_rise);
+      if ((clock_out[i] ? last_fall : last_rise) >= 0.0) begin
+        if (width / half < shortest_share) shortest_share = width / half;
+        if (width < PULSE_SHARE * half)
+          pulse_failed($sformatf("output %0d %s for %0.1f ps, half its period is %0.1f ps", i, clock_out[i] ? "low" : "high", width, half));
+      end
+      if (clock_out[i]) begin
+        output_rises[i]++;
+        if (!lock && !bypass) unlocked_rises++;
+        if (!out_gate[i] && $realtime - gate_fall > 3.0 * half)
+          pulse_failed($sformatf("output %0d pulses %0.1f ns after its gate closed", i, ($realtime - gate_fall) * 1e-3));
+        if (!broken && last_rise >= 0.0) begin
+          period = $realtime - last_rise;
+          if (bypass) begin
+            if (period > ref_period + 1.0 || period < ref_period - 1.0)
+              pulse_failed($sformatf("output %0d period %0.1f ps in bypass", i, period));
+          end else begin
+            offset = 100.0 * (output_period(i) / period - 1.0);
+            if (offset < 0.0) offset = -offset;
+            if (offset > passed_offset) passed_offset = offset;
+            passed_periods++;
+          end
+        end
+        last_rise = $realtime;
+        broken = 0;
+      end else begin
+        last_fall = $realtime;
+      end
+    end
+  end
+
+  // outputs seen over a window after the gates settle: the expected ones at their period, no
+  // other; the retiming needs at most three of the slowest periods
+  task automatic expect_outputs(input logic [2:0] mask, input bit bypassed, input string what);
+    int expected;
+    repeat (16) @(posedge pclk);
+    check(out_gate == mask && bypass == bypassed,
+          $sformatf("gates %03b and bypass %0d %s, %03b and %0d expected", out_gate, bypass, what, mask, bypassed));
+    if (!outputs_on) return;
+    wait_ref(3);
+    for (int i = 0; i < 3; i++) output_rises[i] = 0;
+    wait_ref(128);
+    for (int i = 0; i < 3; i++) begin
+      expected = $rtoi(128.0 * ref_period / output_period(i));
+      if (mask[i])
+        check(output_rises[i] >= expected - 1 && output_rises[i] <= expected + 1,
+              $sformatf("output %0d gave %0d pulses %s, %0d expected", i, output_rises[i], what, expected));
+      else
+        check(output_rises[i] == 0, $sformatf("output %0d gave %0d pulses %s with its gate closed", i, output_rises[i], what));
+    end
+  endtask
+
+  task automatic write_outputs(input logic [7:0] value);
+    logic [7:0] read_back;
+    apb_write(OUTPUTS, value);
+    apb_read(OUTPUTS, read_back);
+    check(read_back == value, $sformatf("OUTPUTS reads %02h after %02h was written", read_back, value));
+  endtask
+
   // common steps
   task automatic start_case();
     plant.load(plant_file);
@@ -279,12 +460,14 @@ module logic_tb;
     wait_ref(8);
     rst_n = 1'b1;
     wait (master_ready);
+    order_armed = 1;
   endtask
 
   task automatic enable(input logic [7:0] control);
     apb_write(CTRL, control | ENABLE);
     enable_time = write_time;
     low_force_count = 0;
+    unlocked_rises = 0;
   endtask
 
   task automatic wait_lock_or_fail(input real limit_us);
@@ -324,6 +507,7 @@ module logic_tb;
     lock_us = (lock_time - enable_time) * 1e-6;
     check(!cal_fail, "calibration failed");
     check(lock, "no lock");
+    check(unlocked_rises == 0, $sformatf("%0d output pulses before lock", unlocked_rises));
     if (!lock) return;
 
     // a second trim is never needed on a good part and adds its two windows to the budget
@@ -452,6 +636,7 @@ module logic_tb;
     check_calibrated_lock();
     if (!lock) return;
     check_hold(2);
+    expect_outputs(3'b111, 0, "in lock");
 
     gain = plant_gain(band, vctrl);
     drift(gain * (0.45 - vctrl));
@@ -479,8 +664,10 @@ module logic_tb;
       excused_errors += plant.errors - excused;
       enable_time = $realtime;
       low_force_count = 0;
+      unlocked_rises = 0;
       wait_lock_or_fail(2.0 * LOCK_LIMIT_US);
       check(lock, "no lock after recalibration");
+      check(unlocked_rises <= 3 * 16, $sformatf("%0d output pulses between the loss and the new lock", unlocked_rises));
       if (lock) begin
         check((lock_time - enable_time) * 1e-6 <= LOCK_LIMIT_US, "recalibration slower than the lock budget");
         check(band_expected(band), $sformatf("band %0d after recalibration", band));
@@ -489,6 +676,7 @@ module logic_tb;
         apb_write(STATUS, 8'h02);
         check_status_locked("after the loss of lock was cleared");
         check_hold(4);
+        expect_outputs(3'b111, 0, "after recalibration");
       end
     end else begin
       recalibrated = 0;
@@ -648,7 +836,7 @@ module logic_tb;
 
     // the new mode at the next enable
     apb_write(CTRL, MANUAL);
-    wait_ref(8);
+    wait_ref(16);
     enable(MANUAL);
     check_manual_lock(MANUAL_BAND, MANUAL_ICODE);
   endtask
@@ -668,7 +856,7 @@ module logic_tb;
     check(value == ENABLE, $sformatf("CTRL reads %02h", value));
 
     apb_write(CTRL, 8'h00);
-    wait_ref(8);
+    wait_ref(16);
     enable(8'h00);
     check_calibrated_lock();
     if (lock) check_hold(2);
@@ -759,13 +947,99 @@ module logic_tb;
     check_hold(2);
 
     apb_write(CTRL, MANUAL);
-    wait_ref(8);
+    wait_ref(16);
     check(!bias_en && !vco_en && !pfd_en && !lock && force_sel == FORCE_OFF, "not off after enable was cleared");
     check(icode == 9 && band == 4, "ICODE or BAND write not applied with the loop open");
     check_status(8'h00, "after enable was cleared");
 
     enable(MANUAL);
     check_manual_lock(8'd4, 8'd9);
+  endtask
+
+  // each out_en bit cleared and set again in lock, then bypass entered and left with the loop locked
+  task automatic run_outputs_case();
+    start_case();
+    enable(8'h00);
+    check_calibrated_lock();
+    if (!lock) return;
+    expect_outputs(3'b111, 0, "in lock");
+    for (int i = 0; i < 3; i++) begin
+      write_outputs(ALL_OUTPUTS & ~(8'h01 << i));
+      expect_outputs(3'b111 & ~(3'b001 << i), 0, $sformatf("with out_en %0d clear", i));
+      write_outputs(ALL_OUTPUTS);
+      expect_outputs(3'b111, 0, $sformatf("with out_en %0d set again", i));
+    end
+    write_outputs(BYPASS | ALL_OUTPUTS);
+    expect_outputs(3'b111, 1, "in bypass");
+    write_outputs(BYPASS | 8'h02);
+    expect_outputs(3'b010, 1, "in bypass with out_en 1 alone");
+    write_outputs(ALL_OUTPUTS);
+    expect_outputs(3'b111, 0, "after bypass was left");
+    check_status_locked("after the outputs were switched");
+    check_hold(1);
+  endtask
+
+  // bypass from power-down through calibration to lock, left and entered again in lock, then
+  // power-down in bypass and bypass left with the loop off
+  task automatic run_bypass_case();
+    int moves;
+    start_case();
+    write_outputs(BYPASS | ALL_OUTPUTS);
+    expect_outputs(3'b111, 1, "in bypass while powered down");
+    moves = gate_moves;
+    enable(8'h00);
+    check_calibrated_lock();
+    if (!lock) return;
+    check(gate_moves == moves, "gates moved in bypass during calibration");
+    expect_outputs(3'b111, 1, "in bypass in lock");
+    write_outputs(ALL_OUTPUTS);
+    expect_outputs(3'b111, 0, "after bypass was left in lock");
+    write_outputs(BYPASS | ALL_OUTPUTS);
+    expect_outputs(3'b111, 1, "after bypass was entered in lock");
+    check_status_locked("after bypass was left and entered");
+
+    moves = gate_moves;
+    apb_write(CTRL, 8'h00);
+    wait_ref(16);
+    check(!bias_en && !vco_en && !pfd_en && force_sel == FORCE_OFF, "loop not off after enable was cleared in bypass");
+    expect_outputs(3'b111, 1, "in bypass after power-down");
+    check(gate_moves == moves, "gates moved in bypass at power-down");
+    write_outputs(ALL_OUTPUTS);
+    expect_outputs(3'b000, 0, "after bypass was left in power-down");
+  endtask
+
+  // power-down during the gain trim and in lock; the outputs pass again after the next lock with
+  // OUTPUTS never written
+  task automatic wait_power_down(input string phase);
+    int cycles;
+    cycles = 0;
+    while ((bias_en || vco_en || pfd_en || force_sel != FORCE_OFF) && cycles < 64) begin
+      @(posedge pclk);
+      cycles++;
+    end
+    $display("%s: analog enables clear %0d pclk cycles after enable was cleared %s", case_name, cycles, phase);
+    check(!bias_en && !vco_en && !pfd_en && force_sel == FORCE_OFF && out_gate == 3'b000,
+          $sformatf("not off after enable was cleared %s", phase));
+    check_status(8'h00, $sformatf("after power-down %s", phase));
+  endtask
+
+  task automatic run_power_down_case();
+    logic [7:0] value;
+    start_case();
+    enable(8'h00);
+    wait_phase("trim");
+    apb_write(CTRL, 8'h00);
+    wait_power_down("in calibration");
+    wait_ref(16);
+    enable(8'h00);
+    check_calibrated_lock();
+    if (!lock) return;
+    expect_outputs(3'b111, 0, "in lock after power-down in calibration");
+    apb_write(CTRL, 8'h00);
+    wait_power_down("in lock");
+    expect_outputs(3'b000, 0, "after power-down in lock");
+    apb_read(OUTPUTS, value);
+    check(value == ALL_OUTPUTS, $sformatf("OUTPUTS reads %02h after CTRL writes", value));
   endtask
 
   // a stopped clock would otherwise hang the run
@@ -789,6 +1063,10 @@ module logic_tb;
     if (!$value$plusargs("past=%f", past_hz)) past_hz = 4e6;
     if (!$value$plusargs("watch=%d", watch)) watch = 64;
     if (!$value$plusargs("phase=%s", phase)) phase = "search";
+    if ($test$plusargs("clock_outputs")) begin
+      outputs_on = 1;
+      plant.enable_outputs();
+    end
     last_force = FORCE_OFF;
 
     if (kind == "lock")                   run_lock_case(8);
@@ -802,12 +1080,21 @@ module logic_tb;
     else if (kind == "slip_recalibrate")  run_slip_case(past_hz, 1, watch);
     else if (kind == "mode_write")        run_mode_write_case(phase);
     else if (kind == "mode_clear")        run_mode_clear_case();
+    else if (kind == "outputs")           run_outputs_case();
+    else if (kind == "bypass")            run_bypass_case();
+    else if (kind == "power_down")        run_power_down_case();
     else $fatal(1, "unknown case %s", kind);
+    report_order();
 
     // the model's own checks count as well
     if (excused_errors > 0)
       $display("%s: %0d model errors with vctrl outside its range by design", case_name, excused_errors);
     check(plant.errors == excused_errors, $sformatf("%0d errors counted by the model", plant.errors - excused_errors));
+    if (outputs_on) begin
+      $display("%s: shortest output pulse %0.2f %% of half its period", case_name, 100.0 * shortest_share);
+      $display("passed_periods = %0d", passed_periods);
+      $display("passed_offset_pct = %0.4f", passed_offset);
+    end
     $display("failures = %0d", failures);
     $finish;
   end

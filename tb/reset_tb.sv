@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 module reset_tb;
 
-  localparam int OUTPUT_BITS = 23;
+  localparam int OUTPUT_BITS = 27;
 
   logic       clk_ref = 1'b0;
   logic       clk_cnt = 1'b0;
@@ -17,11 +17,13 @@ module reset_tb;
   logic [2:0] band;
   logic [3:0] icode;
   logic [1:0] force_sel;
+  logic [2:0] out_gate;
+  logic       bypass;
 
   pll_ctrl dut (
     .clk_ref, .clk_cnt, .rst_n, .pclk,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-    .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .lock, .cal_fail
+    .bias_en, .vco_en, .band, .icode, .pfd_en, .force_sel, .out_gate, .bypass, .lock, .cal_fail
   );
 
   // clk_cnt free and unrelated to the reference
@@ -33,7 +35,7 @@ module reset_tb;
   bit unknown_seen [OUTPUT_BITS];
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {pclk, prdata, bias_en, vco_en, band, icode, pfd_en, force_sel, lock, cal_fail};
+  assign outputs = {pclk, prdata, bias_en, vco_en, band, icode, pfd_en, force_sel, out_gate, bypass, lock, cal_fail};
 
   task automatic check(input bit condition, input string message);
     if (!condition) begin
@@ -57,7 +59,7 @@ module reset_tb;
 
   task automatic check_reset_values();
     check(pclk === 1'b0, "pclk not held low in reset");
-    check(!bias_en && !vco_en && !pfd_en && force_sel == 2'b00 && !lock && !cal_fail,
+    check(!bias_en && !vco_en && !pfd_en && force_sel == 2'b00 && out_gate == 3'b000 && !bypass && !lock && !cal_fail,
           "control outputs not at their reset values");
     check(prdata == 8'h00, "prdata not zero in reset");
   endtask
@@ -67,8 +69,8 @@ module reset_tb;
   `include "apb_master.svh"
 
   // every address once after a reset release, so that a register without reset shows on prdata.
-  // COUNT_HIGH is read before COUNT_LOW, whose read would load it. BAND and ICODE read the codes in
-  // use, so manual mode is selected last to bring the manual codes out.
+  // COUNT_HIGH is read before COUNT_LOW, whose read would load it. OUTPUTS must read its reset value.
+  // BAND and ICODE read the codes in use, so manual mode is selected last to bring the manual codes out.
   int reads = 0;
 
   task automatic read_every_register(input string when);
@@ -77,6 +79,8 @@ module reset_tb;
       apb_read(4'(address), value);
       reads++;
       check(!$isunknown(value), $sformatf("address %0h reads %b %s", address, value, when));
+      if (address == 6)
+        check(value === 8'h07, $sformatf("OUTPUTS reads %b %s, 07 expected", value, when));
     end
     apb_write(4'h0, 8'h04);
     repeat (2) @(posedge pclk);
@@ -117,14 +121,17 @@ module reset_tb;
     repeat (8) @(posedge pclk);
     read_every_register("after power-up");
     apb_write(4'h0, 8'h03);
+    apb_write(4'h6, 8'h0f);
     repeat (3000) @(posedge clk_ref);
     check(bias_en && vco_en, "sequence not running after enable");
+    check(bypass && out_gate == 3'b111, "outputs not in bypass after OUTPUTS was written");
 
     @(posedge pclk);
     #2500.0;
     rst_n = 1'b0;
     #1.0;
-    check(!bias_en && !vco_en && !pfd_en && force_sel == 2'b00, "outputs not reset at once");
+    check(!bias_en && !vco_en && !pfd_en && force_sel == 2'b00 && out_gate == 3'b000 && !bypass,
+          "outputs not reset at once");
     repeat (10) @(posedge clk_ref);
     check_reset_values();
 

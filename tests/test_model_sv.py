@@ -17,6 +17,7 @@ UNIT_CHECKS = [
     "sign_reference_first", "sign_feedback_first", "closed_loop_lock",
     "assert_vctrl_quiet", "assert_vctrl_range", "assert_codes_quiet", "assert_codes_closed", "assert_overlap",
     "phase_integral 0.0 to 8.0 ns", "phase_integral 1.0 to 6.0 ns", "kinked_curve_phase",
+    "outputs_divided", "outputs_whole_pulses", "outputs_bypass", "outputs_cleared",
 ]
 
 
