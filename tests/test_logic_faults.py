@@ -18,11 +18,15 @@ def patched_rtl(tmp_path, fault):
     return tmp_path / "rtl"
 
 
-def bench(monkeypatch, capsys, tmp_path, rtl, cases):
+def bench_output(monkeypatch, capsys, tmp_path, rtl, cases):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr("sys.argv", ["logic.py", "--jobs=1", "--rtl", str(rtl), *[f"--case={case}" for case in cases]])
     assert logic.main() == 0
-    text = capsys.readouterr().out
+    return capsys.readouterr().out
+
+
+def bench(monkeypatch, capsys, tmp_path, rtl, cases):
+    text = bench_output(monkeypatch, capsys, tmp_path, rtl, cases)
     return logic.figure(text, "failures"), logic.figure(text, "unknown_outputs")
 
 
@@ -46,6 +50,19 @@ def test_two_window_relock_fails_the_slip_case(monkeypatch, capsys, tmp_path):
     assert failures > 0
 
 
+def test_gates_open_without_lock_fail_the_outputs_case(monkeypatch, capsys, tmp_path):
+    rtl = patched_rtl(tmp_path, "gates_ignore_lock.patch")
+    text = bench_output(monkeypatch, capsys, tmp_path, rtl, ["outputs"])
+    assert logic.figure(text, "failures") > 0
+    assert logic.real_figure(text, "passed_offset_pct") > 1.0
+
+
+def test_bypass_switched_behind_open_gates_fails_the_bypass_case(monkeypatch, capsys, tmp_path):
+    rtl = patched_rtl(tmp_path, "bypass_unguarded.patch")
+    failures, unknown = bench(monkeypatch, capsys, tmp_path, rtl, ["bypass"])
+    assert failures > 0
+
+
 def test_missing_sources_fail(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr("sys.argv", ["logic.py", "--rtl", str(tmp_path / "empty")])
@@ -53,7 +70,8 @@ def test_missing_sources_fail(monkeypatch, capsys, tmp_path):
 
 
 def test_clean_sources_pass_the_same_cases(monkeypatch, capsys, tmp_path):
-    cases = ["apb_phase", "mode_write_search", "slip_4mhz"]
-    failures, unknown = bench(monkeypatch, capsys, tmp_path, ROOT / "rtl", cases)
-    assert failures == 0
-    assert unknown == 0
+    cases = ["apb_phase", "mode_write_search", "slip_4mhz", "outputs", "bypass"]
+    text = bench_output(monkeypatch, capsys, tmp_path, ROOT / "rtl", cases)
+    assert logic.figure(text, "failures") == 0
+    assert logic.figure(text, "unknown_outputs") == 0
+    assert logic.real_figure(text, "passed_offset_pct") < 0.01
