@@ -55,9 +55,9 @@ module divider_model (
     clk_cnt <= #((delay + half_period) * 1e12) 1'b0;
   end
 
-  // VCO/2, VCO/4 and VCO/8, off unless a bench asks for them, because they cost 28 events a segment.
-  // The next phase edge is not known yet, so each segment's cycles are spread over the length of
-  // the last one; the outputs rise together at every phase edge and end low before the next.
+  // VCO/2, VCO/4 and VCO/8 cost 28 events a segment, so they stay off unless a bench asks for them.
+  // The next phase edge is not known yet, and each segment's cycles are spread over the length of
+  // the last one. The outputs rise together at every phase edge and end low before the next.
   always @(phase) if (outputs_on) begin
     real now, cycle;
     now = $realtime * 1e-12;

@@ -329,12 +329,14 @@ module logic_tb;
     if (!order_armed || bypass) return;
     cycles = closed_cycles();
     if (cycles < least_closing) least_closing = cycles;
-    if (cycles < QUIET_CYCLES - 0.01) order_failed($sformatf("%s with the gates closed for %0.1f pclk cycles", what, cycles));
+    if (cycles < QUIET_CYCLES - 0.01)
+      order_failed($sformatf("%s with the gates closed for %0.1f pclk cycles", what, cycles));
   endtask
 
   task automatic report_order();
     if (least_closing < 1e6)
-      $display("%s: gates closed at least %0.1f pclk cycles before an analog enable fell or the forcing moved", case_name, least_closing);
+      $display("%s: gates closed at least %0.1f pclk cycles before an analog enable fell or the forcing moved",
+               case_name, least_closing);
     if (least_switch < 1e6)
       $display("%s: bypass switched at least %0.1f pclk cycles after the gates closed", case_name, least_switch);
     if (least_reopen < 1e6)
@@ -395,13 +397,15 @@ module logic_tb;
       if ((clock_out[i] ? last_fall : last_rise) >= 0.0) begin
         if (width / half < shortest_share) shortest_share = width / half;
         if (width < PULSE_SHARE * half)
-          pulse_failed($sformatf("output %0d %s for %0.1f ps, half its period is %0.1f ps", i, clock_out[i] ? "low" : "high", width, half));
+          pulse_failed($sformatf("output %0d %s for %0.1f ps, half its period is %0.1f ps",
+                                 i, clock_out[i] ? "low" : "high", width, half));
       end
       if (clock_out[i]) begin
         output_rises[i]++;
         if (!lock && !bypass) unlocked_rises++;
         if (!out_gate[i] && $realtime - gate_fall > 3.0 * half)
-          pulse_failed($sformatf("output %0d pulses %0.1f ns after its gate closed", i, ($realtime - gate_fall) * 1e-3));
+          pulse_failed($sformatf("output %0d pulses %0.1f ns after its gate closed",
+                                 i, ($realtime - gate_fall) * 1e-3));
         if (!broken && last_rise >= 0.0) begin
           period = $realtime - last_rise;
           if (bypass) begin
@@ -439,7 +443,8 @@ module logic_tb;
         check(output_rises[i] >= expected - 1 && output_rises[i] <= expected + 1,
               $sformatf("output %0d gave %0d pulses %s, %0d expected", i, output_rises[i], what, expected));
       else
-        check(output_rises[i] == 0, $sformatf("output %0d gave %0d pulses %s with its gate closed", i, output_rises[i], what));
+        check(output_rises[i] == 0,
+              $sformatf("output %0d gave %0d pulses %s with its gate closed", i, output_rises[i], what));
     end
   endtask
 

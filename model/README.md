@@ -20,7 +20,8 @@ oscillator edge every 16 cycles.
 | `vforce_model` | vforce | Tap voltage of `vforce_tap` behind `vforce_r` for `force_sel` 1 to 3, open for 0. |
 | `lpf_model` | lpf, C2 | R, C1 and C2 on vctrl, with the pump current and the forced tap as inputs. |
 | `vco_model` | vco | Frequency linear in vctrl between the points of the band's table, extrapolated from the end intervals, plus any `shift_frequency`. |
-| `divider_model` | cmldiv to tspcdiv | `fb` and `clk_cnt` from the oscillator phase, delayed by `div_delay`. |
+| `divider_model` | cmldiv to tspcdiv | `fb` and `clk_cnt` from the oscillator phase, delayed by `div_delay`, and on request VCO/2, VCO/4 and VCO/8. |
+| `outgate_model` | outgate | Reference or divided clock by `bypass`, with the gate enable retimed by two flops. |
 | `dhole_model` | level above | Wiring as `spice/pll.spice`, the parameter file reader and the checks. |
 
 The detector's up output drives the pump's dn input, as in the level above. When the reference edge
@@ -37,13 +38,17 @@ comes first the pump sinks, vctrl falls and the frequency rises.
 | `pfd_en` | in | low holds the detector in reset |
 | `force_sel[1:0]` | in | forced tap, 00 off |
 | `lock` | in | from `pll_ctrl`, used by the checks only |
+| `out_gate[2:0]` | in | gate enables of `clk_2g0`, `clk_1g0` and `clk_0g5` |
+| `bypass` | in | high puts the reference on the three outputs |
 | `clk_cnt` | out | VCO/16 |
 | `fb` | out | VCO/32, rising edge at the detector |
+| `clk_2g0`, `clk_1g0`, `clk_0g5` | out | VCO/2, VCO/4 and VCO/8 through their gates, low until `enable_outputs` |
 | `vctrl` | out | control voltage (real), refreshed at every filter event and every rising `ref_clk` and `fb` |
 
 | Task | Action |
 |---|---|
 | `load(path)` | Reads the parameter file. An unknown or repeated key, a missing key (only `div_delay` is optional), a line with too few or too many values, a value that is not a finite number, a vctrl axis that does not increase, or a tuning table that does not cover 0.40 to 1.30 V ends the run with `$fatal`. |
+| `enable_outputs()` | Starts the three output clocks. They cost about 28 events for every 16 oscillator cycles, so they are off by default. |
 | `shift_frequency(hz)` | Adds `hz` to every band from the present time on. |
 | `preset(v_c1, vctrl, first_fb_time)` | Sets both capacitor voltages and places a rising `fb` at `first_fb_time` (s, absolute), with the oscillator phase before it following the new control voltage. Earlier rising edges occur when `first_fb_time` lies more than 32 cycles ahead. The oscillator must be running. |
 
@@ -83,6 +88,15 @@ edge is moved by a random time, uniform over ±50 ps, drawn with `$urandom` from
 lands on either side from run to run, so a counter capture can be one count off. The falling edge of
 `clk_cnt` comes half the last period after its undelayed rising edge and is not moved.
 
+The output clocks are laid out from the phase as well. At each phase edge all three rise together,
+after `div_delay`, and the 16 cycles up to the next edge are spread evenly over the length of the
+segment just ended, since the next edge is not known yet. A segment longer than 16 ns means that the
+oscillator was stopped, and it gives no cycles. Every output then passes a model of the outgate cell:
+its clock is the reference while `bypass` is high and the divided clock otherwise, a flop on the
+clock's rising edge samples the gate enable, a second flop on its falling edge samples the first, and
+the output is the clock AND the second flop. Both flops are cleared while neither `vco_en` nor `bypass`
+is high. The enable therefore changes only while the clock is low, and every pulse is whole.
+
 ## Checks
 
 Each failed check prints an `$error` with the time and the values and adds one to `errors`, which
@@ -105,7 +119,8 @@ error as the feedback edge time minus the nearest reference edge time. The refer
 The run fails when no feedback edge lies within a quarter period of a reference edge or when the model
 counted an error.
 
-`model/unit_tb.sv` holds the known-answer cases of each block (`+case=NAME` runs one of them), and
+`model/unit_tb.sv` holds the known-answer cases of each block (`+case=NAME` runs one of them, and
+`outputs` steps the gates, bypass and the oscillator enable at 4.0 GHz), and
 `tests/test_model_sv.py` compiles and runs it and the step bench, including the reader's rejection of
 bad files. The nominal parameter file `tests/cases/model_nominal.txt` carries the architecture's design
 values, not a block run.
