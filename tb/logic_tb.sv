@@ -1015,6 +1015,9 @@ module logic_tb;
 
   // power-down during the gain trim and in lock; the outputs pass again after the next lock with
   // OUTPUTS never written
+  realtime bias_fall_time;
+  always @(negedge bias_en) bias_fall_time = $realtime;
+
   task automatic wait_power_down(input string phase);
     int cycles;
     cycles = 0;
@@ -1022,7 +1025,8 @@ module logic_tb;
       @(posedge pclk);
       cycles++;
     end
-    $display("%s: analog enables clear %0d pclk cycles after enable was cleared %s", case_name, cycles, phase);
+    $display("%s: analog enables clear %0.1f pclk cycles after enable was cleared %s",
+             case_name, pclk_cycles(write_time) - pclk_cycles(bias_fall_time), phase);
     check(!bias_en && !vco_en && !pfd_en && force_sel == FORCE_OFF && out_gate == 3'b000,
           $sformatf("not off after enable was cleared %s", phase));
     check_status(8'h00, $sformatf("after power-down %s", phase));
