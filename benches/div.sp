@@ -1,4 +1,4 @@
-divider chain, highest input frequency divided by 32, and output duty at 4.0 GHz
+divider chain, highest input frequency divided by 32, and output duty at 4.0 GHz through the gates
 
 vsup vdd 0 {vdd}
 
@@ -22,16 +22,25 @@ xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=2
 
 * chain
 xcml tp tn op on nb_div vdd 0 cmldiv
-xc2c op on clk2g0 nb_c2c vdd 0 cml2cmos
+xc2c op on vdd clk2g0 nb_c2c vdd 0 cml2cmos
 xt1 clk2g0 clk1g0 q1b vdd 0 tspcdiv
 xt2 clk1g0 clk0g5 q2b vdd 0 tspcdiv
 xt3 clk0g5 clk_cnt q3b vdd 0 tspcdiv
 xt4 clk_cnt fb q4b vdd 0 tspcdiv
 
-* outputs
-xb1 clk2g0 out2g0 vdd 0 outbuf
-xb2 clk1g0 out1g0 vdd 0 outbuf
-xb3 clk0g5 out0g5 vdd 0 outbuf
+* reference for the gates' other input, 100 ps edges into an inverter
+vref refsrc 0 pulse(0 {vdd} 0.3n 100p 100p 3.9n 8n)
+rref refsrc refdrv 50
+xmrn ref refdrv 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+xmrp ref refdrv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+
+* outputs through their gates, open and out of bypass
+xg1 clk2g0 ref 0 vdd vdd gate2g0 pass2g0 vdd 0 outgate
+xg2 clk1g0 ref 0 vdd vdd gate1g0 pass1g0 vdd 0 outgate
+xg3 clk0g5 ref 0 vdd vdd gate0g5 pass0g5 vdd 0 outgate
+xb1 gate2g0 pass2g0 out2g0 vdd 0 outbuf
+xb2 gate1g0 pass1g0 out1g0 vdd 0 outbuf
+xb3 gate0g5 pass0g5 out0g5 vdd 0 outbuf
 cl1 out2g0 0 100f
 cl2 out1g0 0 100f
 cl3 out0g5 0 100f

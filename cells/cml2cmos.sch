@@ -13,7 +13,7 @@ T {pair} 1760 60 0 0 0.2 0.2 {}
 T {2k, keeps the swing when the bias runs low cold} -40 280 0 0 0.2 0.2 {}
 T {2k, keeps the swing when the bias runs low cold} 320 280 0 0 0.2 0.2 {}
 T {100 fF, over 10x the inverter gate} 680 280 0 0 0.2 0.2 {}
-T {42k feedback holds xin at the trip point} 1040 280 0 0 0.2 0.2 {}
+T {42k feedback holds xin at the trip point while enabled} 1040 280 0 0 0.2 0.2 {}
 T {self-biased inverter, fan-out one to the second inverter} 1400 280 0 0 0.2 0.2 {}
 T {self-biased inverter, lvt keeps the pull-up strong on a 0.5 V swing when cold} 1760 280 0 0 0.2 0.2 {}
 T {second inverter, drives the output inverter} -40 500 0 0 0.2 0.2 {}
@@ -28,6 +28,7 @@ T {output inverter, sharp edges into tspcdiv, outbuf and the wire} 680 720 0 0 0
 T {wire load} 1040 720 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
+C {ipin.sym} -300 60 0 0 {name=p7 lab=en}
 C {opin.sym} -300 80 0 0 {name=p3 lab=out}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
@@ -136,7 +137,7 @@ L=40
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=l_1080_250 lab=xin}
-C {lab_pin.sym} 1080 190 0 0 {name=l_1080_190 lab=xo}
+C {lab_pin.sym} 1080 190 0 0 {name=l_1080_190 lab=xf}
 C {lab_pin.sym} 1060 220 0 0 {name=l_1060_220 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=MI1
 L=0.15
@@ -228,3 +229,76 @@ C {lab_pin.sym} 740 630 2 0 {name=l_740_630 lab=vdd}
 C {lab_pin.sym} 740 660 2 0 {name=l_740_660 lab=vdd}
 C {parax_cap.sym} 1080 660 0 0 {name=Cw6 gnd=vss value=2f m=1}
 C {lab_pin.sym} 1080 650 0 0 {name=l_1080_650 lab=xm}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=ME1
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 850 2 0 {name=l_20_850 lab=enb}
+C {lab_pin.sym} -20 880 0 0 {name=l_-20_880 lab=en}
+C {lab_pin.sym} 20 910 2 0 {name=l_20_910 lab=vss}
+C {lab_pin.sym} 20 880 2 0 {name=l_20_880 lab=vss}
+T {enable inverter, static, minimum} -40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 880 0 0 {name=ME2
+L=0.15
+W=0.84
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 910 2 0 {name=l_380_910 lab=enb}
+C {lab_pin.sym} 340 880 0 0 {name=l_340_880 lab=en}
+C {lab_pin.sym} 380 850 2 0 {name=l_380_850 lab=vdd}
+C {lab_pin.sym} 380 880 2 0 {name=l_380_880 lab=vdd}
+T {enable inverter, p 2x} 320 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MS1
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 850 2 0 {name=l_740_850 lab=xf}
+C {lab_pin.sym} 700 880 0 0 {name=l_700_880 lab=en}
+C {lab_pin.sym} 740 910 2 0 {name=l_740_910 lab=xo}
+C {lab_pin.sym} 740 880 2 0 {name=l_740_880 lab=vss}
+T {feedback switch, a few kohm in series with the 42k, on the xo side to keep xin light} 680 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 880 0 0 {name=MS2
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 910 2 0 {name=l_1100_910 lab=xf}
+C {lab_pin.sym} 1060 880 0 0 {name=l_1060_880 lab=enb}
+C {lab_pin.sym} 1100 850 2 0 {name=l_1100_850 lab=xo}
+C {lab_pin.sym} 1100 880 2 0 {name=l_1100_880 lab=vdd}
+T {feedback switch, p half, conducts near mid-supply} 1040 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 880 0 0 {name=MS3
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 910 2 0 {name=l_1460_910 lab=xin}
+C {lab_pin.sym} 1420 880 0 0 {name=l_1420_880 lab=en}
+C {lab_pin.sym} 1460 850 2 0 {name=l_1460_850 lab=vdd}
+C {lab_pin.sym} 1460 880 2 0 {name=l_1460_880 lab=vdd}
+T {disabled: holds xin at vdd, so xo and out sit low with no current; 1 um holds it against the 100 fF coupling} 1400 940 0 0 0.2 0.2 {}
+C {parax_cap.sym} 1800 880 0 0 {name=Cw7 gnd=vss value=1f m=1}
+C {lab_pin.sym} 1800 870 0 0 {name=l_1800_870 lab=xf}
+T {wire load} 1760 940 0 0 0.2 0.2 {}

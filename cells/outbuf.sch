@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
-C {opin.sym} -300 40 0 0 {name=p2 lab=out}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
+C {ipin.sym} -300 40 0 0 {name=p5 lab=en}
+C {opin.sym} -300 80 0 0 {name=p2 lab=out}
+C {iopin.sym} -300 120 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -300 160 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 L=0.15
-W=1
+W=1.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -19,9 +20,9 @@ mult=1
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l_20_-30 lab=x1}
 C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=in}
-C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=vss}
+C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=ns}
 C {lab_pin.sym} 20 0 2 0 {name=l_20_0 lab=vss}
-T {first stage, light load on the clock} -40 60 0 0 0.2 0.2 {}
+T {first stage nand, clock on top of the stack; 1.5 um each, set by the 2 GHz duty at the three corners} -40 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP1
 L=0.15
 W=2.5
@@ -35,7 +36,7 @@ C {lab_pin.sym} 380 30 2 0 {name=l_380_30 lab=x1}
 C {lab_pin.sym} 340 0 0 0 {name=l_340_0 lab=in}
 C {lab_pin.sym} 380 -30 2 0 {name=l_380_-30 lab=vdd}
 C {lab_pin.sym} 380 0 2 0 {name=l_380_0 lab=vdd}
-T {first stage, p 2.5x for even edges} 320 60 0 0 0.2 0.2 {}
+T {first stage nand, clock pull-up, p 2.5x for even edges} 320 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN2
 L=0.15
 W=2
@@ -132,3 +133,31 @@ T {wire load} 1400 280 0 0 0.2 0.2 {}
 C {parax_cap.sym} 1800 220 0 0 {name=Cw4 gnd=vss value=5f m=1}
 C {lab_pin.sym} 1800 210 0 0 {name=l_1800_210 lab=out}
 T {wire load} 1760 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MN5
+L=0.15
+W=1.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 410 2 0 {name=l_20_410 lab=ns}
+C {lab_pin.sym} -20 440 0 0 {name=l_-20_440 lab=en}
+C {lab_pin.sym} 20 470 2 0 {name=l_20_470 lab=vss}
+C {lab_pin.sym} 20 440 2 0 {name=l_20_440 lab=vss}
+T {first stage nand, enable at the bottom so ns rests at vss while the gate is open; as wide as MN1} -40 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=MP5
+L=0.15
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 470 2 0 {name=l_380_470 lab=x1}
+C {lab_pin.sym} 340 440 0 0 {name=l_340_440 lab=en}
+C {lab_pin.sym} 380 410 2 0 {name=l_380_410 lab=vdd}
+C {lab_pin.sym} 380 440 2 0 {name=l_380_440 lab=vdd}
+T {holds x1 high while closed and the clock is high; minimum, its drain slows the x1 rise} 320 500 0 0 0.2 0.2 {}
