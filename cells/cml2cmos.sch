@@ -136,8 +136,8 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1080 220 0 0 {name=R3
 L=40
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1080 250 0 0 {name=l_1080_250 lab=xin}
-C {lab_pin.sym} 1080 190 0 0 {name=l_1080_190 lab=xf}
+C {lab_pin.sym} 1080 250 0 0 {name=l_1080_250 lab=xf}
+C {lab_pin.sym} 1080 190 0 0 {name=l_1080_190 lab=xo}
 C {lab_pin.sym} 1060 220 0 0 {name=l_1060_220 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=MI1
 L=0.15
@@ -257,7 +257,7 @@ C {lab_pin.sym} 340 880 0 0 {name=l_340_880 lab=en}
 C {lab_pin.sym} 380 850 2 0 {name=l_380_850 lab=vdd}
 C {lab_pin.sym} 380 880 2 0 {name=l_380_880 lab=vdd}
 T {enable inverter, p 2x} 320 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 880 0 0 {name=MS1
 L=0.15
 W=1
 nf=1
@@ -265,29 +265,29 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 850 2 0 {name=l_740_850 lab=xf}
 C {lab_pin.sym} 700 880 0 0 {name=l_700_880 lab=en}
-C {lab_pin.sym} 740 910 2 0 {name=l_740_910 lab=xo}
+C {lab_pin.sym} 740 910 2 0 {name=l_740_910 lab=xin}
 C {lab_pin.sym} 740 880 2 0 {name=l_740_880 lab=vss}
-T {feedback switch, a few kohm in series with the 42k, on the xo side to keep xin light} 680 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 880 0 0 {name=MS2
-L=0.15
-W=1
+T {feedback switch on the xin side, where the swing is small, so its resistance stays nearly constant; lvt keeps it near 2 kohm against the 42k when slow and cold} 680 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 880 0 0 {name=MS2
+L=0.35
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 910 2 0 {name=l_1100_910 lab=xf}
 C {lab_pin.sym} 1060 880 0 0 {name=l_1060_880 lab=enb}
-C {lab_pin.sym} 1100 850 2 0 {name=l_1100_850 lab=xo}
+C {lab_pin.sym} 1100 850 2 0 {name=l_1100_850 lab=xin}
 C {lab_pin.sym} 1100 880 2 0 {name=l_1100_880 lab=vdd}
-T {feedback switch, p half, conducts near mid-supply} 1040 940 0 0 0.2 0.2 {}
+T {feedback switch, lvt p at its minimum length, helps the n at mid-supply} 1040 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 880 0 0 {name=MS3
 L=0.15
-W=1
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -298,7 +298,7 @@ C {lab_pin.sym} 1460 910 2 0 {name=l_1460_910 lab=xin}
 C {lab_pin.sym} 1420 880 0 0 {name=l_1420_880 lab=en}
 C {lab_pin.sym} 1460 850 2 0 {name=l_1460_850 lab=vdd}
 C {lab_pin.sym} 1460 880 2 0 {name=l_1460_880 lab=vdd}
-T {disabled: holds xin at vdd, so xo and out sit low with no current; 1 um holds it against the 100 fF coupling} 1400 940 0 0 0.2 0.2 {}
+T {disabled: holds xin at vdd, so xo and out sit low with no class-A current; minimum, to keep xin light} 1400 940 0 0 0.2 0.2 {}
 C {parax_cap.sym} 1800 880 0 0 {name=Cw7 gnd=vss value=1f m=1}
 C {lab_pin.sym} 1800 870 0 0 {name=l_1800_870 lab=xf}
 T {wire load} 1760 940 0 0 0.2 0.2 {}
