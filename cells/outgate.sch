@@ -211,7 +211,7 @@ C {lab_pin.sym} 380 440 2 0 {name=l_380_440 lab=vdd}
 T {reference pull-up, small: its drain loads clk, and 125 MHz needs no sharp edge} 320 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=MK1
 L=0.15
-W=0.6
+W=1.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -222,10 +222,10 @@ C {lab_pin.sym} 740 410 2 0 {name=l_740_410 lab=ckb}
 C {lab_pin.sym} 700 440 0 0 {name=l_700_440 lab=clk}
 C {lab_pin.sym} 740 470 2 0 {name=l_740_470 lab=vss}
 C {lab_pin.sym} 740 440 2 0 {name=l_740_440 lab=vss}
-T {flop clock inverter, the only flop load on clk} 680 500 0 0 0.2 0.2 {}
+T {flop clock inverter; its rise opens the second flop's slave, so it is sized for speed} 680 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 440 0 0 {name=MK2
 L=0.15
-W=1.5
+W=3.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -236,10 +236,10 @@ C {lab_pin.sym} 1100 470 2 0 {name=l_1100_470 lab=ckb}
 C {lab_pin.sym} 1060 440 0 0 {name=l_1060_440 lab=clk}
 C {lab_pin.sym} 1100 410 2 0 {name=l_1100_410 lab=vdd}
 C {lab_pin.sym} 1100 440 2 0 {name=l_1100_440 lab=vdd}
-T {flop clock inverter, p 2.5x} 1040 500 0 0 0.2 0.2 {}
+T {flop clock inverter, p 2.3x} 1040 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=MK3
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1460 440 2 0 {name=l_1460_440 lab=vss}
 T {second clock inverter, drives eight gates} 1400 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=MK4
 L=0.15
-W=2
+W=5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1820 470 2 0 {name=l_1820_470 lab=ck}
 C {lab_pin.sym} 1780 440 0 0 {name=l_1780_440 lab=ckb}
 C {lab_pin.sym} 1820 410 2 0 {name=l_1820_410 lab=vdd}
 C {lab_pin.sym} 1820 440 2 0 {name=l_1820_440 lab=vdd}
-T {second clock inverter, p 2x} 1760 500 0 0 0.2 0.2 {}
+T {second clock inverter, p 2.5x} 1760 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MZ1
 L=0.15
 W=0.5
@@ -351,7 +351,7 @@ C {lab_pin.sym} 1820 660 2 0 {name=l_1820_660 lab=vdd}
 T {clear inverter, p 2x} 1760 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M1A
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -362,10 +362,10 @@ C {lab_pin.sym} 20 850 2 0 {name=l_20_850 lab=m1}
 C {lab_pin.sym} -20 880 0 0 {name=l_-20_880 lab=ckb}
 C {lab_pin.sym} 20 910 2 0 {name=l_20_910 lab=en}
 C {lab_pin.sym} 20 880 2 0 {name=l_20_880 lab=vss}
-T {rising-edge flop, input gate open while clk is low; en is slow, so small} -40 940 0 0 0.2 0.2 {}
+T {rising-edge flop, input gate open while clk is low} -40 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 880 0 0 {name=M1B
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -376,10 +376,10 @@ C {lab_pin.sym} 380 910 2 0 {name=l_380_910 lab=m1}
 C {lab_pin.sym} 340 880 0 0 {name=l_340_880 lab=ck}
 C {lab_pin.sym} 380 850 2 0 {name=l_380_850 lab=en}
 C {lab_pin.sym} 380 880 2 0 {name=l_380_880 lab=vdd}
-T {input gate, p half} 320 940 0 0 0.2 0.2 {}
+T {input gate, as wide as the n} 320 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=M1C
 L=0.15
-W=0.6
+W=1.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -390,10 +390,10 @@ C {lab_pin.sym} 740 850 2 0 {name=l_740_850 lab=m1b}
 C {lab_pin.sym} 700 880 0 0 {name=l_700_880 lab=m1}
 C {lab_pin.sym} 740 910 2 0 {name=l_740_910 lab=n1}
 C {lab_pin.sym} 740 880 2 0 {name=l_740_880 lab=vss}
-T {master nand with the clear, drives the slave gate and keeper} 680 940 0 0 0.2 0.2 {}
+T {master nand with the clear; q1 must reach the second flop within half a period at 2 GHz, slow and hot} 680 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 880 0 0 {name=M1D
 L=0.15
-W=0.6
+W=1.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -407,7 +407,7 @@ C {lab_pin.sym} 1100 880 2 0 {name=l_1100_880 lab=vss}
 T {master nand, clear} 1040 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 880 0 0 {name=M1E
 L=0.15
-W=0.8
+W=1.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -491,7 +491,7 @@ C {lab_pin.sym} 1100 1100 2 0 {name=l_1100_1100 lab=vdd}
 T {master keeper gate, minimum} 1040 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=M1K
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -505,7 +505,7 @@ C {lab_pin.sym} 1460 1100 2 0 {name=l_1460_1100 lab=vss}
 T {slave input gate, open while clk is high} 1400 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=M1L
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -516,10 +516,10 @@ C {lab_pin.sym} 1820 1130 2 0 {name=l_1820_1130 lab=s1}
 C {lab_pin.sym} 1780 1100 0 0 {name=l_1780_1100 lab=ckb}
 C {lab_pin.sym} 1820 1070 2 0 {name=l_1820_1070 lab=m1b}
 C {lab_pin.sym} 1820 1100 2 0 {name=l_1820_1100 lab=vdd}
-T {slave input gate, p half} 1760 1160 0 0 0.2 0.2 {}
+T {slave input gate, as wide as the n} 1760 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M1M
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -530,10 +530,10 @@ C {lab_pin.sym} 20 1290 2 0 {name=l_20_1290 lab=q1}
 C {lab_pin.sym} -20 1320 0 0 {name=l_-20_1320 lab=s1}
 C {lab_pin.sym} 20 1350 2 0 {name=l_20_1350 lab=vss}
 C {lab_pin.sym} 20 1320 2 0 {name=l_20_1320 lab=vss}
-T {slave nor with the clear, drives the second flop's input} -40 1380 0 0 0.2 0.2 {}
+T {output inverter, drives the second flop's input} -40 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1320 0 0 {name=M1N
 L=0.15
-W=0.5
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -544,35 +544,35 @@ C {lab_pin.sym} 380 1290 2 0 {name=l_380_1290 lab=q1}
 C {lab_pin.sym} 340 1320 0 0 {name=l_340_1320 lab=clr}
 C {lab_pin.sym} 380 1350 2 0 {name=l_380_1350 lab=vss}
 C {lab_pin.sym} 380 1320 2 0 {name=l_380_1320 lab=vss}
-T {slave nor, clear} 320 1380 0 0 0.2 0.2 {}
+T {clear pull-down on q1, minimum} 320 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1320 0 0 {name=M1O
 L=0.15
-W=1.2
+W=2.4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1350 2 0 {name=l_740_1350 lab=p1}
+C {lab_pin.sym} 740 1350 2 0 {name=l_740_1350 lab=q1}
 C {lab_pin.sym} 700 1320 0 0 {name=l_700_1320 lab=s1}
 C {lab_pin.sym} 740 1290 2 0 {name=l_740_1290 lab=vdd}
 C {lab_pin.sym} 740 1320 2 0 {name=l_740_1320 lab=vdd}
-T {slave nor, p stack of two} 680 1380 0 0 0.2 0.2 {}
+T {output inverter, p 2.4x} 680 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1320 0 0 {name=M1P
 L=0.15
-W=1.2
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1350 2 0 {name=l_1100_1350 lab=q1}
-C {lab_pin.sym} 1060 1320 0 0 {name=l_1060_1320 lab=clr}
-C {lab_pin.sym} 1100 1290 2 0 {name=l_1100_1290 lab=p1}
+C {lab_pin.sym} 1100 1350 2 0 {name=l_1100_1350 lab=s1}
+C {lab_pin.sym} 1060 1320 0 0 {name=l_1060_1320 lab=clrb}
+C {lab_pin.sym} 1100 1290 2 0 {name=l_1100_1290 lab=vdd}
 C {lab_pin.sym} 1100 1320 2 0 {name=l_1100_1320 lab=vdd}
-T {slave nor, p stack of two} 1040 1380 0 0 0.2 0.2 {}
+T {clear, holds s1 high, minimum} 1040 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1320 0 0 {name=M1Q
 L=0.15
 W=0.42
@@ -631,7 +631,7 @@ C {lab_pin.sym} 380 1540 2 0 {name=l_380_1540 lab=vdd}
 T {slave keeper gate, minimum} 320 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=M2A
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -645,7 +645,7 @@ C {lab_pin.sym} 740 1540 2 0 {name=l_740_1540 lab=vss}
 T {falling-edge flop, input gate open while clk is high} 680 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1540 0 0 {name=M2B
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -656,10 +656,10 @@ C {lab_pin.sym} 1100 1570 2 0 {name=l_1100_1570 lab=m2}
 C {lab_pin.sym} 1060 1540 0 0 {name=l_1060_1540 lab=ckb}
 C {lab_pin.sym} 1100 1510 2 0 {name=l_1100_1510 lab=q1}
 C {lab_pin.sym} 1100 1540 2 0 {name=l_1100_1540 lab=vdd}
-T {input gate, p half} 1040 1600 0 0 0.2 0.2 {}
+T {input gate, as wide as the n} 1040 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1540 0 0 {name=M2C
 L=0.15
-W=0.6
+W=1.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -673,7 +673,7 @@ C {lab_pin.sym} 1460 1540 2 0 {name=l_1460_1540 lab=vss}
 T {master nand with the clear, same as the first flop} 1400 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=M2D
 L=0.15
-W=0.6
+W=1.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -687,7 +687,7 @@ C {lab_pin.sym} 1820 1540 2 0 {name=l_1820_1540 lab=vss}
 T {master nand, clear} 1760 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M2E
 L=0.15
-W=0.8
+W=1.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -771,7 +771,7 @@ C {lab_pin.sym} 1820 1760 2 0 {name=l_1820_1760 lab=vdd}
 T {master keeper gate, minimum} 1760 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=M2K
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -785,7 +785,7 @@ C {lab_pin.sym} 20 1980 2 0 {name=l_20_1980 lab=vss}
 T {slave input gate, open while clk is low} -40 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1980 0 0 {name=M2L
 L=0.15
-W=0.5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -796,10 +796,10 @@ C {lab_pin.sym} 380 2010 2 0 {name=l_380_2010 lab=s2}
 C {lab_pin.sym} 340 1980 0 0 {name=l_340_1980 lab=ck}
 C {lab_pin.sym} 380 1950 2 0 {name=l_380_1950 lab=m2b}
 C {lab_pin.sym} 380 1980 2 0 {name=l_380_1980 lab=vdd}
-T {slave input gate, p half} 320 2040 0 0 0.2 0.2 {}
+T {slave input gate, as wide as the n} 320 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1980 0 0 {name=M2M
 L=0.15
-W=0.8
+W=1.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -810,10 +810,10 @@ C {lab_pin.sym} 740 1950 2 0 {name=l_740_1950 lab=pass}
 C {lab_pin.sym} 700 1980 0 0 {name=l_700_1980 lab=s2}
 C {lab_pin.sym} 740 2010 2 0 {name=l_740_2010 lab=vss}
 C {lab_pin.sym} 740 1980 2 0 {name=l_740_1980 lab=vss}
-T {output nor with the clear, drives the buffer's enable within the low half of clk} 680 2040 0 0 0.2 0.2 {}
+T {output inverter; pass settles within the low half of clk at 2 GHz, slow and hot} 680 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1980 0 0 {name=M2N
 L=0.15
-W=0.8
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -824,35 +824,35 @@ C {lab_pin.sym} 1100 1950 2 0 {name=l_1100_1950 lab=pass}
 C {lab_pin.sym} 1060 1980 0 0 {name=l_1060_1980 lab=clr}
 C {lab_pin.sym} 1100 2010 2 0 {name=l_1100_2010 lab=vss}
 C {lab_pin.sym} 1100 1980 2 0 {name=l_1100_1980 lab=vss}
-T {output nor, clear} 1040 2040 0 0 0.2 0.2 {}
+T {clear pull-down on pass, minimum} 1040 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1980 0 0 {name=M2O
 L=0.15
-W=2
+W=3.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 2010 2 0 {name=l_1460_2010 lab=p2}
+C {lab_pin.sym} 1460 2010 2 0 {name=l_1460_2010 lab=pass}
 C {lab_pin.sym} 1420 1980 0 0 {name=l_1420_1980 lab=s2}
 C {lab_pin.sym} 1460 1950 2 0 {name=l_1460_1950 lab=vdd}
 C {lab_pin.sym} 1460 1980 2 0 {name=l_1460_1980 lab=vdd}
-T {output nor, p stack of two, rises within a quarter period at 2 GHz} 1400 2040 0 0 0.2 0.2 {}
+T {output inverter, p 2.3x} 1400 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1980 0 0 {name=M2P
 L=0.15
-W=2
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2010 2 0 {name=l_1820_2010 lab=pass}
-C {lab_pin.sym} 1780 1980 0 0 {name=l_1780_1980 lab=clr}
-C {lab_pin.sym} 1820 1950 2 0 {name=l_1820_1950 lab=p2}
+C {lab_pin.sym} 1820 2010 2 0 {name=l_1820_2010 lab=s2}
+C {lab_pin.sym} 1780 1980 0 0 {name=l_1780_1980 lab=clrb}
+C {lab_pin.sym} 1820 1950 2 0 {name=l_1820_1950 lab=vdd}
 C {lab_pin.sym} 1820 1980 2 0 {name=l_1820_1980 lab=vdd}
-T {output nor, p stack of two} 1760 2040 0 0 0.2 0.2 {}
+T {clear, holds s2 high, minimum} 1760 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M2Q
 L=0.15
 W=0.42
