@@ -69,7 +69,7 @@ STACKS = {"tspcdiv": re.compile(r"^(n2|n3|p1)$"), "pfd": re.compile(r"_s\d+$")}
 # through a coupling capacitor, bias nodes, the tails and sources of the current-mode pairs, and the
 # detector's reset path, which ends both pump pulses together
 INPUTS = {"refbuf": ("ref_in",), "pfd": ("ref", "fb", "en"), "cmldiv": ("inp", "inn", "ibias"),
-          "cml2cmos": ("inp", "inn", "ibias"), "tspcdiv": ("clk",)}
+          "cml2cmos": ("inp", "inn", "en", "ibias"), "tspcdiv": ("clk",)}
 UNTIMED = {"refbuf": ("bias_in",), "pfd": ("rst", "rstd", "ur", "dr", "enb"), "cmldiv": ("ckp", "ckn", "vcm", "nbias", "tm", "ts", "sm", "hm", "ss", "hs"),
            "cml2cmos": ("xin", "tail", "nbias"), "tspcdiv": ()}
 
@@ -682,6 +682,7 @@ def reference_side(bench, netlist):
         f"ven en_source 0 pwl(0 0 {first - 2e-9:.6e} 0 {first - 2e-9 + loop.EDGE:.6e} {bench.vdd:g})",
         f"ren en_source en {blocks.LOGIC_SOURCE_RESISTANCE}",
         "xpfd ref fb en up upb dn dnb vdd 0 pfd",
+        *blocks.reference_gates(),
         "ven_bias bias_en 0 {vdd}",
         "xbias bias_en nb_vco nb_div nb_c2c iref vdd 0 bias",
         "xload_vco nb_vco nb_vco vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58",
@@ -733,21 +734,24 @@ def divider_side(bench, lock, netlist):
     """Divider edges from the oscillator at the lock point into the whole chain."""
     body, controls = oscillator_body(bench, lock)
     body = [line for line in body if not line.startswith(("xc2c ", ".save"))]
-    body += ["xconv dp dn c2g nb_c2c vdd 0 cml2cmos", "xt1 c2g q1 q1b vdd 0 tspcdiv", "xt2 q1 q2 q2b vdd 0 tspcdiv",
-             "xt3 q2 clk_cnt q3b vdd 0 tspcdiv", "xt4 clk_cnt fb q4b vdd 0 tspcdiv",
-             "xo2 c2g clk_2g0 vdd 0 outbuf", "xo1 q1 clk_1g0 vdd 0 outbuf", "xo05 q2 clk_0g5 vdd 0 outbuf",
-             "cl_2g0 clk_2g0 0 100f", "cl_1g0 clk_1g0 0 100f", "cl_0g5 clk_0g5 0 100f"]
+    # the oscillator's enable en stands for vco_en, and the output gates pass as in lock
+    body += ["xconv dp dn en c2g nb_c2c vdd 0 cml2cmos", "xt1 c2g q1 q1b vdd 0 tspcdiv", "xt2 q1 q2 q2b vdd 0 tspcdiv",
+             "xt3 q2 clk_cnt q3b vdd 0 tspcdiv", "xt4 clk_cnt fb q4b vdd 0 tspcdiv"]
+    for pll, output in (("c2g", "2g0"), ("q1", "1g0"), ("q2", "0g5")):
+        body += [f"xg{output} {pll} 0 0 en en mux_{output} pass_{output} vdd 0 outgate",
+                 f"xo{output} mux_{output} pass_{output} clk_{output} vdd 0 outbuf", f"cl_{output} clk_{output} 0 100f"]
     level = {"dp": "d2p", "dn": "d2n", "c2g": "c2g", "q1": "q1", "q2": "q2", "clk_cnt": "clk_cnt", "fb": "fb"}
+    level.update({f"{kind}_{output}": f"{kind}_{output}" for kind in ("mux", "pass") for output in ("2g0", "1g0", "0g5")})
     for net, name in level.items():
         capacitance = blocks.level_capacitance(blocks.LEVEL, name)
         if capacitance > 0:
             body.append(f"cw_{net} {net} 0 {capacitance:.6g}")
     cells = {"div": ("cmldiv", ["tp", "tn", "dp", "dn", "nb_div", "vdd", "vss"]),
-             "conv": ("cml2cmos", ["dp", "dn", "c2g", "nb_c2c", "vdd", "vss"]),
+             "conv": ("cml2cmos", ["dp", "dn", "en", "c2g", "nb_c2c", "vdd", "vss"]),
              "t1": ("tspcdiv", ["c2g", "q1", "q1b", "vdd", "vss"]), "t2": ("tspcdiv", ["q1", "q2", "q2b", "vdd", "vss"]),
              "t3": ("tspcdiv", ["q2", "clk_cnt", "q3b", "vdd", "vss"]),
              "t4": ("tspcdiv", ["clk_cnt", "fb", "q4b", "vdd", "vss"])}
-    saved = {"tp", "tn", "dp", "dn", "c2g", "q1", "q2", "clk_cnt", "fb", "q1b", "q2b", "q3b", "q4b", "nb_div", "nb_c2c"}
+    saved = {"tp", "tn", "dp", "dn", "en", "c2g", "q1", "q2", "clk_cnt", "fb", "q1b", "q2b", "q3b", "q4b", "nb_div", "nb_c2c"}
     for instance, (cell, _) in cells.items():
         saved.update(f"x{instance}.{node}" for node in subcircuit(netlist, cell)[1])
     saved = sorted(saved)

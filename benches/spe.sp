@@ -68,8 +68,13 @@ cvco vctrl 0 0.5p
 vhold hold 0 {level}
 rhold hold vctrl 1meg
 
+* the output gates' reference inputs, as in lock with the oscillator side held low
+xg2 0 ref 0 vdd vdd mux_2g0 pass_2g0 vdd 0 outgate
+xg1 0 ref 0 vdd vdd mux_1g0 pass_1g0 vdd 0 outgate
+xg05 0 ref 0 vdd vdd mux_0g5 pass_0g5 vdd 0 outgate
+
 * wire loads and clock pins as in the level above
-cw_ref ref 0 8f
+cw_ref ref 0 20f
 cl_ref ref 0 6f
 cw_fb fb 0 8f
 cw_up up 0 4f

@@ -183,14 +183,16 @@ def end_point(bench, preset, end):
 # reference buffer
 
 def buffer_deck(bench, first_edge, cycles, start=None):
-    """The reference buffer alone behind the loop's reference source, its coupling node optionally set at t = 0."""
+    """The reference buffer and its loads on ref behind the loop's reference source, its coupling node
+    optionally set at t = 0."""
     lines = blocks.deck_head(bench, f"dhole spur reference buffer, {bench.corner}")
     lines += [
         f"Vdd vdd 0 {bench.vdd}",
         f"Vref ref_source 0 PWL(\n{loop.reference_source(first_edge, bench.vdd, cycles)} )",
         f"Rref ref_source ref_in {loop.SOURCE_RESISTANCE}",
         "xref ref_in ref vdd 0 refbuf",
-        "cref ref 0 14f",
+        f"cref ref 0 {blocks.level_capacitance(blocks.LEVEL, 'ref'):.6g}",
+        *blocks.reference_gates(),
     ]
     if start is not None:
         lines.append(f".ic v(xref.{BUFFER_NODE})={start:.9g}")

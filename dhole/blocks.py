@@ -14,6 +14,14 @@ import numpy as np
 ROOT = Path(__file__).absolute().parents[1]
 LEVEL = ROOT / "spice" / "pll.spice"
 
+# ports of the level above, in order
+PLL_PORTS = ("ref_in", "clk_2g0", "clk_1g0", "clk_0g5", "clk_cnt", "fb", "band0", "band1", "band2", "icode0", "icode1",
+             "icode2", "icode3", "pfd_en", "force_sel0", "force_sel1", "bias_en", "vco_en", "out_gate0", "out_gate1",
+             "out_gate2", "bypass", "vdd", "vss")
+
+# every output gate open, the reference bypass off, as in lock
+GATE_CONTROLS = {"out_gate0": 1, "out_gate1": 1, "out_gate2": 1, "bypass": 0}
+
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 ERROR_PATTERNS = (
     r"^[ \t]*error",
@@ -294,6 +302,37 @@ def level_capacitance(path, net):
                 raise BlockError(f"{path}: capacitor {fields[0]} on {net} does not go to ground")
             total += spice_number(fields[3])
     return total
+
+
+# level above
+
+def check_level_ports(path=LEVEL):
+    """Every deck wires the level above by position, so its ports must be exactly PLL_PORTS."""
+    ports = None
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if ports is None:
+            if fields[:2] == [".subckt", "pll"]:
+                ports = fields[2:]
+        elif line.startswith("+"):
+            ports += fields[1:]
+        else:
+            break
+    if ports is None:
+        raise BlockError(f"{path} holds no subcircuit pll")
+    if tuple(ports) != PLL_PORTS:
+        raise BlockError(f"{path}: pll has ports {' '.join(ports)}, {' '.join(PLL_PORTS)} expected")
+
+
+def pll_instance(subckt):
+    """Instance line of the level above, or of a subcircuit with its ports, with vss on ground."""
+    return "xpll " + " ".join("0" if port == "vss" else port for port in PLL_PORTS) + f" {subckt}"
+
+
+def reference_gates():
+    """The output gates' reference inputs on ref, held as in lock: the oscillator side low, bypass off, the gate
+    enabled. Decks that drive ref without the level above load it with these."""
+    return [f"xgate{index} 0 ref 0 vdd vdd gate_clk{index} gate_pass{index} vdd 0 outgate" for index in range(3)]
 
 
 # edges and windows
@@ -1205,15 +1244,15 @@ DIVIDER_STOP = 10e-9
 
 def divider_delay(bench, band=3):
     """Tank crossing to the feedback edge at the detector, in the whole loop held open at the middle tap."""
+    check_level_ports()
     lines = deck_head(bench, "dhole divider delay")
     lines += [f".include {LEVEL}", "", "vsup vdd 0 {vdd}", "vref ref_in 0 0"]
     controls = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     controls.update({f"icode{bit}": (PRESET_CODE >> bit) & 1 for bit in range(4)})
-    controls.update({"pfd_en": 0, "force_sel0": 0, "force_sel1": 1, "bias_en": 1, "vco_en": 1})
+    controls.update({"pfd_en": 0, "force_sel0": 0, "force_sel1": 1, "bias_en": 1, "vco_en": 1, **GATE_CONTROLS})
     lines += [f"v{name} {name} 0 {value * bench.vdd:g}" for name, value in controls.items()]
     lines += [
-        "xpll ref_in clk_2g0 clk_1g0 clk_0g5 clk_cnt fb band0 band1 band2 icode0 icode1 icode2 icode3 pfd_en"
-        " force_sel0 force_sel1 bias_en vco_en vdd 0 pll",
+        pll_instance("pll"),
         "cload_2g0 clk_2g0 0 100f",
         "cload_1g0 clk_1g0 0 100f",
         "cload_0g5 clk_0g5 0 100f",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dhole import measure
-from dhole.blocks import DIVIDER_START
+from dhole.blocks import DIVIDER_START, GATE_CONTROLS, check_level_ports, pll_instance
 
 ROOT = Path(__file__).absolute().parents[1]
 
@@ -33,7 +33,7 @@ SUPPLY_GROUPS = {
     "pump": "pump",
     "vco": "oscillator",
     "cmldiv": "divider", "cml2cmos": "divider", "tspcdiv": "divider",
-    "outbuf": "outputs",
+    "outgate": "outputs", "outbuf": "outputs",
 }
 GROUPS = tuple(dict.fromkeys(SUPPLY_GROUPS.values()))
 METERS = tuple(f"i(v.xpll.vmeter_{group})" for group in GROUPS)
@@ -92,7 +92,7 @@ def deck(title, preset, vdd, reference, enable_at, stop, waves, level, max_step=
     saved = WAVES if settling else WAVES + METERS
     controls = {f"band{bit}": (preset["band"] >> bit) & 1 for bit in range(3)}
     controls.update({f"icode{bit}": (preset["icode"] >> bit) & 1 for bit in range(4)})
-    controls.update({"force_sel0": 0, "force_sel1": 0, "bias_en": 1, "vco_en": 1})
+    controls.update({"force_sel0": 0, "force_sel1": 0, "bias_en": 1, "vco_en": 1, **GATE_CONTROLS})
     initial = {CONTROL_NODE: preset["vctrl"], **({} if settling else DIVIDER_START)}
     enable = f"PWL(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})" if enable_at is not None else "0"
 
@@ -106,10 +106,7 @@ def deck(title, preset, vdd, reference, enable_at, stop, waves, level, max_step=
     ]
     lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in controls.items()]
     lines += [f"Vpfd_en pfd_en 0 {enable}"]
-    lines += [
-        "xpll ref_in clk_2g0 clk_1g0 clk_0g5 clk_cnt fb band0 band1 band2 icode0 icode1 icode2 icode3 pfd_en"
-        f" force_sel0 force_sel1 bias_en vco_en vdd 0 {subckt}",
-    ]
+    lines += [pll_instance(subckt)]
     if not settling:
         lines += [f"Cload_{name} {name} 0 {value}" for name, value in OUTPUT_LOADS.items()]
     lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in initial.items())]
@@ -285,6 +282,7 @@ def figures(waves, vdd, start, stop, cycles):
 def pll_level(path=ROOT / "spice" / "pll.spice"):
     """Lines of the level above: those ahead of subcircuit pll, its header with its continuation lines,
     and those inside it."""
+    check_level_ports(path)
     ahead = []
     header = None
     inside = []
@@ -335,7 +333,8 @@ def write_metered_level(directory):
 
 
 # settling run: the oscillator and the divider chain are a stand-in, every other block is transistors
-SETTLE_CELLS = ("bias", "refbuf", "pfd", "pump", "lpf", "vforce")
+# the output gates stay for their load on ref, their oscillator side held low
+SETTLE_CELLS = ("bias", "refbuf", "pfd", "pump", "lpf", "vforce", "outgate")
 NOMINAL = 32 / REFERENCE_PERIOD
 SETTLE_STEP_EDGE = 12e-9
 SETTLE_MAX_STEP = 20e-12
@@ -375,7 +374,7 @@ def stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl,
         f"*sin(6.283185307179586*(time*{NOMINAL / 32:.9g} + v(deviation,vss)/32 + {offset:.12g}))))",
         f"Rfeedback fbi fb {FEEDBACK_RESISTANCE}",
         "Rcount clk_cnt vss 1meg",
-        *(f"Rrest_{name} {name} vss 1meg" for name in ("clk_2g0", "clk_1g0", "clk_0g5")),
+        *(f"Rrest_{name} {name} vss 1meg" for name in ("clk_2g0", "clk_1g0", "clk_0g5", "c2g", "q1", "q2")),
     ]
 
 

@@ -202,6 +202,36 @@ def test_level_capacitance_between_nets_fails(tmp_path):
         blocks.level_capacitance(path, "vctrl")
 
 
+def test_level_ports_follow_the_interface():
+    blocks.check_level_ports()
+    instance = blocks.pll_instance("pll").split()
+    assert instance[0] == "xpll" and instance[-1] == "pll"
+    assert instance[1:-1] == [*blocks.PLL_PORTS[:-1], "0"]
+    assert instance[19:23] == ["out_gate0", "out_gate1", "out_gate2", "bypass"]
+
+
+@pytest.mark.parametrize("old, new", [
+    (" out_gate0 out_gate1 ", " out_gate1 out_gate0 "),
+    (" bypass vdd vss", " vdd vss"),
+    (".subckt pll ", ".subckt pll_old "),
+])
+def test_level_with_other_ports_fails(tmp_path, old, new):
+    path = tmp_path / "pll.spice"
+    text = blocks.LEVEL.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(BlockError, match="pll"):
+        blocks.check_level_ports(path)
+
+
+def test_reference_gates_load_ref_in_lock():
+    lines = blocks.reference_gates()
+    assert len(lines) == 3 and len({line.split()[0] for line in lines}) == 3
+    for line in lines:
+        fields = line.split()
+        assert fields[1:6] == ["0", "ref", "0", "vdd", "vdd"] and fields[-3:] == ["vdd", "0", "outgate"]
+
+
 def test_conductance_and_capacitance():
     frequency = 10e3 * 10 ** (np.arange(81) / 20)
     admittance = 3e-6 + 2j * np.pi * frequency * 0.25e-12

@@ -234,11 +234,15 @@ def test_metered_level_meters_every_supply_pin(tmp_path):
             assert "vdd" not in fields[1:-1]
     assert "xvco tp tn tc vctrl band0 band1 band2 vco_en nb_vco vdd_oscillator vss vco" in body
     assert "xt4 clk_cnt fb q4b vdd_divider vss tspcdiv" in body
+    assert "xc2c d2p d2n vco_en c2g nb_c2c vdd_divider vss cml2cmos" in body
+    assert "xg05 q2 ref bypass out_gate2 vco_en mux_0g5 pass_0g5 vdd_outputs vss outgate" in body
+    assert "xo05 mux_0g5 pass_0g5 clk_0g5 vdd_outputs vss outbuf" in body
     assert sum(line.startswith("vmeter_") for line in body.splitlines()) == len(loop.GROUPS)
 
 
 @pytest.mark.parametrize("old, new, message", [
     (" vdd vss outbuf", " vdd vss spare_buffer", "no supply group"),
+    (" vdd vss outgate", " vdd vss spare_gate", "no supply group"),
     (".ends pll", "", "no whole subcircuit"),
 ])
 def test_garbled_level_fails(tmp_path, old, new, message):
@@ -256,7 +260,10 @@ def test_deck_names_its_level(monkeypatch, settling, subckt, metered):
     reference = loop.reference_source(10e-9, 1.8, 2)
     text = loop.deck("title", preset, 1.8, reference, 5e-9, 30e-9, "waves.txt", "level.spice", settling=settling)
     instance = [line for line in text.splitlines() if line.startswith("xpll ")]
-    assert len(instance) == 1 and instance[0].split()[-1] == subckt
+    assert instance == [loop.pll_instance(subckt)]
+    for gate in ("out_gate0", "out_gate1", "out_gate2"):
+        assert f"V{gate} {gate} 0 1.8" in text
+    assert "Vbypass bypass 0 0" in text
     assert ".include level.spice" in text
     assert ("i(v.xpll.vmeter_pump)" in text) == metered
     assert ("Cload_clk_2g0" in text) == (not settling)
@@ -270,6 +277,16 @@ def test_settle_level_meters_the_filter_and_takes_an_integrator():
     assert [line for line in lines if line.split()[-1:] == ["lpf"]] == ["xlpf filter_in vss lpf"]
     assert [line for line in lines if line.startswith("Bdeviation")] == [
         "Bdeviation vss deviation I = 0*pwl(v(vctrl,vss), 0.4, 100, 1.2, -100)"]
+
+
+def test_settle_level_keeps_the_gates_on_ref_with_their_inputs_held():
+    lines = loop.settle_level([0.4, 1.2], [4.1e9, 3.9e9], 1e-12, 12e-9, 0.8).splitlines()
+    gates = [line.split() for line in lines if line.split()[-1:] == ["outgate"]]
+    assert [fields[1:3] for fields in gates] == [["c2g", "ref"], ["q1", "ref"], ["q2", "ref"]]
+    for net in ("c2g", "q1", "q2"):
+        assert f"Rrest_{net} {net} vss 1meg" in lines
+    assert not [line for line in lines if line.split()[-1:] in (["outbuf"], ["tspcdiv"], ["cml2cmos"])]
+    assert [line.split()[:3] for line in lines if line.startswith("cw_ref ")] == [["cw_ref", "ref", "vss"]]
 
 
 def test_settle_level_without_options_keeps_the_filter_on_vctrl():
