@@ -66,12 +66,12 @@ EDGE_MARGIN = 5e-12
 STACKS = {"tspcdiv": re.compile(r"^(n2|n3|p1)$"), "pfd": re.compile(r"_s\d+$")}
 
 # nodes that no edge is timed on: the inputs, driven by the stage before, nodes that follow their driver
-# through a coupling capacitor, bias nodes, the tails and sources of the current-mode pairs, and the
-# detector's reset path, which ends both pump pulses together
+# through a coupling capacitor or an enable switch, bias nodes, the tails and sources of the current-mode
+# pairs, and the detector's reset path, which ends both pump pulses together
 INPUTS = {"refbuf": ("ref_in",), "pfd": ("ref", "fb", "en"), "cmldiv": ("inp", "inn", "ibias"),
           "cml2cmos": ("inp", "inn", "en", "ibias"), "tspcdiv": ("clk",)}
 UNTIMED = {"refbuf": ("bias_in",), "pfd": ("rst", "rstd", "ur", "dr", "enb"), "cmldiv": ("ckp", "ckn", "vcm", "nbias", "tm", "ts", "sm", "hm", "ss", "hs"),
-           "cml2cmos": ("xin", "tail", "nbias"), "tspcdiv": ()}
+           "cml2cmos": ("xin", "xf", "enb", "tail", "nbias"), "tspcdiv": ()}
 
 ERRORS = (BlockError, JitterError, LinearError, TuningError, loop.LoopError, OSError)
 

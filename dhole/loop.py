@@ -174,7 +174,12 @@ def start_edges(waves, vdd, cycles):
     """Reference buffer delay, the step's feedback edge and the feedback edges that follow it with the
     loop open, from a run with the detector in reset."""
     time = measure.column(waves, "time")
-    source = measure.crossings(time, measure.column(waves, "v(ref_in)"), vdd / 2, "falling")
+    source_level = measure.column(waves, "v(ref_in)")
+    source = measure.crossings(time, source_level, vdd / 2, "falling")
+    # the source rests at the threshold until it steps high, and nanovolts coupled back from the running
+    # circuit can cross it there, so only edges after the step count
+    high = time[source_level > 0.75 * vdd]
+    source = source[source > high[0]] if high.size else source[:0]
     reference = measure.crossings(time, measure.column(waves, f"v({REFERENCE_NODE})"), vdd / 2)
     feedback = measure.crossings(time, measure.column(waves, "v(fb)"), vdd / 2)
     if source.size != 1:

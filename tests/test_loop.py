@@ -145,6 +145,28 @@ def test_prerun_gives_the_start_and_the_open_loop_edges():
     assert open_loop * 1e12 == pytest.approx(expected * 1e12, rel=1e-6, abs=0)
 
 
+def test_prerun_ignores_the_rest_at_the_threshold():
+    # nanovolts of coupling cross VDD/2 while the source rests there, ahead of its step high at 0.5 ns
+    waves = prerun_waves()
+    time = waves["time"]
+    waves["v(ref_in)"] = np.where(time < 0.5e-9, 0.9 + 4e-9 * np.sin(2 * np.pi * 20e9 * time), waves["v(ref_in)"])
+    assert measure.crossings(time, waves["v(ref_in)"], 0.9, "falling")[0] < 0.5e-9
+    delay, _ = loop.start_edges(waves, 1.8, 10)
+    assert delay * 1e12 == pytest.approx(300, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("change, count", [("second", 2), ("never_high", 0)])
+def test_prerun_reference_edges_counted_after_the_step(change, count):
+    waves = prerun_waves()
+    time = waves["time"]
+    if change == "second":
+        waves["v(ref_in)"] = np.where((time > 5e-9) & (time < 6e-9), 1.8, waves["v(ref_in)"])
+    else:
+        waves["v(ref_in)"] = np.where(time < 4.5e-9, 0.9 + 1e-3, 0.0)
+    with pytest.raises(loop.LoopError, match=f"{count} active reference edges at ref_in"):
+        loop.start_edges(waves, 1.8, 10)
+
+
 def test_prerun_too_short_for_the_open_loop_path_fails():
     with pytest.raises(loop.LoopError, match="feedback edges in the pre-run"):
         loop.start_edges(prerun_waves(stop=(loop.LEAD_EDGES + 9) * 8e-9), 1.8, 10)
