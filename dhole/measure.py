@@ -148,15 +148,22 @@ def supply_power(time, voltage, current, start, stop):
     current is the source's branch current as ngspice writes it, positive into the positive terminal,
     so a supply that delivers power has a negative current.
     """
+    return average(time, -np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float), start, stop)
+
+
+def average(time, values, start, stop):
+    """Time average of a piecewise linear waveform from start to stop."""
     time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasureError("time and values differ in shape")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the run")
     if not np.all(np.diff(time) > 0):
         raise MeasureError("time axis is not strictly increasing")
 
-    power = -np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(points, time, power)
-    energy = np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2
-    return float(energy / (stop - start))
+    samples = np.interp(points, time, values)
+    area = np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2
+    return float(area / (stop - start))
