@@ -17,12 +17,15 @@ BYPASS = {**POWER_DOWN, "out_gate0": 1, "out_gate1": 1, "out_gate2": 1, "bypass"
 SINE_SWING = 0.6
 MAX_STEP = 50e-12
 
-# the buffer's coupling capacitor moves with a time constant of 37 cycles from its resting charge
+# Both forms start the buffer's coupling capacitor from the source's rest at VDD/2. Its charge then
+# moves with a time constant of about 37 cycles under the square and 12 under the sine. The supply
+# current is within 0.1 % after 10 cycles, but the sine's duty falls by 4.7 % to its running value, so
+# the bypass runs wait five of its time constants.
 POWERDOWN_SETTLE = 40
 POWERDOWN_CYCLES = 16
 POWERDOWN_DRIFT = 0.01
 
-BYPASS_SETTLE = 40
+BYPASS_SETTLE = 60
 BYPASS_CYCLES = 8
 BYPASS_DRIFT = 0.002
 
@@ -154,22 +157,20 @@ def extremes(values):
 def bypass_figures(forms, vdd, start, cycles):
     """Output frequencies and duties for each form of the reference, and the worst over outputs and
     forms with the output and form that gave it. forms maps a form's name to the path of its waves."""
-    figures, frequencies, lowest, highest = {}, {}, {}, {}
+    figures, frequencies, duties = {}, {}, {}
     for form, path in forms.items():
         waves = measure.read_wrdata(path)
         suffix = "" if form == "square" else f"_{form}"
         for name in OUTPUTS:
-            frequency, duties = output_cycles(waves, name, vdd, start, cycles)
-            short = name.removeprefix("clk_")
-            figures[f"freq_{short}{suffix}_mhz"] = frequency * 1e-6
-            figures[f"duty_{short}{suffix}_pct"] = float(np.mean(duties)) * 100
+            frequency, cycle_duties = output_cycles(waves, name, vdd, start, cycles)
             label = f"{name}, {form}"
-            frequencies[label] = frequency * 1e-6
-            lowest[label] = float(np.min(duties)) * 100
-            highest[label] = float(np.max(duties)) * 100
+            frequencies[label] = float(frequency) * 1e-6
+            duties[label] = float(np.mean(cycle_duties)) * 100
+            short = name.removeprefix("clk_")
+            figures[f"freq_{short}{suffix}_mhz"] = frequencies[label]
+            figures[f"duty_{short}{suffix}_pct"] = duties[label]
     slow, fast = extremes(frequencies)
-    low, _ = extremes(lowest)
-    _, high = extremes(highest)
+    low, high = extremes(duties)
     worst = {"freq_min_mhz": slow, "freq_max_mhz": fast, "duty_min_pct": low, "duty_max_pct": high}
     return {**{name: value for name, (_, value) in worst.items()}, **figures}, {name: label for name, (label, _) in worst.items()}
 
