@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {coupling, 3 pF keeps the feedback resistor noise kT/C small, bottom plate on the driven side} -40 60 0 0 0.2 0.2 {}
-T {self-bias feedback, 100 kohm and 3 pF give a 0.5 MHz high-pass corner} 320 60 0 0 0.2 0.2 {}
+T {input bias from the replica, 100 kohm and 3 pF give a 0.5 MHz high-pass corner} 320 60 0 0 0.2 0.2 {}
 T {self-biased inverter, wide for low input noise, longer channel for gain} 680 60 0 0 0.2 0.2 {}
 T {self-biased inverter, trip point near mid-supply} 1040 60 0 0 0.2 0.2 {}
 T {restores full swing} 1400 60 0 0 0.2 0.2 {}
@@ -17,6 +17,9 @@ T {wire load} 1040 280 0 0 0.2 0.2 {}
 T {wire load} 1400 280 0 0 0.2 0.2 {}
 T {wire load} 1760 280 0 0 0.2 0.2 {}
 T {wire load} -40 500 0 0 0.2 0.2 {}
+T {replica of M1n at half width with input and output joined, holds the input at the first stage's own trip point, so a slow sine is sliced at its centre whatever the output's average} 320 500 0 0 0.2 0.2 {}
+T {replica of M1p at half width, same finger width and length so the trip point tracks M1 over corners, about 14 uA at tt} 680 500 0 0 0.2 0.2 {}
+T {wire load} 1040 500 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=ref_in}
 C {opin.sym} -300 40 0 0 {name=p2 lab=ref_out}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=vdd}
@@ -32,7 +35,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=R1
 L=100
 mult=1
 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 360 30 0 0 {name=l_360_30 lab=stage1}
+C {lab_pin.sym} 360 30 0 0 {name=l_360_30 lab=replica}
 C {lab_pin.sym} 360 -30 0 0 {name=l_360_-30 lab=bias_in}
 C {lab_pin.sym} 340 0 0 0 {name=l_340_0 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M1n
@@ -123,3 +126,31 @@ C {parax_cap.sym} 1800 220 0 0 {name=Cw3 gnd=vss value=2f m=1}
 C {lab_pin.sym} 1800 210 0 0 {name=l_1800_210 lab=stage2}
 C {parax_cap.sym} 0 440 0 0 {name=Cw4 gnd=vss value=10f m=1}
 C {lab_pin.sym} 0 430 0 0 {name=l_0_430 lab=ref_out}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=M4n
+L=0.3
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 410 2 0 {name=l_380_410 lab=replica}
+C {lab_pin.sym} 340 440 0 0 {name=l_340_440 lab=replica}
+C {lab_pin.sym} 380 470 2 0 {name=l_380_470 lab=vss}
+C {lab_pin.sym} 380 440 2 0 {name=l_380_440 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=M4p
+L=0.3
+W=6
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 470 2 0 {name=l_740_470 lab=replica}
+C {lab_pin.sym} 700 440 0 0 {name=l_700_440 lab=replica}
+C {lab_pin.sym} 740 410 2 0 {name=l_740_410 lab=vdd}
+C {lab_pin.sym} 740 440 2 0 {name=l_740_440 lab=vdd}
+C {parax_cap.sym} 1080 440 0 0 {name=Cw5 gnd=vss value=2f m=1}
+C {lab_pin.sym} 1080 430 0 0 {name=l_1080_430 lab=replica}
