@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {coupling, 3 pF keeps the feedback resistor noise kT/C small, bottom plate on the driven side} -40 60 0 0 0.2 0.2 {}
+T {coupling, 3 pF keeps the bias resistor noise kT/C small, bottom plate on the driven side} -40 60 0 0 0.2 0.2 {}
 T {input bias from the replica, 100 kohm and 3 pF give a 0.5 MHz high-pass corner} 320 60 0 0 0.2 0.2 {}
-T {self-biased inverter, wide for low input noise, longer channel for gain} 680 60 0 0 0.2 0.2 {}
-T {self-biased inverter, trip point near mid-supply} 1040 60 0 0 0.2 0.2 {}
+T {first stage, wide for low input noise, longer channel for gain} 680 60 0 0 0.2 0.2 {}
+T {first stage, biased at its own trip point through the replica} 1040 60 0 0 0.2 0.2 {}
 T {restores full swing} 1400 60 0 0 0.2 0.2 {}
 T {restores full swing, trip point matched to the first stage} 1760 60 0 0 0.2 0.2 {}
 T {drives the detector and the logic clock} -40 280 0 0 0.2 0.2 {}
@@ -17,8 +17,8 @@ T {wire load} 1040 280 0 0 0.2 0.2 {}
 T {wire load} 1400 280 0 0 0.2 0.2 {}
 T {wire load} 1760 280 0 0 0.2 0.2 {}
 T {wire load} -40 500 0 0 0.2 0.2 {}
-T {replica of M1n at half width with input and output joined, holds the input at the first stage's own trip point, so a slow sine is sliced at its centre whatever the output's average} 320 500 0 0 0.2 0.2 {}
-T {replica of M1p at half width, same finger width and length so the trip point tracks M1 over corners, about 14 uA at tt} 680 500 0 0 0.2 0.2 {}
+T {replica of M1n at half width, gate and drain joined, holds the input at the first stage's own trip point, so a slow sine is sliced at its centre whatever the output's average} 320 500 0 0 0.2 0.2 {}
+T {replica of M1p at half width, same finger width and length so its trip point follows M1 within 4 mV over corners, 14 uA at tt} 680 500 0 0 0.2 0.2 {}
 T {wire load} 1040 500 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=ref_in}
 C {opin.sym} -300 40 0 0 {name=p2 lab=ref_out}
