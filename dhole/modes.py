@@ -17,10 +17,10 @@ BYPASS = {**POWER_DOWN, "out_gate0": 1, "out_gate1": 1, "out_gate2": 1, "bypass"
 SINE_SWING = 0.6
 MAX_STEP = 50e-12
 
-# Both forms start the buffer's coupling capacitor from the source's rest at VDD/2. Its charge then
-# moves with a time constant of about 37 cycles under the square and 12 under the sine. The supply
-# current is within 0.1 % after 10 cycles, but the sine's duty falls by 4.7 % to its running value, so
-# the bypass runs wait five of its time constants.
+# Both forms start the buffer's coupling capacitor from the source's rest at VDD/2, which is the
+# sine's running charge because the replica holds the input's bias. Under the square the charge moves
+# with a time constant of about 37 cycles, and the drift checks below reject a window that has not
+# settled.
 POWERDOWN_SETTLE = 40
 POWERDOWN_CYCLES = 16
 POWERDOWN_DRIFT = 0.01
