@@ -8,10 +8,10 @@ T {coupling, 3 pF keeps the bias resistor noise kT/C small, bottom plate on the 
 T {input bias from the replica, 100 kohm and 3 pF give a 0.5 MHz high-pass corner} 320 60 0 0 0.2 0.2 {}
 T {first stage, wide for low input noise, longer channel for gain} 680 60 0 0 0.2 0.2 {}
 T {first stage, biased at its own trip point through the replica} 1040 60 0 0 0.2 0.2 {}
-T {restores full swing} 1400 60 0 0 0.2 0.2 {}
+T {restores full swing, 1.5x to drive the wider output stage} 1400 60 0 0 0.2 0.2 {}
 T {restores full swing, trip point matched to the first stage} 1760 60 0 0 0.2 0.2 {}
-T {drives the detector and the logic clock} -40 280 0 0 0.2 0.2 {}
-T {drives the active rising edge in about 55 ps, because a slower reference edge reaches the detector late against the feedback edge} 320 280 0 0 0.2 0.2 {}
+T {drives the detector, the logic clock and the output gates' reference inputs} -40 280 0 0 0.2 0.2 {}
+T {16 um keeps the active rising edge near 55 ps with the output gates on ref, because a slower reference edge reaches the detector late against the feedback edge} 320 280 0 0 0.2 0.2 {}
 T {wire load and the coupling cap bottom plate} 680 280 0 0 0.2 0.2 {}
 T {wire load} 1040 280 0 0 0.2 0.2 {}
 T {wire load} 1400 280 0 0 0.2 0.2 {}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1100 -30 2 0 {name=l_1100_-30 lab=vdd}
 C {lab_pin.sym} 1100 0 2 0 {name=l_1100_0 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M2n
 L=0.15
-W=1
+W=1.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1460 30 2 0 {name=l_1460_30 lab=vss}
 C {lab_pin.sym} 1460 0 2 0 {name=l_1460_0 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M2p
 L=0.15
-W=3
+W=4.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l_1820_-30 lab=vdd}
 C {lab_pin.sym} 1820 0 2 0 {name=l_1820_0 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M3n
 L=0.15
-W=3
+W=5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -105,8 +105,8 @@ C {lab_pin.sym} 20 250 2 0 {name=l_20_250 lab=vss}
 C {lab_pin.sym} 20 220 2 0 {name=l_20_220 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 360 220 0 0 {name=M3p
 L=0.15
-W=10
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
