@@ -68,10 +68,20 @@ cvco vctrl 0 0.5p
 vhold hold 0 {level}
 rhold hold vctrl 1meg
 
-* the output gates' reference inputs, as in lock with the oscillator side held low
-xg2 0 ref 0 vdd vdd mux_2g0 pass_2g0 vdd 0 outgate
-xg1 0 ref 0 vdd vdd mux_1g0 pass_1g0 vdd 0 outgate
-xg05 0 ref 0 vdd vdd mux_0g5 pass_0g5 vdd 0 outgate
+* the output gates' reference inputs as in lock: each gate's reference nand half, its pull-up on
+* with bypass low
+xgate0n gate_sel0 ref gate_mid0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xgate0b gate_mid0 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xgate0p gate_sel0 ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xgate0h gate_sel0 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate1n gate_sel1 ref gate_mid1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xgate1b gate_mid1 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xgate1p gate_sel1 ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xgate1h gate_sel1 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate2n gate_sel2 ref gate_mid2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xgate2b gate_mid2 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xgate2p gate_sel2 ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xgate2h gate_sel2 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads and clock pins as in the level above
 cw_ref ref 0 20f

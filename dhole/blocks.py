@@ -329,10 +329,26 @@ def pll_instance(subckt):
     return "xpll " + " ".join("0" if port == "vss" else port for port in PLL_PORTS) + f" {subckt}"
 
 
-def reference_gates():
-    """The output gates' reference inputs on ref, held as in lock: the oscillator side low, bypass off, the gate
-    enabled. Decks that drive ref without the level above load it with these."""
-    return [f"xgate{index} 0 ref 0 vdd vdd gate_clk{index} gate_pass{index} vdd 0 outgate" for index in range(3)]
+# the reference half of each output gate's clock mux, as outgate draws it: with bypass low its
+# pull-up holds the nand's output high, so ref sees the gates of these devices alone
+GATE_REFERENCE_DEVICES = (
+    ("n", "gate_sel{index} ref gate_mid{index} {vss}", "sky130_fd_pr__nfet_01v8", 0.6),
+    ("b", "gate_mid{index} {vss} {vss} {vss}", "sky130_fd_pr__nfet_01v8", 0.6),
+    ("p", "gate_sel{index} ref {vdd} {vdd}", "sky130_fd_pr__pfet_01v8", 0.8),
+    ("h", "gate_sel{index} {vss} {vdd} {vdd}", "sky130_fd_pr__pfet_01v8", 0.42),
+)
+
+
+def reference_gates(vss="0", vdd="vdd"):
+    """The three output gates' loads on ref as in lock, for decks and levels that drive ref without the gates."""
+    lines = []
+    for index in range(3):
+        for tag, nodes, model, width in GATE_REFERENCE_DEVICES:
+            area = width * 0.29
+            perimeter = 2 * (width + 0.29)
+            lines.append(f"xgate{index}{tag} {nodes.format(index=index, vss=vss, vdd=vdd)} {model} L=0.15 W={width:g}"
+                         f" nf=1 ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return lines
 
 
 # edges and windows

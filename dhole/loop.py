@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dhole import measure
-from dhole.blocks import DIVIDER_START, GATE_CONTROLS, check_level_ports, pll_instance
+from dhole.blocks import DIVIDER_START, GATE_CONTROLS, check_level_ports, pll_instance, reference_gates
 
 ROOT = Path(__file__).absolute().parents[1]
 
@@ -338,8 +338,7 @@ def write_metered_level(directory):
 
 
 # settling run: the oscillator and the divider chain are a stand-in, every other block is transistors
-# the output gates stay for their load on ref, their oscillator side held low
-SETTLE_CELLS = ("bias", "refbuf", "pfd", "pump", "lpf", "vforce", "outgate")
+SETTLE_CELLS = ("bias", "refbuf", "pfd", "pump", "lpf", "vforce")
 NOMINAL = 32 / REFERENCE_PERIOD
 SETTLE_STEP_EDGE = 12e-9
 SETTLE_MAX_STEP = 20e-12
@@ -379,7 +378,7 @@ def stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl,
         f"*sin(6.283185307179586*(time*{NOMINAL / 32:.9g} + v(deviation,vss)/32 + {offset:.12g}))))",
         f"Rfeedback fbi fb {FEEDBACK_RESISTANCE}",
         "Rcount clk_cnt vss 1meg",
-        *(f"Rrest_{name} {name} vss 1meg" for name in ("clk_2g0", "clk_1g0", "clk_0g5", "c2g", "q1", "q2")),
+        *(f"Rrest_{name} {name} vss 1meg" for name in ("clk_2g0", "clk_1g0", "clk_0g5")),
     ]
 
 
@@ -421,6 +420,7 @@ def settle_level(voltages, frequencies, vctrl_capacitance, first_edge, preset_vc
     body += [
         "* oscillator and divider stand-in",
         *BIAS_LOADS,
+        *reference_gates("vss"),
         *stand_in(voltages, frequencies, vctrl_capacitance, first_edge, preset_vctrl, integrator),
         ".ends pll_settle",
     ]

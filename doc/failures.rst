@@ -681,3 +681,41 @@ Per-device noise
 Reference edge run at its stop time
    The buffer and detector run with steps of at most 2 ps stopped with "timestep too small" at exactly
    its stop time, at both stop times tried. With 2.5 ps it finishes.
+
+Output gates and modes
+----------------------
+
+Converter enable on the swinging node
+   The first cml2cmos enable switch sat between the 42 kOhm feedback resistor and xo, where it saw the
+   full swing. Its resistance moved with the swing and shifted the self-bias: at ss, 1.71 V and -40 C the
+   2.0 GHz duty read 56.5 % and the chain divided only up to 4.75 GHz (div bench). The switch moved to the
+   xin side, where the swing is small, and is lvt. The slow, cold row divides at 5.0 GHz again.
+
+Gate flops too slow at ss_hot
+   In the first outgate the falling-edge flop's output rose about 250 ps after the clock fell, inside the
+   next high phase, and cut a 2.0 GHz pulse to 64.7 % of its half period at ss_hot (gates bench). The flop
+   clock inverters are stronger, the forward path wider, and the outputs are inverters with a clear
+   pull-up in place of NOR stacks. The shortest pulse reads 93.2 % there.
+
+Converter start-up in the gate bench
+   With the gates opened 4 ns after vco_en rose, the 2.0 GHz output gave a pulse of 79.9 % of its half
+   period at tt, because cml2cmos needs about 9 ns before its duty is within 10 %. The bench waits 11 ns
+   after power-up. The logic opens the gates only in lock, tens of microseconds after vco_en.
+
+Forced tap after a power-down in trim
+   A power-down during the gain trim left the calibration's forced tap at the low tap, so the next
+   calibration started with one pclk at the low tap (logic bench, power_down case). The calibration
+   holds the middle tap whenever it is inactive.
+
+Sine reference duty in bypass
+   With the 0.6 Vpp sine the bypass outputs read 43.8, 45.2 and 43.1 % duty at tt, ss_hot and ff_cold
+   (bypass bench). The feedback resistor averaged the first stage's clipped output, so the input settled
+   where that average equals the trip point, and a slow sine was sliced at trip point over VDD, about
+   45 %. The input is now biased from a replica of the first stage with its input and output joined, and
+   the duty reads 47.4 to 48.8 % with either reference form.
+
+Static phase error from the gates' reference load
+   The three gates' reference inputs and their wire added about 18 fF to the detector's reference node,
+   which slowed its active edge: the static phase error at tt rose from 6.5 to 11.0 ps and its worst
+   mismatch sample to 19.4 ps against 20 ps (spe bench). The buffer's output stage is 1.6 times wider
+   (16 and 5 um) with its driver 1.5 times, and the figures read 6.6 ps and 14.5 ps again.

@@ -226,10 +226,14 @@ def test_level_with_other_ports_fails(tmp_path, old, new):
 
 def test_reference_gates_load_ref_in_lock():
     lines = blocks.reference_gates()
-    assert len(lines) == 3 and len({line.split()[0] for line in lines}) == 3
-    for line in lines:
-        fields = line.split()
-        assert fields[1:6] == ["0", "ref", "0", "vdd", "vdd"] and fields[-3:] == ["vdd", "0", "outgate"]
+    assert len(lines) == 12 and len({line.split()[0] for line in lines}) == 12
+    gates = [line.split() for line in lines if line.split()[2] == "ref"]
+    assert len(gates) == 6
+    assert sorted(fields[5] for fields in gates) == ["sky130_fd_pr__nfet_01v8"] * 3 + ["sky130_fd_pr__pfet_01v8"] * 3
+    holds = [line.split() for line in lines if line.split()[0].endswith("h")]
+    assert [fields[1:5] for fields in holds] == [[f"gate_sel{index}", "0", "vdd", "vdd"] for index in range(3)]
+    assert all(fields[1:5] == [f"gate_sel{index}", "ref", f"gate_mid{index}", "vss"]
+               for index, fields in enumerate(line.split() for line in blocks.reference_gates("vss") if line.split()[0].endswith("n")))
 
 
 def test_conductance_and_capacitance():

@@ -301,14 +301,14 @@ def test_settle_level_meters_the_filter_and_takes_an_integrator():
         "Bdeviation vss deviation I = 0*pwl(v(vctrl,vss), 0.4, 100, 1.2, -100)"]
 
 
-def test_settle_level_keeps_the_gates_on_ref_with_their_inputs_held():
+def test_settle_level_loads_ref_with_the_gates_reference_inputs():
     lines = loop.settle_level([0.4, 1.2], [4.1e9, 3.9e9], 1e-12, 12e-9, 0.8).splitlines()
-    gates = [line.split() for line in lines if line.split()[-1:] == ["outgate"]]
-    assert [fields[1:3] for fields in gates] == [["c2g", "ref"], ["q1", "ref"], ["q2", "ref"]]
-    for net in ("c2g", "q1", "q2"):
-        assert f"Rrest_{net} {net} vss 1meg" in lines
-    assert not [line for line in lines if line.split()[-1:] in (["outbuf"], ["tspcdiv"], ["cml2cmos"])]
+    assert not [line for line in lines if line.split()[-1:] in (["outgate"], ["outbuf"], ["tspcdiv"], ["cml2cmos"])]
+    on_ref = [line.split() for line in lines if line.startswith("xgate") and line.split()[2] == "ref"]
+    assert len(on_ref) == 6
+    assert {fields[4] for fields in on_ref} == {"vss", "vdd"}
     assert [line.split()[:3] for line in lines if line.startswith("cw_ref ")] == [["cw_ref", "ref", "vss"]]
+    assert not [line for line in lines if line.startswith("cw_mux_") or line.startswith("cw_pass_")]
 
 
 def test_settle_level_without_options_keeps_the_filter_on_vctrl():
