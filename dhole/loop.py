@@ -110,7 +110,12 @@ def deck(title, preset, vdd, reference, enable_at, stop, waves, level, max_step=
     if not settling:
         lines += [f"Cload_{name} {name} 0 {value}" for name, value in OUTPUT_LOADS.items()]
     lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in initial.items())]
-    lines += [
+    return "\n".join(lines + transient_control(saved, stop, max_step, waves)) + "\n"
+
+
+def transient_control(saved, stop, max_step, waves):
+    """Closing lines of a deck: one transient to stop, its saved vectors written to waves."""
+    return [
         ".options method=trap",
         "",
         ".control",
@@ -125,7 +130,6 @@ def deck(title, preset, vdd, reference, enable_at, stop, waves, level, max_step=
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def simulate(directory, name, text):

@@ -52,22 +52,7 @@ def deck(title, controls, source, stop, waves, saved, header, netlist, level, vd
     lines += [f"V{name} {name} 0 {vdd * controls[name]:g}" for name in CONTROLS]
     lines += [blocks.pll_instance("pll_metered")]
     lines += [f"Cload_{name} {name} 0 {value}" for name, value in loop.OUTPUT_LOADS.items()]
-    lines += [
-        ".options method=trap",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(saved)}",
-        f"tran {loop.TIME_STEP:g} {stop:.10e} 0 {MAX_STEP:g}",
-        f"wrdata {waves} {' '.join(saved)}",
-        "rusage time",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + loop.transient_control(saved, stop, MAX_STEP, waves)) + "\n"
 
 
 def run(bench, name, controls, form, settle, cycles, saved):

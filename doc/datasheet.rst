@@ -30,7 +30,7 @@ Ports
      - 125 MHz reference, 0.6 Vpp sine or CMOS square behind 50 Ohm. The falling edge is the active one.
    * - clk_2g0, clk_1g0, clk_0g5
      - out
-     - system clocks, each for a 100 fF load
+     - system clocks, each for a 100 fF load. Each is held low while its gate is closed.
    * - clk_cnt
      - out
      - 250 MHz (VCO/16) for the frequency counter
@@ -51,7 +51,14 @@ Ports
      - 00 releases vctrl, 01, 10 and 11 force it to 0.25, 0.47 and 0.69 VDD
    * - bias_en, vco_en
      - in
-     - bias and oscillator enables
+     - bias and oscillator enables. vco_en also enables cml2cmos.
+   * - out_gate0, out_gate1, out_gate2
+     - in
+     - gate enables of clk_2g0, clk_1g0 and clk_0g5, retimed in each gate on its own clock
+   * - bypass
+     - in
+     - high selects the buffered reference at every gate. It may change only while the gates are
+       closed.
    * - vdd, vss
      - supply
      - 1.8 V, 5 % either way
@@ -88,6 +95,9 @@ difference of two successive captures, so adjacent windows share their boundary.
    * - bias_en, vco_en, band[2:0], icode[3:0], pfd_en, force_sel[1:0]
      - out
      - analog controls, registered. Band and code change only with the loop open.
+   * - out_gate[2:0], bypass
+     - out
+     - output gates and bypass select, registered, by the rules under Modes
    * - lock, cal_fail
      - out
      - status, also in STATUS
@@ -138,6 +148,12 @@ Registers
      - 5:0
      - 0
      - high byte latched by the last read of COUNT_LOW
+   * - 0x6
+     - OUTPUTS
+     - 0 out_en0, 1 out_en1, 2 out_en2, 3 bypass
+     - 0x07
+     - out_en0, out_en1 and out_en2 let clk_2g0, clk_1g0 and clk_0g5 pass. bypass puts the buffered
+       reference on every enabled output. A write to CTRL never changes this register.
 
 Calibration
 -----------
@@ -233,6 +249,112 @@ The first term is the plan's target. The oscillator's chord error is 17 to 24 % 
 (see Corner tables and the pending list), so the sum does not bound the bandwidth by itself, and the
 bandwidth rows of the model bench are what meet the limit.
 
+Modes
+-----
+
+The three system clocks pass through a gate ahead of each output buffer. In normal operation a gate
+opens one pclk cycle after lock rises in the run state, if its out_en bit in OUTPUTS is set, and the
+output then gives whole pulses within about two of its periods. Before lock, during calibration and
+after power-down the outputs are held low, so no calibration frequency (up to about 4 % above 4.0 GHz
+at the oscillator) reaches the system.
+
+Each gate (outgate) holds a static NAND mux that selects the divider tap, or the buffered reference in
+bypass, and two static flops that retime the enable from the logic on the selected clock: the first on
+its rising edge, the second on its falling edge. The enable at the buffer therefore changes only while
+the clock is low, and a gate can neither cut a pulse nor add one, whatever the phase of the enable. The
+buffer's first stage is the NAND of the clock and that enable. Both flops are cleared while neither
+vco_en nor bypass is high, which is when the selected clock is stopped, so the gates come up closed.
+
+The sequencer orders every mode change behind closed gates. The counts below are pclk cycles (16 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Sequence
+   * - out_en bit written
+     - the gate follows one cycle after the write
+   * - Loss of lock with auto_recal set
+     - the gates close one cycle after lock falls, and pfd_en falls and forcing starts six cycles
+       later. Without auto_recal the gates stay closed until lock returns.
+   * - CTRL.enable cleared
+     - the gates close one cycle after the write, and bias_en, vco_en, pfd_en and force_sel clear six
+       cycles later. With the gates already closed for four cycles, as in calibration, they clear two
+       cycles after the write.
+   * - OUTPUTS.bypass written
+     - the gates close one cycle later, bypass switches five cycles after they close, and they reopen
+       five cycles after the switch, so the outputs stay low for 10 cycles (160 ns). With the gates
+       already closed, bypass switches one cycle after the write.
+
+In bypass the buffered reference drives every enabled output, through calibration, loss of lock and
+power-down alike, for test and for a system that runs before lock. Power-down clears every analog
+enable. The reference buffer and the logic's divide-by-2 for pclk stay on, because the APB master runs
+on pclk, and cml2cmos, whose self-biased inverter is class A, opens its feedback on vco_en.
+
+A part pushed out of its range while locked keeps lock high until the counter sees the slip, about
+three windows, and its outputs pass meanwhile. The logic bench's drift case gives the largest such
+offset, 0.71 %, and every other case passes no period more than 0.0004 % off.
+
+.. list-table:: Modes (gates bench: schematic gates, buffers and clock path stepped over 16 phases of
+   every output; powerdown and bypass benches: whole transistor level with the extracted pump; logic
+   bench: real-number model; signoff sim of 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Shortest output pulse at any mode change, share of its half period (%)
+     - at least 90
+     - 94.8
+     - 93.2
+     - 95.6
+   * - The same in bypass, share of the reference's half period (%)
+     - at least 90
+     - 96.7
+     - 95.7
+     - 97.4
+   * - Open windows with a missed pulse, edges while closed
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Supply current in power-down, reference applied (mA)
+     - at most 0.5 (target)
+     - 0.169
+     - 0.162
+     - 0.281
+   * - of which the reference buffer and detector (mA)
+     -
+     - 0.060
+     - 0.063
+     - 0.061
+   * - of which the divider chain (mA)
+     -
+     - 0.109
+     - 0.096
+     - 0.218
+   * - Output frequency in bypass, lowest and highest (MHz)
+     - 124.9 to 125.1
+     - 124.98, 125.00
+     - 124.99, 125.00
+     - 125.00, 125.00
+   * - Output duty in bypass, lowest and highest, square or 0.6 Vpp sine reference (%)
+     - 45 to 55
+     - 48.1, 48.3
+     - 47.4, 47.7
+     - 48.5, 48.7
+   * - Largest offset of an output period passed outside bypass (%)
+     - at most 1
+     - 0.71
+     -
+     -
+
+The divider chain's power-down current flows in the TSPC stages whose clock rests high: an internal
+node is left floating, leaks toward mid-supply and holds a path from supply to ground open, about
+42 uA a stage at tt. The other groups (bias, pump, oscillator, output gates) draw under 3 uA each.
+
 Cells
 -----
 
@@ -248,7 +370,7 @@ Cells
        converter, and 20 uA x VDD/1.8 V from the pump
    * - refbuf
      - ref_in ref_out vdd vss
-     - AC-coupled self-biased inverter and two inverters
+     - AC-coupled inverter biased at its own trip point by a replica, and two inverters
    * - pfd
      - ref fb en up upb dn dnb vdd vss
      - static tristate detector of NAND flip-flops, 150 ps reset delay
@@ -271,14 +393,19 @@ Cells
      - inp inn op on ibias vdd vss
      - CML divide-by-2, AC-coupled from the tank
    * - cml2cmos
-     - inp inn out ibias vdd vss
-     - differential stage into a self-biased inverter and an output inverter
+     - inp inn en out ibias vdd vss
+     - differential stage into a self-biased inverter and an output inverter. With en low the
+       feedback opens and the nodes rest, so it draws no class-A current.
    * - tspcdiv
      - clk q qb vdd vss
      - TSPC divide-by-2
+   * - outgate
+     - pll ref bypass en vco_en clk pass vdd vss
+     - static NAND clock mux, and two static flops that retime en on the rising and then the falling
+       edge of the selected clock. Both flops are cleared while neither vco_en nor bypass is high.
    * - outbuf
-     - in out vdd vss
-     - tapered inverter chain into 100 fF
+     - in en out vdd vss
+     - NAND of the clock and its enable, then a tapered inverter chain into 100 fF
 
 The coil is a pi model of 1.2 nH differential with Q = 11 at 4 GHz and 60 fF to the substrate at each
 end. It is not a drawn block.

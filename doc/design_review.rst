@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases through it by hand, with n
 and reported only faults that they could show. A second round read the first transistor loop and the
 changed parts of the plan (logic, control range over temperature, loop verification), a third read
 the finished logic and its flow, a fourth reran the jitter, spur and loop benches with deliberate
-errors in their code, and a fifth reviewed the first drawing of the pump. The plan was fixed for each fault that held. The tables keep the
+errors in their code, a fifth reviewed the first drawing of the pump, and a sixth took the modes that an
+integrator expects: output gates, bypass and power-down. The plan was fixed for each fault that held. The tables keep the
 result. A bench named in the last column is one of the benches in ``signoff/dhole.toml``, a logic case
 is one of the cases of the logic bench (``benches/logic.py``), and a planted patch lies in
 ``tests/faults/`` and is applied to a copy by a pytest case.
@@ -441,3 +442,64 @@ was redrawn by a new script, and the runs in the last column were made on the ne
        source units' own drain strips, which no routing changes. The static phase error at tt reads
        6.5 ps and 14.0 ps in its worst sample.
      - spe bench at tt with its 10 samples (``signoff sim signoff/dhole.toml spe --corner tt``).
+
+Sixth round: modes
+------------------
+
+The plan's modes were reviewed before they were built, and the build found more. The first two rows
+are the plan's own findings. The runs in the last column were made on 2026-12-22 on the schematic
+cells with the extracted pump, and the logic cases on the real-number model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Power-down at 10 uA is out of reach: the reference buffer and pclk must run for the APB
+       master, and cml2cmos is class A with no enable, about 0.8 mA in all.
+     - serious
+     - cml2cmos has an enable on vco_en that opens its self-bias feedback and holds its nodes, so it
+       draws 28 nA with the bias off. The target is 0.5 mA at tt with the reference applied, and the
+       whole level draws 0.17, 0.16 and 0.28 mA at tt, ss_hot and ff_cold.
+     - powerdown bench, row power_down_current at the three corners.
+   * - Outputs at mode changes: power-down cuts the last high phase of clk_2g0, bypass switched while
+       locked gives a runt of 0 to 250 ps, the outputs carry the calibration frequencies up to 4 %
+       high, and out_en is asynchronous to the outputs.
+     - serious
+     - A gate at each output passes it only in the run state with lock, or in bypass. The sequencer
+       closes the gates before calibration opens the loop and four pclk cycles before power-down
+       clears the analog enables, and switches bypass only behind gates closed for four cycles.
+     - gates bench, rows output_gate_pulse, output_gate_missed and output_gate_closed at the three
+       corners; planted patch gate_retime_bypassed; logic cases outputs, bypass, power_down and
+       drift_recalibrate, row logic_passed_offset; planted patches gates_ignore_lock and
+       bypass_unguarded.
+   * - The plan retimes the enables on the feedback edge. The feedback clock does not run in bypass
+       with the loop powered down, and its edge lags clk_2g0 by four TSPC delays, which move with the
+       corner against a 500 ps period, so one fixed phase cannot serve every output.
+     - serious
+     - Each gate retimes its enable on its own clock, on the rising edge and then on the falling
+       edge, so the enable changes only while the clock is low. The mux ahead of it makes that clock
+       the reference in bypass.
+     - gates bench: 16 phases of every output and of the reference, shortest pulse 93.2 % of the half
+       period at ss_hot; the planted patch cuts a pulse to 11 %.
+   * - With a 0.6 Vpp sine reference the bypass outputs run at 43 to 45 % duty. The reference
+       buffer's feedback averaged its clipped first stage, so a slow sine was sliced at the trip
+       point, not at its centre.
+     - moderate
+     - The coupled input is biased from a replica of the first stage, which costs 14 uA at tt.
+     - bypass bench with both reference forms, rows bypass_duty_low and bypass_duty_high.
+   * - The three gates' reference inputs and their wire slowed the detector's reference edge: the
+       static phase error at tt rose from 6.5 to 11.0 ps and its worst sample to 19.4 ps.
+     - serious
+     - The buffer's output stage is 1.6 times wider. The error reads 6.5 ps at tt and 14.6 ps in its
+       worst sample.
+     - spe bench with its 10 samples, which holds the gates' reference inputs as device loads.
+   * - A part pushed past its range in lock keeps lock high for about three windows, and its outputs
+       pass a frequency 0.71 % off meanwhile.
+     - minor
+     - None in this round: the counter sees the slip only over its windows. Calibration frequencies
+       are held back, and the figure is a row.
+     - logic case drift_recalibrate, row logic_passed_offset (at most 1 %).

@@ -6,19 +6,23 @@ system clocks at 2.0, 1.0 and 0.5 GHz. The pump's error amplifier holds its sour
 the output voltage, so UP and DN currents match over the whole 0.40 to 1.30 V control range, and a
 4-bit DAC sets the pump current. The calibration logic picks the oscillator band, measures the
 oscillator's gain from two forced control voltages and sets the DAC from it, so the 2 MHz loop
-bandwidth holds over bands and corners.
+bandwidth holds over bands and corners. A glitch-free gate at each output lets the clocks through only
+in lock or in bypass, where the buffered reference drives them, and power-down leaves the reference
+buffer and the logic's clock running.
 
 ```
  ref_in ─► refbuf ─► pfd ─► pump ─┬─► vctrl ─► vco ◄─► coil (pi model)
-                      ▲      ▲    │             │
-                      │      │   lpf   vforce ──┘
-                      │     bias                  │
-                      │                           ▼
-        fb (125 MHz) ◄┴── tspcdiv ×4 ◄── cml2cmos ◄── cmldiv
-                           │  │  │           │
-                           │  │  └► clk_1g0  └► clk_2g0      (outbuf each)
-                           │  └► clk_0g5
-                           └► clk_cnt (250 MHz) ─► pll_ctrl ─► band, icode, pfd_en, force_sel
+             │        ▲      ▲    │             │
+             │        │     bias lpf   vforce ──┘
+             │        │                           │
+             │        │                           ▼
+             │  fb ◄──┴── tspcdiv ×4 ◄── cml2cmos ◄── cmldiv
+             │             │  │  │           │
+             │             │  │  └► clk_1g0  └► clk_2g0      (outgate and outbuf each,
+             │             │  └► clk_0g5                      the reference in bypass)
+             └─► ref ──────┼──────────────────────────────►
+                           └► clk_cnt (250 MHz) ─► pll_ctrl ─► band, icode, pfd_en, force_sel,
+                                                              out_gate, bypass
 ```
 
 Every analog block is an xschem cell at transistor level in `cells/`, and the level above is the
@@ -184,8 +188,8 @@ specification's ranges outside CI, and the datasheet records their results.
 | `flow/` | pll_ctrl's OpenROAD-flow-scripts configuration, SDC, flow hooks and per-corner timing report |
 | `model/` | real-number SystemVerilog models of the analog blocks |
 | `tb/` | logic bench, Icarus reset test, lock-time bench on the model |
-| `benches/` | ngspice benches (`vco`, `div`, `pump`, `spe`), the model and loop bench (`model.py`), the reference spur bench (`spur.py`), the jitter bench (`jitter.py`), the logic bench (`logic.py`), the flow bench (`flow.py`) and the crossing corners |
-| `dhole/` | block measurements, model fitting, linear model, jitter budget, loop runs and waveform measurement |
+| `benches/` | ngspice benches (`vco`, `div`, `gates`, `pump`, `spe`), the model and loop bench (`model.py`), the power-down and bypass benches (`modes.py`), the reference spur bench (`spur.py`), the jitter bench (`jitter.py`), the logic bench (`logic.py`), the flow bench (`flow.py`) and the crossing corners |
+| `dhole/` | block measurements, model fitting, linear model, jitter budget, loop runs, mode runs and waveform measurement |
 | `tests/` | pytest cases with their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | signoff configurations (`dhole.toml` for the whole PLL, `pump.toml` for the drawn pump), the locked limits and the pending list |
 | `tools/` | device areas (`device_area.py`), the datasheet plots (`plots.py`, needs matplotlib), the layout plot (`layout_png.py`), the merge of the extraction's fingers (`reduce_extraction.py`), the wiring capacitance of named nets (`net_wiring.py`) and the CPU table (`cpu_table.py`) |
