@@ -297,7 +297,7 @@ offset, 0.71 %, and every other case passes no period more than 0.0004 % off.
 
 .. list-table:: Modes (gates bench: schematic gates, buffers and clock path stepped over 16 phases of
    every output; powerdown and bypass benches: whole transistor level with the extracted pump; logic
-   bench: real-number model; signoff sim of 2026-12-22)
+   bench: real-number model; clean-clone CI run of 2026-12-22 on commit 15c0a7e)
    :header-rows: 1
 
    * - Figure
@@ -309,12 +309,12 @@ offset, 0.71 %, and every other case passes no period more than 0.0004 % off.
      - at least 90
      - 94.8
      - 93.2
-     - 95.6
+     - 95.8
    * - The same in bypass, share of the reference's half period (%)
      - at least 90
-     - 96.7
-     - 95.7
-     - 97.4
+     - 97.0
+     - 95.8
+     - 97.6
    * - Open windows with a missed pulse, edges while closed
      - 0
      - 0, 0
@@ -563,10 +563,12 @@ to the other end with the codes frozen, and read the control voltage at lock and
 Corner tables
 -------------
 
-The figures in these tables were made on 2026-12-22 by ``make cpu`` (``tools/cpu_table.py``), which
-runs one ``signoff sim -j 2`` of each bench of ``signoff/dhole.toml`` and ``signoff/pump.toml`` at the
-rows' corners and samples, three at a time, with the drawn pump's extraction (junction areas dealt to
-drain and source by net) and the other cells as schematics. The oscillator and divider benches hold no
+The figures in these tables were made by the clean-clone ``.ci/run`` of 2026-12-22 on commit 15c0a7e,
+whose ``signoff run`` of ``signoff/dhole.toml`` and ``signoff/pump.toml`` ran every bench at the rows'
+corners and samples, with the drawn pump's extraction (junction areas dealt to drain and source by net)
+and the other cells as schematics. The pump alone (``signoff/pump.toml``) figures other than its
+rows were not retaken from that run's logs and are from ``make cpu`` of the same day, before the output
+gates were added. That bench holds no cell that the gates changed. The oscillator and divider benches hold no
 drawn cell; their rows read the same as in the runs of 2026-12-21 that the oscillator's figures below
 come from. Limits are the specification's, and a target is the plan's figure for a block that the
 specification does not bound.
@@ -634,19 +636,19 @@ and detector)
      - 5.0 or more
    * - Duty of 2.0 GHz, lowest and highest (%)
      - 45 to 55
-     - 49.3, 49.6
-     - 50.7, 51.0
-     - 48.8, 49.0
+     - 48.3, 48.7
+     - 47.9, 48.4
+     - 49.2, 49.4
    * - Duty of 1.0 GHz (%)
      - 45 to 55
-     - 49.8, 50.0
-     - 50.7, 51.0
-     - 49.8, 49.9
+     - 49.5, 49.7
+     - 49.7, 50.0
+     - 50.0, 50.2
    * - Duty of 0.5 GHz (%)
      - 45 to 55
-     - 49.9, 50.0
-     - 50.3, 50.4
-     - 49.9, 50.0
+     - 49.8, 49.9
+     - 49.8, 50.0
+     - 50.1, 50.1
    * - UP/DN mismatch, every code, 0.40 to 1.30 V, pump alone (%)
      - at most 2
      - 0.377
@@ -680,7 +682,7 @@ pump, before its extraction's junction areas were dealt by net, the pump alone r
 0.280 % (signoff run of 2026-12-21). On the schematic pump the mismatch was 0.103, 0.265 and 0.124 % and
 the worst samples 0.708, 0.716 and 0.717 %. The divider sweep stops at 5.0 GHz. At ss, 1.71 V and -40 C
 (the project's row divider_fmax_slow_cold) the chain also divides at 5.0 GHz, and its duty cycles are
-48.1 to 49.4 %.
+46.8 to 49.4 %. The duty figures are taken at the buffers' outputs through the output gates.
 
 Static phase error (spe bench: schematic reference buffer, detector, filter and bias with the extracted
 pump in lock, the offset found where the net charge a cycle is zero, at codes 0, 6 and 15 and at 0.40,
@@ -697,24 +699,24 @@ pump in lock, the offset found where the net charge a cycle is zero, at codes 0,
    * - Worst static phase error (ps)
      - at most 20
      - 6.5
-     - 11.2
-     - 7.1
+     - 10.7
+     - 7.0
    * - Range over vctrl and code, lowest and highest (ps)
      -
-     - -3.2, 6.5
-     - -6.7, 11.2
-     - 0.8, 7.1
+     - -3.5, 6.5
+     - -6.9, 10.7
+     - 0.7, 7.0
    * - Worst of 10 mismatch samples (ps)
      - at most 20
-     - 14.0
+     - 14.6
      -
      -
 
 The error rises with vctrl and with the code at every corner, except that it falls by a few tenths of a
 ps from 0.40 to 0.85 V at code 0 at tt and ff_cold, and from code 6 to code 15 at 1.30 V at ss_hot. At
 tt and ff_cold the worst point is 1.30 V at code 15, and at ss_hot it is 1.30 V at code 6. The worst of
-the 10 samples at tt reads -14.0 ps at 0.40 V and code 0, which meets the row by 6.0 ps. The figures are
-from the ``signoff sim`` of 2026-12-22 named above. A point's figure moves by about 0.2 ps for each ps
+the 10 samples at tt reads 14.6 ps, which meets the row by 5.4 ps. The output gates' reference inputs
+load the detector's reference node in this bench as in the level above. A point's figure moves by about 0.2 ps for each ps
 by which its first bracket of offsets is moved (Design failures, Static phase error bench, steered
 form), so the bench resolves a point to a few tenths of a ps. On the previous drawing of the pump,
 before its extraction's junction areas were dealt by net, the figures were 10.2, 14.3 and 8.7 ps and
@@ -816,34 +818,34 @@ Closed loop (loop bench, schematic cells with the extracted pump, two-run form a
      - 105
    * - Largest phase error, last 8 cycles of the settling run (ps)
      - at most 100
-     - 6.2
-     - 3.5
-     - 5.9
+     - 7.6
+     - 3.3
+     - 4.1
    * - Largest difference from the real-number model, share of the step (%)
      - at most 20
-     - 5.3
-     - 6.3
-     - 4.9
+     - 5.7
+     - 6.5
+     - 6.0
    * - Transistor run: phase error's fall over the ten cycles, its move in the open-loop pre-run (ps)
      - fall at least 50 more than the move (bench)
-     - 118.9, 4.6
-     - 111.2, 10.0
-     - 124.3, -5.7
+     - 117.6, 5.8
+     - 110.6, 10.5
+     - 122.2, -4.3
    * - Supply power in lock, transistor run (mW)
      - at most 35 at tt
-     - 17.5
-     - 14.9
-     - 21.3
+     - 18.3
+     - 15.7
+     - 22.2
    * - Duty of the three outputs, lowest and highest, transistor run (%)
      - 45 to 55
-     - 49.1, 50.0
-     - 50.3, 51.2
-     - 48.4, 50.0
+     - 48.0, 49.8
+     - 47.8, 50.0
+     - 48.5, 50.1
    * - CPU time: blocks, settling run, transistor run (s)
      -
-     - 230, 193, 298
-     - 217, 217, 296
-     - 207, 139, 281
+     - 176, 195, 464
+     - 174, 181, 370
+     - 192, 136, 412
 
 The preset comes from fixed-vctrl oscillator runs near the lock point of the band and code that
 calibration would choose. The settling run lasts until the real-number model from the same start is
@@ -852,9 +854,8 @@ transistor run, a pre-run of the same cells from the same preset holds the loop 
 both runs every whole feedback period must hold exactly 16, 8 and 4 rising edges of clk_2g0, clk_1g0
 and clk_0g5. The closed loop's final phase error must lie at least 50 ps below both its start and the
 open-loop path at the same time, so that the oscillator's own drift from the preset cannot pass for a
-correction. The figures of this table and the next are from the loop bench of the ``make cpu`` run
-named above. CPU times depend on the load of the machine, and were about twice as long under a full CI
-run.
+correction. The figures of this table and the next are from the loop bench of the CI run named above, and its
+CPU times are those of a machine loaded by the whole sign-off.
 
 Outputs and power (loop bench, the ten-cycle transistor run of every cell, the pump extracted, each
 output loaded by 100 fF)
@@ -869,22 +870,22 @@ output loaded by 100 fF)
      - ff_cold
    * - clk_2g0
      - Frequency (MHz), duty (%)
-     - 2003.6, 49.1 to 49.4
-     - 2003.5, 50.8 to 51.2
-     - 2003.7, 48.4 to 48.6
+     - 2003.6, 48.0 to 48.3
+     - 2003.4, 47.8 to 48.4
+     - 2003.6, 48.5 to 48.8
    * - clk_1g0
      - Frequency (MHz), duty (%)
-     - 1001.8, 49.8 to 50.0
-     - 1001.7, 50.7 to 51.0
-     - 1001.8, 49.7 to 49.9
+     - 1001.8, 49.4 to 49.6
+     - 1001.7, 49.6 to 50.0
+     - 1001.8, 49.9 to 50.1
    * - clk_0g5
      - Frequency (MHz), duty (%)
-     - 500.9, 49.9 to 50.0
-     - 500.9, 50.3 to 50.4
-     - 500.9, 49.9 to 50.0
+     - 500.9, 49.7 to 49.8
+     - 500.9, 49.8 to 49.9
+     - 500.9, 50.0 to 50.1
    * - all three
      - Integrated jitter, 10 kHz to 62.5 MHz (ps rms, estimate)
-     - 0.230
+     - 0.231
      -
      -
 
@@ -912,11 +913,11 @@ it through their dividers; the edge noise of their own dividers and buffers is n
      - 4.30
      - 4.10
      - 4.62
-   * - Output buffers
-     - three outbuf into 100 fF
-     - 2.48
-     - 2.27
-     - 2.70
+   * - Output gates and buffers
+     - three outgate, three outbuf into 100 fF
+     - 3.27
+     - 3.00
+     - 3.57
    * - Pump
      - pump (extracted)
      - 2.54
@@ -924,9 +925,9 @@ it through their dividers; the edge noise of their own dividers and buffers is n
      - 3.24
    * - Reference and detector
      - refbuf, pfd
+     - 0.46
      - 0.44
-     - 0.40
-     - 0.48
+     - 0.50
    * - Bias
      - bias, vforce
      - 0.13
@@ -934,17 +935,17 @@ it through their dividers; the edge noise of their own dividers and buffers is n
      - 0.15
    * - Total of the transistor run
      -
-     - 17.49
-     - 14.92
-     - 21.30
+     - 18.31
+     - 15.67
+     - 22.20
    * - Control logic, estimated, not in the total above
      - pll_ctrl (routed layout, flow's power report)
-     - 1.31
+     - 1.39
      - not run
      - not run
    * - Total with the control logic's estimate
      -
-     - 18.80
+     - 19.70
      - not run
      - not run
 
@@ -955,9 +956,9 @@ typical library (tt_025C_1v80, 1.80 V and 25 C, nominal RC extraction), with the
 clk_ref 125 MHz, pclk 62.5 MHz and clk_cnt 250 MHz. The activity is OpenSTA's default: 0.1 transition
 a period of the fastest clock (4 ns) with a duty of 0.5 at every data input, carried through the
 logic and its registers, and the clocks at their own rates. Leakage is 0.01 uW of it, and the clock
-trees and registers take most of the rest. The same report gives 1.05 mW at the slow library
-(ss_100C_1v60) and 1.52 mW at the fast one (ff_n40C_1v95), which are not the ss_hot and ff_cold
-corners. The figures are from ``signoff sim signoff/dhole.toml flow`` of 2026-12-21.
+trees and registers take most of the rest. The same report gives 1.11 mW at the slow library
+(ss_100C_1v60) and 1.61 mW at the fast one (ff_n40C_1v95), which are not the ss_hot and ff_cold
+corners. The figures are from the flow bench of the CI run named under Corner tables.
 
 Logic (logic bench, Icarus with the real-number model; no corner bears on it)
 
@@ -976,14 +977,18 @@ Logic (logic bench, Icarus with the real-number model; no corner bears on it)
    * - cal_fail raised for a reference that no band reaches
      - 1
      - 1
+   * - Largest frequency offset of an output period passed outside bypass (%)
+     - at most 1 (project row)
+     - 0.71
 
-The figures are from ``signoff sim signoff/dhole.toml logic`` of 2026-12-21. The bench runs 37 cases
+The figures are from the logic bench of the CI run named under Corner tables. The bench runs 40 cases
 around the real-number model and the Icarus reset test. After a loss with the loop left closed, lock
 stayed low over 64 windows with the oscillator 4 MHz past the range and over 160 windows at 0.5 MHz,
 and it returned 42 windows after the 0.5 MHz drift was removed (case slip_0m5). With auto_recal set
 during such a hold, the next slip recalibrated and lock followed 44.1 us later. A write of CTRL.manual
 in any phase of a calibrated sequence left the calibration's codes in place until the next enable. The
-reset test reads every address after each of its three reset releases.
+reset test reads every address after each of its three reset releases. The cases outputs, bypass and
+power_down and the drift case run the model's gated output clocks (see Modes) and check every pulse.
 
 Logic place and route
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1006,8 +1011,7 @@ of rst_ref_n into the pclk reset synchroniser keeps its recovery check and has n
 because the divider holds pclk low while rst_ref_n is low and as it rises. The bench counts check_setup's
 findings (unclocked registers, unconstrained endpoints and the rest), loaded nets without parasitics
 and instances with a supply pin on no net at the slow, fast and typical corners, and fails on any. The
-figures are from the flow bench in ``signoff sim signoff/dhole.toml flow`` of 2026-12-21, on the
-routed layout.
+figures are from the flow bench of the CI run named under Corner tables, on the routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -1018,11 +1022,11 @@ routed layout.
      - fast
    * - Worst setup slack (ns)
      - at least 0
-     - 0.291
-     - 2.507
+     - 0.247
+     - 2.474
    * - Worst hold slack (ns)
      - at least 0
-     - 0.556
+     - 0.476
      - 0.147
    * - Slew, capacitance and fanout violations
      - 0
@@ -1046,13 +1050,14 @@ routed layout.
      - 0
 
 The detailed router ends with no DRC violation, so flow.violations is 0. The typical corner
-(tt_025C_1v80, nominal RC), which gives the power estimate, reads 1.913 ns of setup and 0.268 ns of
-hold slack and no finding. The block holds 2460 cells, fill and tap cells aside, in a core of 56,604
-um2 at 40.2 % utilisation. The setup path with the least slack is the counter's carry at the slow
-corner, from cycles[0] through eight gates to cycles[13]: 3.54 ns of arrival against 3.83 ns required.
-The hold path with the least slack is the read pipeline's step from read_pipe[2] to read_pipe[3] on
-pclk at the fast corner. The flow took 7.1 minutes on two cores (12.2 CPU minutes), and the three
-corner reports 14 seconds more.
+(tt_025C_1v80, nominal RC), which gives the power estimate, reads 1.871 ns of setup and 0.243 ns of
+hold slack and no finding. The block holds 2512 cells, fill and tap cells aside, in a core of 57,916
+um2 at 40.0 % utilisation, with the output gates' control and the OUTPUTS register. The paths with the
+least slack were named on the run before that addition: the counter's carry at the slow corner, from
+cycles[0] through eight gates to cycles[13], for setup, and the read pipeline's step from read_pipe[2]
+to read_pipe[3] on pclk at the fast corner, for hold. They were not traced again. The flow took 7.1
+minutes on two cores (12.2 CPU minutes) in that earlier run, and the three corner reports 14 seconds
+more.
 
 Reference spur
 --------------
@@ -1119,27 +1124,27 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - at most -42 (-45 stretch)
      - -78.6
      - -75.6
-     - -80.6
+     - -80.1
    * - Point of the highest spur (vctrl, V)
      -
      - 1.30
      - 1.30
-     - 1.30
+     - 0.81 (lock point)
    * - Spur at the lock point, 0.40 V, 1.30 V (dBc)
      -
-     - -80.8, -89.0, -78.6
-     - -80.8, -87.6, -75.6
-     - -80.6, -89.6, -80.6
+     - -80.8, -88.9, -78.6
+     - -80.7, -87.6, -75.6
+     - -80.1, -91.0, -80.5
    * - Static phase error at the lock point, 0.40 V, 1.30 V (ps)
      -
-     - -2.4, -4.2, 4.3
-     - 0.7, -3.3, 13.0
-     - -1.3, -2.7, 2.4
+     - -2.6, -3.6, 4.0
+     - 0.5, -3.7, 12.6
+     - -0.2, -2.4, 2.9
    * - Spur at the largest static phase error (dBc)
      -
      - -78.6 (1.30 V)
      - -75.6 (1.30 V)
-     - -89.6 (0.40 V)
+     - -80.5 (1.30 V)
    * - Band, icode, vctrl at the lock point (V)
      -
      - 3, 4, 0.743
@@ -1181,11 +1186,12 @@ the largest static phase error (spur_worst_dbc, with worst_phase_error_ps and wo
      - 71, 8, 246
      - 87, 10, 295
 
-These figures are from the spur bench of the ``make cpu`` run of 2026-12-22 (Corner tables), with the
-drawn pump's extraction and the other cells as schematics. The ripple is a spike at the detector's reset
+The spur and static phase error rows of this table are from the CI run named under Corner tables, and
+the other rows from the spur bench of the ``make cpu`` run of 2026-12-22, before the output gates were
+added to the reference node, with the drawn pump's extraction and the other cells as schematics. The ripple is a spike at the detector's reset
 pulse, so its fundamental is small against its peak-to-peak value and the harmonics up to the fifth are
-of the same size. At every corner the highest spur is at 1.30 V, where the fundamental is 1.4 to 2.7
-times that at the lock point, and the largest static phase error is not always the highest spur. One
+of the same size. At tt and ss_hot the highest spur is at 1.30 V, where the fundamental is 1.4 to 2.7
+times that at the lock point, and at ff_cold the lock point reads 0.4 dB above 1.30 V, and the largest static phase error is not always the highest spur. One
 cycle's fundamental differs from the window's by at most 0.2 % (ff_cold, 0.40 V), and the window's mean
 charge is at most 0.042 fC a cycle (ff_cold, 1.30 V).
 
@@ -1314,7 +1320,7 @@ reference-side sources pass N G / (1 + G) in the model.
      - 0.0
    * - Total
      - at most 1.5 (1.0 stretch)
-     - 0.230
+     - 0.230 (0.231 in the CI run)
      - 100
 
 .. list-table::
@@ -1349,8 +1355,9 @@ reference-side sources pass N G / (1 + G) in the model.
    * - CPU time of the bench: ngspice runs, whole ``signoff sim`` (min)
      - 4.8, 5.0
 
-These figures are from the jitter bench of the ``make cpu`` run of 2026-12-22 (Corner tables), with the
-drawn pump's extraction and the other cells as schematics. On the extraction of the previous drawing of
+These figures are from the jitter bench of the ``make cpu`` run of 2026-12-22, before the output gates
+were added, with the drawn pump's extraction and the other cells as schematics. The CI run named under
+Corner tables reads 0.231 ps in all. On the extraction of the previous drawing of
 the pump, before its junction areas were dealt by net, ``signoff sim -j 2 signoff/dhole.toml
 jitter --corner tt`` of 2026-12-21 read 0.235 ps and 0.376 fC/mV. The same command before the method was mended
 read 0.260 ps, with the pump at 59 % of the variance. That run timed the kicks for 4.000 GHz while the
@@ -1469,7 +1476,7 @@ Area
 
 The drawn pump takes 31,497 um2 (189 um by 167 um, pump.area_um2 from ``signoff run
 signoff/pump.toml`` on 2026-12-22). The other cells are not drawn. The control logic's routed core is
-56,604 um2 (flow bench, see Logic place and route). The sum of the device areas in the
+57,916 um2 (flow bench, see Logic place and route). The sum of the device areas in the
 schematic netlists (gate W L, MIM W L and resistor body, from ``tools/device_area.py
 build/xschem/*.spice``) is given below for every cell. Spacing, wells, guard rings, wiring and the coil
 are not in it, and the pump's drawn area is about 2.4 times its device area.
@@ -1486,7 +1493,7 @@ are not in it, and the pump's drawn area is about 2.4 times its device area.
      - 400
      - 405
    * - cml2cmos
-     - 22
+     - 23
      - 49
      - 34
    * - cmldiv
@@ -1498,7 +1505,11 @@ are not in it, and the pump's drawn area is about 2.4 times its device area.
      - 25835
      - 51
    * - outbuf
-     - 8
+     - 9
+     - 0
+     - 0
+   * - outgate
+     - 10
      - 0
      - 0
    * - pfd
@@ -1510,7 +1521,7 @@ are not in it, and the pump's drawn area is about 2.4 times its device area.
      - 2707
      - 4
    * - refbuf
-     - 7
+     - 11
      - 1490
      - 35
    * - tspcdiv
@@ -1526,10 +1537,10 @@ are not in it, and the pump's drawn area is about 2.4 times its device area.
      - 0
      - 85
 
-The tspcdiv and outbuf rows count one instance. The loop uses four and three of them.
+The tspcdiv, outgate and outbuf rows count one instance. The loop uses four, three and three of them.
 
-The drawn and routed parts take 202,744 um2 together (the pump and the logic's core). The undrawn
-cells' devices add up to 33,687 um2 with the loop's four tspcdiv and three outbuf, three quarters of it
+The drawn and routed parts take 89,413 um2 together (the pump and the logic's core). The undrawn
+cells' devices add up to 33,725 um2 with the loop's four tspcdiv, three outgate and three outbuf, three quarters of it
 the filter's MIM capacitors. Their drawn area is not known yet, and the coil, a pi model here, has no
 area in this total.
 

@@ -35,14 +35,15 @@ simulations that the model bench runs at each corner. The pump is drawn in Magic
 
 ## Results
 
-The figures below are from `make cpu` on 2026-12-22, which runs one `signoff sim -j 2` of each bench
-of `signoff/dhole.toml` and `signoff/pump.toml` at the rows' corners and samples, with the drawn pump's
-extraction (junction areas dealt to drain and source by net) and the other cells as schematics. The
+The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 15c0a7e, whose
+`signoff run` of `signoff/dhole.toml` and `signoff/pump.toml` ran every bench at the rows' corners and
+samples, with the drawn pump's extraction (junction areas dealt to drain and source by net) and the
+other cells as schematics. The
 pump rows of the analog configuration simulate the extracted pump alone with bench sources as its
 drivers. The last column but one says which parts were extracted. The corners are
 tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, passives high) and ff_cold (ff, 1.89 V, -40 °C, passives
 low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic and matches its schematic
-(185 devices, 12 ports) in `signoff run signoff/pump.toml --only drc,lvs,pex` of the same run.
+(185 devices, 12 ports) in the same run.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -55,8 +56,8 @@ low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic an
 | UP/DN mismatch, every code, 0.40 to 1.30 V (pump, pump alone) | at most 2 % | 0.377 | 0.510 | 0.359 | extracted pump | met |
 | The same with the bias cell and detector as drivers (pump, `dhole.toml`) | at most 2 % | 0.377 | 0.521 | 0.359 | extracted pump | met |
 | The same, worst of 20 mismatch samples a corner, pump alone and with the drivers | at most 2 % | 0.747, 0.960 | 0.845, 1.058 | 0.724, 0.966 | extracted pump | met |
-| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 6.5 | 11.2 | 7.1 | schematic with the extracted pump | met; at ff_cold also the project row static_phase_error_fast_cold |
-| The same, worst of 10 mismatch samples | at most 20 ps | 14.0 | | | schematic with the extracted pump | met |
+| Static phase error, untrimmed, 0.40 to 1.30 V (spe) | at most 20 ps | 6.5 | 10.7 | 7.0 | schematic with the extracted pump | met; at ff_cold also the project row static_phase_error_fast_cold |
+| The same, worst of 10 mismatch samples | at most 20 ps | 14.6 | | | schematic with the extracted pump | met |
 | Lowest loop bandwidth, every band and lock point (model; at tt also the project row loop_bandwidth_low_typical) | at least 1.5 MHz | 1.91 | 1.86 | 1.99 | model of the schematic and the extracted pump | met |
 | Highest loop bandwidth (model) | at most 2.5 MHz | 2.23 | 2.26 | 2.33 | the same | met |
 | Lowest phase margin (model) | at least 55° | 67.5 | 66.6 | 66.8 | the same | met |
@@ -65,19 +66,25 @@ low). The pump's drawn layout passes the kit's DRC decks in KLayout and Magic an
 | Highest vctrl after the temperature move (model) | at most 1.30 V | 1.019 | 1.014 | 1.059 | the same | met |
 | Lowest bandwidth after the move (model, stretch) | at least 1.5 MHz | 1.78 | 1.71 | 1.90 | the same | met |
 | Highest bandwidth after the move (model, stretch) | at most 2.5 MHz | 2.41 | 2.79 | 2.36 | the same | missed at ss_hot (stretch, pending) |
-| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 6.2 | 3.5 | 5.9 | schematic with the extracted pump, settling run | met (lock_typical and lock) |
-| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 5.3 | 6.3 | 4.9 | the same and the model | met |
-| Supply power in lock (loop) | at most 35 mW at tt | 17.5 | 14.9 | 21.3 | the same, transistor run | met |
-| Output duty cycle, lowest and highest of the three outputs (loop) | 45 to 55 % | 49.1, 50.0 | 50.3, 51.2 | 48.4, 50.0 | the same, transistor run | met |
-| Reference spur at 4.0 GHz, highest of the lock point, 0.40 and 1.30 V (spur; stretch -45 dBc) | at most -42 dBc | -78.6 | -75.6 | -80.6 | schematic with the extracted pump, oscillator as a fitted phase integrator | met |
-| Integrated jitter, 10 kHz to 62.5 MHz (jitter; stretch 1.0 ps) | at most 1.5 ps | 0.230 | | | estimate from `.noise` and the ISF of the schematic with the extracted pump | met |
+| Largest phase error, last 8 cycles of the settling run after a 200 ps step (loop) | at most 100 ps | 7.6 | 3.3 | 4.1 | schematic with the extracted pump, settling run | met (lock_typical and lock) |
+| Largest difference from the real-number model, share of the step (loop) | at most 20 % | 5.7 | 6.5 | 6.0 | the same and the model | met |
+| Supply power in lock (loop) | at most 35 mW at tt | 18.3 | 15.7 | 22.2 | the same, transistor run | met |
+| Output duty cycle, lowest and highest of the three outputs (loop) | 45 to 55 % | 48.0, 49.8 | 47.8, 50.0 | 48.5, 50.1 | the same, transistor run | met |
+| Reference spur at 4.0 GHz, highest of the lock point, 0.40 and 1.30 V (spur; stretch -45 dBc) | at most -42 dBc | -78.6 | -75.6 | -80.1 | schematic with the extracted pump, oscillator as a fitted phase integrator | met |
+| Integrated jitter, 10 kHz to 62.5 MHz (jitter; stretch 1.0 ps) | at most 1.5 ps | 0.231 | | | estimate from `.noise` and the ISF of the schematic with the extracted pump | met |
 | Failed cases of the logic bench (logic) | 0 | 0 | | | Icarus on the model | met |
 | Unknown outputs after reset (logic) | 0 | 0 | | | Icarus | met |
 | cal_fail for an unreachable reference (logic) | 1 | 1 | | | Icarus on the model | met |
-| Worst setup slack of the routed logic, slow library with maximum RC and fast with minimum, 5 % derate (flow) | at least 0 ns | 0.291 | | | routed layout in the OpenROAD flow | met |
+| Worst setup slack of the routed logic, slow library with maximum RC and fast with minimum, 5 % derate (flow) | at least 0 ns | 0.247 | | | routed layout in the OpenROAD flow | met |
 | Worst hold slack of the same (flow) | at least 0 ns | 0.147 | | | the same | met |
 | Routing DRC, antenna and electrical violations of the routed logic (flow) | 0 | 0 | | | the same | met |
 | Unclocked registers, unconstrained endpoints, other check_setup findings, loaded nets without parasitics and instances with a supply pin on no net of the routed logic (flow, project rows) | 0 each | 0 | | | the same | met |
+| Shortest output pulse across out_en, bypass and power-down steps, 16 phases of every output, share of its half period (gates, project row) | at least 90 % | 94.8 | 93.2 | 95.8 | schematic gates, buffers and clock path | met |
+| Open windows with a missed pulse, and edges while a gate is closed (gates, project rows) | 0 each | 0, 0 | 0, 0 | 0, 0 | the same | met |
+| Supply current in power-down with the reference running (powerdown, project row; the plan's target is 0.5 mA at tt) | at most 0.5 mA | 0.169 | 0.162 | 0.281 | whole transistor level, extracted pump | met |
+| Output frequency in bypass, lowest and highest, square and 0.6 Vpp sine reference (bypass, project rows) | 124.9 to 125.1 MHz | 124.98, 125.00 | 124.99, 125.00 | 125.00, 125.00 | the same | met |
+| Output duty in bypass, lowest and highest (bypass, project rows) | 45 to 55 % | 48.1, 48.3 | 47.4, 47.7 | 48.5, 48.7 | the same | met |
+| Largest frequency offset of an output period passed outside bypass (logic, project row) | at most 1 % | 0.71 | | | Icarus on the model | met |
 
 The loop bench uses the two-run form of the specification. The settling run holds the detector, pump,
 filter, bias and forcing cells as transistors and stands in for the oscillator and dividers with a
@@ -93,8 +100,9 @@ step.
 The spur bench runs the loop locked at three points of each corner: the lock point for 4.0 GHz and
 vctrl at 0.40 and 1.30 V, where the static phase error is largest. Each run starts near a settled lock
 and its 12-cycle window must take at most 0.05 fC a cycle into the filter. The row takes the highest
-spur, at 1.30 V at every corner; at the lock point it reads -80.8, -80.8 and -80.6 dBc. The jitter bench
-estimates 0.230 ps rms at tt from the oscillator's impulse sensitivity and `.noise` of every block at
+spur, at 1.30 V at tt and ss_hot and at the lock point at ff_cold; at the lock point it reads -80.8,
+-80.7 and -80.1 dBc. The jitter bench
+estimates 0.231 ps rms at tt from the oscillator's impulse sensitivity and `.noise` of every block at
 its bias points, with the sampled noise of the pump's dump node and a stated crystal reference mask,
 shaped by the linear model; it is an estimate, not a noise simulation. The flow bench places and routes pll_ctrl and
 times it one corner at a time, the slow library with the maximum RC extraction and the fast one with
@@ -104,12 +112,12 @@ the minimum. The datasheet gives each corner's figures and the logic's estimated
 
 The rows and parts that are not met or not built yet are listed in `signoff/pending`, each with its
 reason and, where measured, its best figure. CI prints that list. In short, every row of the
-specification is met. The whole sign-off took 29.7 minutes and 168 CPU
-minutes on eight cores in a clean-clone run of 2026-12-22 on the redrawn pump (user and system time,
-installs and builds included), where both configurations ended in SIGNOFF PASS. An earlier clean-clone
-run of the same code but for a stale fault patch took 28.8 minutes and 163 CPU minutes. That is inside
-the 200 CPU minutes and just inside the 30 minutes that CI aims at, and a machine 2.5 times slower with
-two cores would still need more than CI's 120 minutes. The oscillator misses the
+specification is met, and so is every row of the modes (output gates, bypass and power-down). The
+whole sign-off took 28.2 minutes and 180 CPU minutes on eight cores in the clean-clone run of
+2026-12-22 on commit 15c0a7e (user and system time, installs and builds included), where both
+configurations ended in SIGNOFF PASS. Before the modes it took 29.7 minutes and 168 CPU minutes. That is
+inside the 200 CPU minutes and the 30 minutes that CI aims at, and a machine 2.5 times slower with two
+cores would still need more than CI's 120 minutes. The oscillator misses the
 plan's targets for gain range, gain linearity and drift over temperature after three recorded attempts,
 although the rows that depend on them are met, and the stretch row for the bandwidth after a temperature
 move misses at ss_hot.
@@ -119,8 +127,12 @@ move misses at ss_hot.
 `make cpu` (`tools/cpu_table.py`) runs each bench as its own `signoff sim -j 2` and the pump's layout
 checks as `signoff run signoff/pump.toml --only drc,lvs,pex`, three jobs at a time, and takes each
 job's CPU time (user and system, every process below it) from the operating system. The table is its
-run of 2026-12-22 on this eight-core machine on the redrawn pump. Other simulations shared the machine
-meanwhile, so the wall times are those of a loaded machine.
+run of 2026-12-22 on this eight-core machine on the redrawn pump, before the output gates, bypass and
+power-down were added. Other simulations shared the machine meanwhile, so the wall times are those of a
+loaded machine. The table was not retaken after the modes. Single `signoff sim` runs of 2026-12-22 on
+the present design give the new benches' CPU: gates 3.1 minutes at tt, powerdown 0.6 to 0.7 and bypass
+1.3 to 1.5 a corner, and the loop bench 11.8 minutes at tt, where the gates add 192 devices to its
+transistor run.
 
 | Configuration | Bench or check | CPU (min) | Wall (min) |
 |---|---|---:|---:|
