@@ -714,8 +714,14 @@ Sine reference duty in bypass
    45 %. The input is now biased from a replica of the first stage with its input and output joined, and
    the duty reads 47.4 to 48.8 % with either reference form.
 
+Reference rest at the edge threshold
+   With the gates in the level above, the loop bench's pre-run stopped on "3 active reference edges at
+   ref_in in the pre-run, 1 expected". ref_in rests at VDD/2 for its first 0.475 ns, which is also the
+   threshold at which its edges are counted, and a few nanovolts coupled back from the circuit crossed it
+   twice. The falling edges are counted only after the source has first risen above 0.75 VDD.
+
 Static phase error from the gates' reference load
    The three gates' reference inputs and their wire added about 18 fF to the detector's reference node,
    which slowed its active edge: the static phase error at tt rose from 6.5 to 11.0 ps and its worst
    mismatch sample to 19.4 ps against 20 ps (spe bench). The buffer's output stage is 1.6 times wider
-   (16 and 5 um) with its driver 1.5 times, and the figures read 6.6 ps and 14.5 ps again.
+   (16 and 5 um) with its driver 1.5 times, and the figures read 6.5 ps and 14.6 ps again.
