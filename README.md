@@ -115,9 +115,11 @@ reason and, where measured, its best figure. CI prints that list. In short, ever
 specification is met, and so is every row of the modes (output gates, bypass and power-down). The
 whole sign-off took 28.2 minutes and 180 CPU minutes on eight cores in the clean-clone run of
 2026-12-22 on commit 15c0a7e (user and system time, installs and builds included), where both
-configurations ended in SIGNOFF PASS. Before the modes it took 29.7 minutes and 168 CPU minutes. That is
-inside the 200 CPU minutes and the 30 minutes that CI aims at, and a machine 2.5 times slower with two
-cores would still need more than CI's 120 minutes. The oscillator misses the
+configurations ended in SIGNOFF PASS. A second clean-clone run, on commit 78212b7, which changed only
+documents and the pending list, took 31.0 minutes and 204 CPU minutes with the same verdicts, on the
+same otherwise idle machine. Before the modes the run took 29.7 minutes and 168 CPU minutes. The two
+runs lie on either side of the 200 CPU minutes and the 30 minutes that CI aims at, and a machine 2.5
+times slower with two cores would still need more than CI's 120 minutes. The oscillator misses the
 plan's targets for gain range, gain linearity and drift over temperature after three recorded attempts,
 although the rows that depend on them are met, and the stretch row for the bandwidth after a temperature
 move misses at ss_hot.
