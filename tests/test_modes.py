@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,7 @@ from dhole import loop, modes
 from dhole.measure import MeasureError
 from dhole.modes import ModesError
 
+ROOT = Path(__file__).absolute().parents[1]
 CASES = Path(__file__).parent / "cases"
 PERIOD = modes.PERIOD
 VDD = 1.8
@@ -206,3 +208,32 @@ def test_controls_of_each_mode():
     assert set(modes.POWER_DOWN.values()) == {0}
     assert {name for name, value in modes.BYPASS.items() if value} == {"out_gate0", "out_gate1", "out_gate2", "bypass"}
     assert set(modes.CONTROLS) >= {"bias_en", "vco_en", "pfd_en", "force_sel0", "force_sel1"}
+
+
+def bench_script():
+    spec = importlib.util.spec_from_file_location("modes_bench", ROOT / "benches" / "modes.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+def test_bench_prints_the_figures_of_its_mode(monkeypatch, capsys):
+    script = bench_script()
+    monkeypatch.setattr(script.blocks.Bench, "from_environment", staticmethod(lambda: "bench"))
+    monkeypatch.setattr(script.modes, "powerdown", lambda bench: {"idd_ma": 0.25})
+    monkeypatch.setattr(script.modes, "bypass", lambda bench: ({"duty_min_pct": 47.5}, {"duty_min_pct": "clk_2g0, sine"}))
+    monkeypatch.setattr("sys.argv", ["modes.py", "powerdown"])
+    script.main()
+    assert capsys.readouterr().out == "idd_ma = 0.25\n"
+    monkeypatch.setattr("sys.argv", ["modes.py", "bypass"])
+    script.main()
+    captured = capsys.readouterr()
+    assert captured.out == "duty_min_pct = 47.5\n"
+    assert "duty_min_pct from clk_2g0, sine" in captured.err
+
+
+def test_bench_refuses_an_unknown_mode(monkeypatch):
+    script = bench_script()
+    monkeypatch.setattr("sys.argv", ["modes.py", "standby"])
+    with pytest.raises(SystemExit):
+        script.main()
